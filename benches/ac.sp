@@ -1,0 +1,51 @@
+* pucsen ac bench
+.include ../cells/pucsen.spice
+.include fixture.spice
+
+.param full_scale = {0.96 / nominal_gain}
+.param range_level = {nominal_gain > 16 ? vdd : 0}
+.param load_current = 1m
+
+* supply, power switch and load
+* Start Newton near the on-state, because the load current otherwise drives SW far
+* below ground in the first iterations and the operating point can fail.
+vsupply supply 0 {vdd}
+xvin supply vin bench_vin
+xswitch vin sw pg bench_switch
+.nodeset v(vin)={vdd} v(sw)={vdd - 0.05}
+vpg pgdrive 0 0
+rpg pgdrive pg 2
+iload sw 0 dc {load_current} ac 1m
+
+* range pin, bias and output load
+vrange rangedrive 0 {range_level}
+rrange rangedrive range 1k
+xbias ibias bench_bias
+xload out bench_load
+
+* device under test
+xdut vin sw pg range ibias out 0 pucsen
+vscale scale 0 {full_scale}
+rscale scale 0 1meg
+
+.control
+set num_threads=1
+
+* find the switch on-resistance
+op
+let ron = (v(vin) - v(sw)) / 1m
+let full = v(scale)
+set ron = $&ron
+set full = $&full
+
+* sweep frequency at each sense level
+foreach level 10 50 90
+  let current = $level / 100 * $full / $ron
+  alterparam load_current = $&current
+  reset
+  ac dec 40 100k 2g
+  let sense = v(vin) - v(sw)
+  wrdata ac_{$level}.dat sense v(out)
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+* pucsen cycle bench
+.include ../cells/pucsen.spice
+.include fixture.spice
+
+.param full_scale = {0.96 / nominal_gain}
+.param range_level = {nominal_gain > 16 ? vdd : 0}
+.param period = 500n
+.param on_time = 220n
+.param inductance = 10u
+.param start_sense = 10m
+.param output_voltage = 1.2
+
+* supply and high-side switch, gate driven at 2 MHz with 2 ns edges
+vsupply supply 0 {vdd}
+xvin supply vin bench_vin
+xswitch vin sw pg bench_switch
+.nodeset v(vin)={vdd} v(sw)={vdd - 0.05}
+vpg pgdrive 0 pulse(0 {vdd} {on_time - 1n} 2n 2n {period - on_time - 2n} {period})
+rpg pgdrive pg 2
+
+* power stage: inductor, low-side diode and a stiff output rail
+* The rail starts one sense voltage below VIN and steps to its value at once, so the
+* operating point leaves the inductor at its valley current with the switch on.
+lpower sw output {inductance}
+dlow 0 sw power_diode
+vrail output 0 pwl(0 {vdd - start_sense} 1p {output_voltage})
+vrailref railref 0 {output_voltage}
+rrailref railref 0 1meg
+.model power_diode d(is=1e-11 n=1.2 rs=0.1 cjo=40p)
+
+* range pin, bias and output load
+vrange rangedrive 0 {range_level}
+rrange rangedrive range 1k
+xbias ibias bench_bias
+xload out bench_load
+
+* device under test
+xdut vin sw pg range ibias out 0 pucsen
+vscale scale 0 {full_scale}
+rscale scale 0 1meg
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* find the switch on-resistance at the valley current
+op
+let ron = (v(vin) - v(sw)) / abs(i(vrail))
+let full = v(scale)
+
+* place the ripple: 30% of the average current, peak at 90% of full scale
+let peak = 0.9 * full / ron
+let average = peak / 1.15
+let valley = average * 0.85
+let sense = valley * ron
+let drop = average * ron
+let rail = v(railref)
+let duty = (rail + 0.7) / (v(vin) - drop + 0.7)
+let on = duty * 500n
+let henry = (v(vin) - drop - rail) * on / (0.3 * average)
+alterparam start_sense = $&sense
+alterparam on_time = $&on
+alterparam inductance = $&henry
+reset
+
+* run three cycles
+save v(vin) v(sw) v(pg) v(out) v(xdut.xloops.a) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
+tran 100p 1.5u
+let sense = v(vin) - v(sw)
+wrdata cycle.dat sense v(out) v(xdut.xloops.a) v(pg) v(vin)
+set filetype = ascii
+write cycle_sense.raw v(vin) v(sw) v(pg) v(xdut.xloops.a) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
+.endc
+.end

@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+"""Bench measurements of pucsen"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+PEDESTAL_V = 0.30
+SWING_V = 0.96
+
+
+integrate = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    pass
+
+
+def full_scale_v(gain):
+    if gain not in (8.0, 24.0):
+        raise MeasureError(f"nominal gain {gain} is neither 8 nor 24")
+    return SWING_V / gain
+
+
+def read_columns(path, columns):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path.name}:{number}: not a row of numbers: {line[:60]!r}")
+        if len(values) != columns:
+            raise MeasureError(f"{path.name}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: a value is not finite")
+    return data
+
+
+def read_wrdata(path, vectors, complex_values=False):
+    # wrdata writes the scale before every vector, and real and imaginary parts for complex ones
+    width = 3 if complex_values else 2
+    data = read_columns(path, width * vectors)
+    scale = data[:, 0]
+    result = []
+    for index in range(vectors):
+        base = index * width
+        if not np.allclose(data[:, base], scale):
+            raise MeasureError(f"{pathlib.Path(path).name}: scale columns disagree")
+        if complex_values:
+            result.append(data[:, base + 1] + 1j * data[:, base + 2])
+        else:
+            result.append(data[:, base + 1])
+    return scale, result
+
+
+# Gain and offset
+
+def two_point_fit(vs, out, gain):
+    full_scale = full_scale_v(gain)
+    order = np.argsort(vs)
+    vs, out = np.asarray(vs)[order], np.asarray(out)[order]
+    low, high = 0.1 * full_scale, 0.9 * full_scale
+    if vs[0] > 0.002 * full_scale or vs[-1] < full_scale:
+        raise MeasureError(f"sense sweep {vs[0]:.4g} to {vs[-1]:.4g} V does not span 0 to {full_scale:g} V")
+    if np.any(np.diff(vs) <= 0):
+        raise MeasureError("sense voltage does not rise through the sweep")
+    out_low, out_high = np.interp([low, high], vs, out)
+    slope = (out_high - out_low) / (high - low)
+    intercept = out_low - slope * low
+    return {
+        "gain_error_pct": 100.0 * (slope / gain - 1.0),
+        "offset_mv": 1e3 * (intercept - PEDESTAL_V) / gain,
+        "out_zero_v": float(np.interp(0.0, vs, out)),
+        "out_full_v": float(np.interp(full_scale, vs, out)),
+    }
+
+
+# Frequency response
+
+def bandwidth_hz(freq, response):
+    magnitude = np.abs(np.asarray(response))
+    reference = magnitude[0]
+    if reference <= 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    limit = reference / math.sqrt(2.0)
+    below = np.nonzero(magnitude < limit)[0]
+    if len(below) == 0:
+        raise MeasureError(f"response stays within 3 dB up to {freq[-1]:.3g} Hz")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("response starts below its own reference")
+    # interpolate on log frequency and dB
+    f0, f1 = math.log10(freq[index - 1]), math.log10(freq[index])
+    m0, m1 = 20 * math.log10(magnitude[index - 1]), 20 * math.log10(magnitude[index])
+    target = 20 * math.log10(limit)
+    return 10 ** (f0 + (target - m0) * (f1 - f0) / (m1 - m0))
+
+
+def middlebrook(v_driver, v_load, i_driver):
+    # voltage run: v_load = v_driver + injected; current run: 1 A into the load side,
+    # i_driver of it flowing on into the driver side
+    v_driver, v_load, i_driver = (np.asarray(x) for x in (v_driver, v_load, i_driver))
+    tv = -v_driver / v_load
+    ti = i_driver / (1.0 - i_driver)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin_deg(freq, loop_gain):
+    loop_gain = np.asarray(loop_gain)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below 1 at the lowest frequency")
+    crossings = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"loop gain does not cross 1 below {freq[-1]:.3g} Hz")
+    phase = np.unwrap(np.angle(loop_gain))
+    # the loop gain of a negative feedback loop starts near 0 degrees in this convention
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError(f"loop gain starts at {math.degrees(phase[0]):.0f} degrees, positive feedback")
+    margins = []
+    for index in crossings:
+        l0, l1 = math.log10(magnitude[index]), math.log10(magnitude[index + 1])
+        share = l0 / (l0 - l1)
+        crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180.0 + math.degrees(crossing_phase))
+    return min(margins), freq[crossings[0]]
+
+
+# Time response
+
+def settle_time(t, y, t_step, tolerance=0.01, final_window=10e-9):
+    t, y = np.asarray(t), np.asarray(y)
+    if t[-1] - final_window <= t_step:
+        raise MeasureError("transient ends before the final value can be taken")
+    final = float(np.mean(y[t >= t[-1] - final_window]))
+    band = tolerance * abs(final)
+    outside = np.nonzero((t >= t_step) & (np.abs(y - final) > band))[0]
+    if len(outside) == 0:
+        raise MeasureError("output never leaves its settling band, so the step did not reach it")
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasureError("output is still outside its band at the end")
+    if t[last + 1] > t[-1] - final_window:
+        raise MeasureError("output settles only inside the window that sets its final value")
+    # interpolate the band crossing after the last point outside
+    edge = final + math.copysign(band, y[last] - final)
+    share = (y[last] - edge) / (y[last] - y[last + 1])
+    return t[last] + share * (t[last + 1] - t[last]) - t_step
+
+
+def crossing_time(t, y, level, rising=True):
+    t, y = np.asarray(t), np.asarray(y)
+    if rising:
+        index = np.nonzero((y[:-1] < level) & (y[1:] >= level))[0]
+    else:
+        index = np.nonzero((y[:-1] > level) & (y[1:] <= level))[0]
+    if len(index) == 0:
+        raise MeasureError(f"signal never crosses {level:.4g}")
+    i = index[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def rise_time(t, y, t_start):
+    t, y = np.asarray(t), np.asarray(y)
+    before = y[t <= t_start]
+    if len(before) == 0:
+        raise MeasureError("no samples before the step")
+    initial, final = before[-1], y[-1]
+    swing = final - initial
+    if abs(swing) <= 0:
+        raise MeasureError("signal does not move")
+    rising = swing > 0
+    after = t >= t_start
+    t10 = crossing_time(t[after], y[after], initial + 0.1 * swing, rising)
+    t90 = crossing_time(t[after], y[after], initial + 0.9 * swing, rising)
+    return t90 - t10
+
+
+def step_start(t, load):
+    # the step starts where the load current first passes 1% of its final value
+    load = np.asarray(load)
+    final = load[-1]
+    if final == 0:
+        raise MeasureError("load current ends at zero")
+    index = np.nonzero(np.abs(load) > 0.01 * abs(final))[0]
+    if len(index) == 0 or index[0] == 0:
+        raise MeasureError("load current does not step up from zero")
+    return float(t[index[0]])
+
+
+def tracking_error_pct(t, vs, out, gain, windows, pedestal):
+    t, vs, out = np.asarray(t), np.asarray(vs), np.asarray(out)
+    worst = 0.0
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"window {start:.3g} to {stop:.3g} s holds fewer than three samples")
+        error = np.abs(out[inside] - (pedestal + gain * vs[inside]))
+        worst = max(worst, float(error.max()))
+    return 100.0 * worst / SWING_V
+
+
+# Bench post-processing
+
+def nominal_gain():
+    text = os.environ.get("SIGNOFF_NOMINAL_GAIN")
+    if text is None:
+        raise MeasureError("SIGNOFF_NOMINAL_GAIN is not set")
+    return float(text)
+
+
+def supply_setting():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def post_gain(folder):
+    _, (vs, out) = read_wrdata(folder / "gain_sweep.dat", 2)
+    for name, value in two_point_fit(vs, out, nominal_gain()).items():
+        report(name, value)
+    _, (ron,) = read_wrdata(folder / "sense_ron.dat", 1)
+    report("sense_ron_ohm", float(ron[-1]))
+    _, (vin, pedestal) = read_wrdata(folder / "gain_vin.dat", 2)
+    slope = float(np.polyfit(vin, pedestal, 1)[0])
+    report("pedestal_slope_mv_per_v", 1e3 * slope)
+    report("offset_slope_mv_per_v", 1e3 * slope / nominal_gain())
+
+
+def post_ac(folder):
+    widths = []
+    for level in (10, 50, 90):
+        freq, (vs, out) = read_wrdata(folder / f"ac_{level}.dat", 2, complex_values=True)
+        width = bandwidth_hz(freq, out / vs)
+        report(f"bw_{level}_mhz", width / 1e6)
+        widths.append(width)
+    report("bw_mhz", min(widths) / 1e6)
+
+
+def post_settle(folder):
+    t, (vs, out, load) = read_wrdata(folder / "settle.dat", 3)
+    t_step = step_start(t, load)
+    report("settle_ns", settle_time(t, out, t_step) * 1e9)
+    report("sense_rise_ns", rise_time(t, vs, t_step) * 1e9)
+
+
+def post_loop(folder, levels):
+    margins = []
+    for level in levels:
+        freq, (v_driver, v_load) = read_wrdata(folder / f"loop_{level}_v.dat", 2, complex_values=True)
+        freq_i, (i_driver,) = read_wrdata(folder / f"loop_{level}_i.dat", 1, complex_values=True)
+        if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+            raise MeasureError(f"loop runs at level {level} have different frequencies")
+        margin, crossover = phase_margin_deg(freq, middlebrook(v_driver, v_load, i_driver))
+        report(f"pm_{level}_deg", margin)
+        report(f"crossover_{level}_mhz", crossover / 1e6)
+        margins.append(margin)
+    report("pm_deg", min(margins))
+
+
+RIPPLE_HZ = 2e6
+
+
+def at_frequency(freq, values, target):
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz misses {target:.3g} Hz")
+    return np.interp(math.log10(target), np.log10(freq), values)
+
+
+def post_psrr(folder):
+    gain = nominal_gain()
+    worst, residual = None, None
+    for level in (10, 50, 90):
+        freq, (vin, vs, out) = read_wrdata(folder / f"psrr_{level}.dat", 3, complex_values=True)
+        rejection = float(at_frequency(freq, 20 * np.log10(gain * np.abs(vin) / np.abs(out)),
+                                       RIPPLE_HZ))
+        sense = float(at_frequency(freq, 20 * np.log10(np.abs(vs) / np.abs(vin)), RIPPLE_HZ))
+        report(f"psrr_{level}_db", rejection)
+        worst = rejection if worst is None else min(worst, rejection)
+        residual = sense if residual is None else max(residual, sense)
+    report("psrr_db", worst)
+    report("sense_ripple_db", residual)
+
+
+def post_supply(folder):
+    t, (current, out, vin, load) = read_wrdata(folder / "supply.dat", 4)
+    ramp_end = crossing_time(t, vin, 0.99 * float(vin.max()))
+    load_on = step_start(t, load)
+    window = t >= load_on + 0.5 * (t[-1] - load_on)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("averaging window holds fewer than three samples")
+    average = integrate(current[window], t[window]) / (t[window][-1] - t[window][0])
+    report("ivin_ma", average * 1e3)
+    idle = t <= load_on
+    pedestal = float(np.mean(out[idle & (t >= load_on - 100e-9)]))
+    report("pedestal_v", pedestal)
+    # start-up: the last time before the load step that OUT is more than 5% off its pedestal
+    away = np.nonzero(idle & (np.abs(out - pedestal) > 0.05 * pedestal))[0]
+    if len(away) == 0:
+        raise MeasureError("OUT sits at its pedestal from the start, so the ramp did not reach it")
+    report("startup_us", float(t[away[-1]]) * 1e6)
+    report("startup_after_ramp_us", (float(t[away[-1]]) - ramp_end) * 1e6)
+
+
+def edges(t, pg, vin, lead=0.5e-9):
+    # Turn-on is where PG falls through half of VIN. The on-time ends just before PG starts
+    # to rise (5% of VIN), because the sense switch opens ahead of the power switch and the
+    # gate edge couples straight into SW.
+    falling_level = np.asarray(pg) - 0.5 * np.asarray(vin)
+    rising_level = np.asarray(pg) - 0.05 * np.asarray(vin)
+    falling = np.nonzero((falling_level[:-1] > 0) & (falling_level[1:] <= 0))[0]
+    rising = np.nonzero((rising_level[:-1] < 0) & (rising_level[1:] >= 0))[0]
+    return [float(t[i]) for i in falling], [float(t[i]) - lead for i in rising]
+
+
+def read_ascii_raw(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1].lower() for k in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = [float(field) for line in lines[values_at:] for field in line.split()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path.name} is not an ASCII raw file")
+    # each point is its index followed by one value a variable
+    if len(numbers) != points * (count + 1):
+        raise MeasureError(f"{path.name}: {len(numbers)} numbers for {points} points of {count}")
+    table = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+DEVICE_TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "cap_cmim": 2, "rppd": 3, "rhigh": 3}
+
+
+def cell_devices(path):
+    devices = []
+    for raw in pathlib.Path(path).read_text().splitlines():
+        fields = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        plain = [f for f in fields[1:] if "=" not in f]
+        model = plain[-1].lower() if plain else ""
+        if model in DEVICE_TERMINALS:
+            devices.append((fields[0], [n.lower() for n in plain[:DEVICE_TERMINALS[model]]]))
+    if not devices:
+        raise MeasureError(f"{path} holds no kit device")
+    return devices
+
+
+def device_stress(waveforms, devices, port_nets, prefix):
+    # largest voltage between any two terminals of any device, at each time point
+    worst = 0.0
+    for name, nets in devices:
+        traces = []
+        for net in nets:
+            key = port_nets.get(net, f"v({prefix}.{net})")
+            if key == "0":
+                traces.append(0.0)
+            elif key in waveforms:
+                traces.append(waveforms[key])
+            else:
+                raise MeasureError(f"{name}: net {net} was not saved as {key}")
+        for i in range(len(traces)):
+            for j in range(i + 1, len(traces)):
+                worst = np.maximum(worst, np.abs(np.asarray(traces[i]) - traces[j]))
+    return worst
+
+
+SENSE_PORTS = {"vin": "v(vin)", "sw": "v(sw)", "pg": "v(pg)", "a": "v(xdut.xloops.a)", "gnd": "0"}
+
+
+def post_cycle(folder):
+    gain = nominal_gain()
+    t, (vs, out, node_a, pg, vin) = read_wrdata(folder / "cycle.dat", 5)
+    turn_on, turn_off = edges(t, pg, vin)
+    windows, pedestals = [], []
+    for start in turn_on:
+        stop = [edge for edge in turn_off if edge > start]
+        if not stop:
+            continue
+        if stop[0] - start <= 100e-9:
+            raise MeasureError("on-time is shorter than 100 ns")
+        windows.append((start + 100e-9, stop[0]))
+        quiet = (t >= start - 25e-9) & (t <= start - 5e-9)
+        if np.count_nonzero(quiet) < 3:
+            raise MeasureError("off-time before a turn-on holds fewer than three samples")
+        pedestals.append(float(np.mean(out[quiet])))
+    if len(windows) < 2:
+        raise MeasureError(f"{len(windows)} whole on-times, at least two are needed")
+    worst = max(tracking_error_pct(t, vs, out, gain, [window], pedestal)
+                for window, pedestal in zip(windows, pedestals))
+    report("track_error_pct", worst)
+    report("pedestal_v", pedestals[-1])
+    report("sense_peak_mv", 1e3 * float(vs.max()))
+    report("node_a_min_v", float(node_a.min()))
+    waveforms = read_ascii_raw(folder / "cycle_sense.raw")
+    root = pathlib.Path(__file__).resolve().parent.parent
+    devices = cell_devices(root / "cells" / "pucsen_sense.spice")
+    stress = device_stress(waveforms, devices, SENSE_PORTS, "xdut.xloops.xsense")
+    report("sense_device_max_v", float(np.max(stress)))
+    report("sense_device_over_vin_v", float(np.max(stress - waveforms["v(vin)"])))
+    report("sense_device_ratio", float(np.max(stress)) / supply_setting())
+
+
+BENCHES = {
+    "gain": post_gain,
+    "ac": post_ac,
+    "settle": post_settle,
+    "loop_vi": lambda folder: post_loop(folder, (10, 50, 100)),
+    "loop_buffer": lambda folder: post_loop(folder, (0, 50, 100)),
+    "psrr": post_psrr,
+    "supply": post_supply,
+    "cycle": post_cycle,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[args.bench](pathlib.Path(folder))
+    except MeasureError as error:
+        print(f"measure: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+* pucsen_core: pair, pass device and strings
+
+.subckt pucsen_core VIN A BP D1 D2 Y L RANGE RANGEB GND
+
+* Input resistor, VIN side
+XRIN1 VIN T1 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm, w 2u for matching
+XRIN2 T1 MID GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRIN3 MID B GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+
+* Input resistor, sense side
+XRSENSE1 A T1_SENSE GND rppd w=2u l=2.82u b=0 $ unit 400 ohm, matches XRIN1
+XRSENSE2 T1_SENSE MID_SENSE GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRSENSE3 MID_SENSE BP GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+
+* Tap switches
+* Each switch carries only the pair current, so its drop is matched and costs no gain.
+XSW24 S1 RANGEB T1 VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
+XSW8 S1 RANGE B VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
+XSW24_SENSE S2 RANGEB T1_SENSE VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW24
+XSW8_SENSE S2 RANGE BP VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW8
+
+* Common-gate pair
+* The sense side is the diode, so S1 reaches D1 without inversion and the loop through the inverting gain stage is negative.
+XM1 CASCODE_VIN PAIR_GATE S1 VIN sg13_hv_pmos w=40u l=1u ng=4 $ gm/ID 12 at 10 uA, 40 um2 for offset
+XM2 CASCODE_SENSE PAIR_GATE S2 VIN sg13_hv_pmos w=40u l=1u ng=4 $ matches XM1
+
+* Pair cascodes
+* Both cascode gates sit one resistor drop below the pair gate, so M1 and M2 see the same source-drain voltage and D1 does not set the offset.
+XMC1 D1 D2 CASCODE_VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ gm/ID 15 at 10 uA, low Vsg for pair headroom
+XMC2 PAIR_GATE D2 CASCODE_SENSE VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ matches XMC1
+XRSHIFT PAIR_GATE D2 GND rppd w=1u l=19u b=3 $ 20 kohm, 0.2 V at 10 uA
+
+* Pass device
+XMPASS L Y B VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ gm/ID 8 to 13 over 31 to 131 uA, short for the gate pole
+
+* Load resistor
+XRL1 L LOAD1 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm, same geometry as the input units
+XRL2 LOAD1 LOAD2 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL3 LOAD2 LOAD3 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL4 LOAD3 LOAD4 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL5 LOAD4 LOAD5 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL6 LOAD5 LOAD6 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL7 LOAD6 LOAD7 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL8 LOAD7 LOAD8 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL9 LOAD8 LOAD9 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL10 LOAD9 LOAD10 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL11 LOAD10 LOAD11 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL12 LOAD11 LOAD12 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL13 LOAD12 LOAD13 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL14 LOAD13 LOAD14 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL15 LOAD14 LOAD15 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL16 LOAD15 LOAD16 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL17 LOAD16 LOAD17 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL18 LOAD17 LOAD18 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL19 LOAD18 LOAD19 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL20 LOAD19 LOAD20 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL21 LOAD20 LOAD21 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL22 LOAD21 LOAD22 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL23 LOAD22 LOAD23 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+XRL24 LOAD23 GND GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
+
+* Range inverter
+XRANGE_P RANGEB RANGE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ drives five switch gates within a few ns
+XRANGE_N RANGEB RANGE GND GND sg13_hv_nmos w=1u l=0.5u ng=1 $ half the PMOS width for a mid-rail trip
+
+* Wire loads
+XC_A A GND cparasitic c=5f
+XC_T1 T1 GND cparasitic c=5f
+XC_MID MID GND cparasitic c=3f
+XC_B B GND cparasitic c=15f
+XC_T1_SENSE T1_SENSE GND cparasitic c=5f
+XC_MID_SENSE MID_SENSE GND cparasitic c=3f
+XC_BP BP GND cparasitic c=10f
+XC_S1 S1 GND cparasitic c=10f
+XC_S2 S2 GND cparasitic c=10f
+XC_PAIR_GATE PAIR_GATE GND cparasitic c=8f
+XC_CASCODE_VIN CASCODE_VIN GND cparasitic c=3f
+XC_CASCODE_SENSE CASCODE_SENSE GND cparasitic c=3f
+XC_D1 D1 GND cparasitic c=5f
+XC_D2 D2 GND cparasitic c=5f
+XC_Y Y GND cparasitic c=8f
+XC_L L GND cparasitic c=20f
+XC_LOAD1 LOAD1 GND cparasitic c=1f
+XC_LOAD2 LOAD2 GND cparasitic c=1f
+XC_LOAD3 LOAD3 GND cparasitic c=1f
+XC_LOAD4 LOAD4 GND cparasitic c=1f
+XC_LOAD5 LOAD5 GND cparasitic c=1f
+XC_LOAD6 LOAD6 GND cparasitic c=1f
+XC_LOAD7 LOAD7 GND cparasitic c=1f
+XC_LOAD8 LOAD8 GND cparasitic c=1f
+XC_LOAD9 LOAD9 GND cparasitic c=1f
+XC_LOAD10 LOAD10 GND cparasitic c=1f
+XC_LOAD11 LOAD11 GND cparasitic c=1f
+XC_LOAD12 LOAD12 GND cparasitic c=1f
+XC_LOAD13 LOAD13 GND cparasitic c=1f
+XC_LOAD14 LOAD14 GND cparasitic c=1f
+XC_LOAD15 LOAD15 GND cparasitic c=1f
+XC_LOAD16 LOAD16 GND cparasitic c=1f
+XC_LOAD17 LOAD17 GND cparasitic c=1f
+XC_LOAD18 LOAD18 GND cparasitic c=1f
+XC_LOAD19 LOAD19 GND cparasitic c=1f
+XC_LOAD20 LOAD20 GND cparasitic c=1f
+XC_LOAD21 LOAD21 GND cparasitic c=1f
+XC_LOAD22 LOAD22 GND cparasitic c=1f
+XC_LOAD23 LOAD23 GND cparasitic c=1f
+XC_RANGE RANGE GND cparasitic c=5f
+XC_RANGEB RANGEB GND cparasitic c=10f
+
+.ends pucsen_core

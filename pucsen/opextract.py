@@ -1,0 +1,201 @@
+"""Small-signal operating points of the pucsen loops from ngspice"""
+
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+CORNERS = {
+    "tt": ("tt", "typ", 3.3, 27),
+    "ss_cold": ("ss", "wcs", 3.0, -40),
+    "ss_hot": ("ss", "wcs", 3.0, 125),
+    "ff_cold": ("ff", "bcs", 3.6, -40),
+    "ff_hot": ("ff", "bcs", 3.6, 125),
+}
+
+# nets that the bench holds at AC ground through low impedances
+BENCH_GROUNDS = ["0", "vin", "sw", "pg", "range", "supply", "rangedrive", "pgdrive", "scale"]
+
+MOS_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdb", "csb"]
+KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+class ExtractError(Exception):
+    pass
+
+
+def strip_comment(raw):
+    # inline comments start with a dollar or a semicolon after white space
+    return re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+
+
+def parse_subcircuits(paths):
+    cells = {}
+    for path in paths:
+        current = None
+        for raw in path.read_text().splitlines():
+            line = strip_comment(raw)
+            if not line or line.startswith("*"):
+                continue
+            fields = line.split()
+            word = fields[0].lower()
+            if word == ".subckt":
+                current = {"ports": [f.lower() for f in fields[2:] if "=" not in f], "lines": []}
+                cells[fields[1].lower()] = current
+            elif word == ".ends":
+                current = None
+            elif current is not None and word.startswith("x"):
+                current["lines"].append(fields)
+    return cells
+
+
+def flatten(cells, name, prefix, nets, devices):
+    cell = cells[name]
+    mapping = dict(zip(cell["ports"], nets))
+
+    def net(local):
+        local = local.lower()
+        if local in mapping:
+            return mapping[local]
+        return f"{prefix}.{local}"
+
+    for fields in cell["lines"]:
+        plain = [f for f in fields[1:] if "=" not in f]
+        model = plain[-1].lower()
+        nodes = [net(n) for n in plain[:-1]]
+        path = f"{prefix}.{fields[0].lower()}"
+        if model in cells:
+            flatten(cells, model, path, nodes, devices)
+        else:
+            params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
+            devices.append((path, model, nodes, params))
+
+
+def bench_devices(loop):
+    cells = parse_subcircuits(sorted((ROOT / "cells").glob("*.spice")))
+    if "pucsen_loops" not in cells:
+        raise ExtractError("cells/pucsen.spice has no pucsen_loops")
+    if loop == "vi":
+        ports = ["vin", "sw", "pg", "range", "ibias", "out", "0", "drive", "load", "out"]
+    else:
+        ports = ["vin", "sw", "pg", "range", "ibias", "out", "0", "y", "y", "load"]
+    devices = []
+    flatten(cells, "pucsen_loops", "xdut", ports, devices)
+    return devices
+
+
+def probes(devices):
+    names = []
+    for path, model, _, _ in devices:
+        if model in KIT_MOS:
+            names += [f"@n.{path}.n{model}[{value}]" for value in MOS_VALUES]
+        elif model in ("rppd", "rhigh", "rsil"):
+            names.append(f"@n.{path}.nr1[r_ac]")
+        elif model in ("cap_cmim", "cparasitic"):
+            names.append(f"@c.{path}.c1[capacitance]")
+    return names
+
+
+def make_deck(loop, corner, gain, level, devices):
+    process, passive, vdd, temp = CORNERS[corner]
+    bench = (ROOT / "benches" / f"loop_{loop}.sp").read_text()
+    body = bench.split(".control", 1)[0]
+    body = body.replace(".include ../cells/pucsen.spice", f".include {ROOT / 'cells' / 'pucsen.spice'}")
+    body = body.replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
+    header = [
+        f"* operating point of loop {loop}",
+        f".lib {MODELS / 'models' / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {MODELS / 'models' / 'cornerRES.lib'} res_{passive}",
+        f".lib {MODELS / 'models' / 'cornerCAP.lib'} cap_{passive}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param nominal_gain={gain}",
+        ".options method=gear reltol=1e-4 rshunt=1e10",
+    ]
+    control = [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let ron = (v(vin) - v(sw)) / 1m",
+        f"let current = {level / 100} * v(scale) / ron + 1u",
+        "alterparam load_current = $&current",
+        "reset",
+        "op",
+    ]
+    for probe in probes(devices):
+        control.append(f"print {probe}")
+    control += [".endc", ".end"]
+    return "\n".join(header + body.splitlines()[1:] + control) + "\n"
+
+
+def run_deck(deck):
+    with tempfile.TemporaryDirectory(prefix="pucsen_op_") as tmp:
+        folder = pathlib.Path(tmp)
+        shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+        (folder / "op.sp").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise ExtractError(f"ngspice failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(@\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def write_operating_point(out_path, loop, devices, values):
+    lines = [f"* small-signal operating point of loop {loop}, written by pucsen/opextract.py",
+             "ground " + " ".join(BENCH_GROUNDS),
+             "break load " + ("drive" if loop == "vi" else "out"),
+             "r rbias ibias 0 10e6",
+             "c cbias ibias 0 1e-12"]
+
+    def value(probe):
+        key = probe.lower()
+        if key not in values:
+            raise ExtractError(f"ngspice printed no {probe}")
+        return values[key]
+
+    for path, model, nodes, _ in devices:
+        if model in KIT_MOS:
+            numbers = [value(f"@n.{path}.n{model}[{name}]") for name in MOS_VALUES]
+            lines.append("m " + " ".join([path] + nodes[:4] + [f"{n:.6e}" for n in numbers]))
+        elif model in ("rppd", "rhigh", "rsil"):
+            lines.append(f"r {path} {nodes[0]} {nodes[1]} {value(f'@n.{path}.nr1[r_ac]'):.6e}")
+        elif model in ("cap_cmim", "cparasitic"):
+            lines.append(f"c {path} {nodes[0]} {nodes[1]} {value(f'@c.{path}.c1[capacitance]'):.6e}")
+    pathlib.Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", choices=["vi", "buffer"], required=True)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--gain", type=float, choices=[8.0, 24.0], required=True)
+    parser.add_argument("--level", type=float, required=True, help="sense level, % of full scale")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        devices = bench_devices(args.loop)
+        deck = make_deck(args.loop, args.corner, args.gain, args.level, devices)
+        values = run_deck(deck)
+        write_operating_point(args.out, args.loop, devices, values)
+    except ExtractError as error:
+        print(f"opextract: {error}", file=sys.stderr)
+        return 1
+    print(f"opextract: wrote {args.out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
