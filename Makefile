@@ -5,7 +5,7 @@ CONFIG := signoff/pucsen.toml
 CORNER ?= tt
 GAIN ?= 8
 
-.PHONY: all cycle test unit signoff gmid lock sim clean
+.PHONY: all cycle test unit signoff gmid estimate blocks lock sim clean
 
 all: cycle
 
@@ -32,6 +32,21 @@ lock:
 
 gmid:
 	$(PYTHON) design/gmid/sweep.py
+
+# compare the estimator's loop poles with ngspice at typical
+estimate: lock
+	$(PYTHON) design/estimate/compare.py
+
+# run the block testbenches by hand, each in its own folder
+BLOCKS := $(wildcard benches/blocks/*.sp)
+blocks:
+	@for deck in $(BLOCKS); do \
+	  name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
+	  cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$$name/; \
+	  echo "blocks: $$name"; \
+	  (cd build/blocks/$$name && PDK=ihp-sg13g2 ngspice -b ../../../$$deck > run.log 2>&1) || exit 1; \
+	  grep ' = ' build/blocks/$$name/run.log; \
+	done
 
 clean:
 	rm -rf build

@@ -47,11 +47,11 @@ foreach level 0 50 100
   alterparam load_current = $&current
   alterparam current_mode = 0
   reset
-  ac dec 40 10k 3g
+  ac dec 40 1 3g
   wrdata loop_{$level}_v.dat v(out) v(load)
   alterparam current_mode = 1
   reset
-  ac dec 40 10k 3g
+  ac dec 40 1 3g
   wrdata loop_{$level}_i.dat i(vinject)
 end
 .endc

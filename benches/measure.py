@@ -223,13 +223,6 @@ def nominal_gain():
     return float(text)
 
 
-def supply_setting():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return float(text)
-
-
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -423,7 +416,7 @@ def post_cycle(folder):
     stress = device_stress(waveforms, devices, SENSE_PORTS, "xdut.xloops.xsense")
     report("sense_device_max_v", float(np.max(stress)))
     report("sense_device_over_vin_v", float(np.max(stress - waveforms["v(vin)"])))
-    report("sense_device_ratio", float(np.max(stress)) / supply_setting())
+    report("sense_device_ratio", float(np.max(stress / waveforms["v(vin)"])))
 
 
 BENCHES = {

@@ -42,10 +42,14 @@ XHOLD_DELAY1_N hold_delay sense_drive GND GND sg13_hv_nmos w=4u l=0.45u ng=1
 XHOLD_DELAY1_P hold_delay sense_drive VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1
 * 4.4 mA turns the hold device on in about 0.5 ns
 XHOLD_DELAY2_N hold_drive hold_delay GND GND sg13_hv_nmos w=8u l=0.45u ng=1
-* 3.2 mA turns the hold device off in about 0.7 ns
-XHOLD_DELAY2_P hold_drive hold_delay VIN VIN sg13_hv_pmos w=16u l=0.45u ng=2
+* 9.6 mA turns the hold device off in about 0.3 ns, and holds hold_drive at VIN against the
+* kick of the 300u gate when sense_gate breaks
+XHOLD_DELAY2_P hold_drive hold_delay VIN VIN sg13_hv_pmos w=48u l=0.45u ng=6
 * 60 mA hold keeps the off-state gate near VIN through the SW edge
 XSENSE_HOLD_P sense_gate hold_drive VIN VIN sg13_hv_pmos w=300u l=0.45u ng=30
+* Tie hold_drive to VIN with 0.3 pF, so the break edge on the 300u drain cannot kick it above VIN.
+* four times the hold device's gate-drain capacitance
+XHOLD_BYPASS hold_drive VIN cap_cmim w=14u l=14u
 
 * Clamp driver
 * Use one inverter that trips high, so the clamp opens early on a falling PG and closes late on a rising one.

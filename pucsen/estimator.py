@@ -7,6 +7,8 @@ import numpy as np
 
 GROUND_NAMES = {"0", "gnd"}
 FLOATING_OHMS = 1e11
+OFF_SIEMENS = 1e-8
+TRIODE_SHARE = 0.05
 
 
 class OperatingPointError(Exception):
@@ -55,9 +57,13 @@ class SmallSignalCircuit:
                                        in_plus.lower(), in_minus.lower(), siemens))
 
     def add_mosfet(self, name, d, g, s, b, gm, gds, gmb, cgs, cgd, cgb, cdb, csb):
-        self.add_vccs(f"{name}.gm", d, s, g, s, gm)
-        self.add_vccs(f"{name}.gmb", d, s, b, s, gmb)
-        self.add_conductance(f"{name}.gds", d, s, gds)
+        # An off switch is open, because its leakage would only hang a doublet on the node
+        # behind it. A switch in triode is a plain resistor.
+        if gm >= OFF_SIEMENS or gds >= OFF_SIEMENS:
+            if gm >= TRIODE_SHARE * gds:
+                self.add_vccs(f"{name}.gm", d, s, g, s, gm)
+                self.add_vccs(f"{name}.gmb", d, s, b, s, gmb)
+            self.add_conductance(f"{name}.gds", d, s, gds)
         for label, x, y, value in (("cgs", g, s, cgs), ("cgd", g, d, cgd), ("cgb", g, b, cgb),
                                    ("cdb", d, b, cdb), ("csb", s, b, csb)):
             self.add_capacitor(f"{name}.{label}", x, y, abs(value))
@@ -175,29 +181,34 @@ def estimate_poles(circuit, count=3):
 
 
 def estimate_zeros(circuit):
-    # each cross capacitance feeds forward, and cancels its own transconductance at gm / C,
-    # moved by a nulling resistor in series with it to 1 / (C (1/gm - Rz))
+    # Each cross capacitance feeds forward and cancels its own transconductance at gm / C.
+    # A nulling resistor in series on either side moves the zero to 1 / (C (1/gm - Rz)).
     zeros = []
     for name, a, b, value in circuit.capacitances:
         for x, y in ((a, b), (b, a)):
-            control, series = series_resistor(circuit, x, name)
+            control, series_in = series_resistor(circuit, x, name, value)
+            output, series_out = series_resistor(circuit, y, name, value)
             forward = sum(gm for _, op, om, ip, im, gm in circuit.transconductances
-                          if ip == control and op == y and im != y)
+                          if ip == control and op == output and im != output)
             if forward > 0:
-                denominator = 1.0 / forward - series
+                denominator = 1.0 / forward - series_in - series_out
                 if denominator != 0:
                     zeros.append((name, 1.0 / (2 * math.pi * value * denominator)))
     return zeros
 
 
-def series_resistor(circuit, node, capacitor):
-    # a node held only by one resistor and this capacitor is a series branch
-    links = [e for e in circuit.conductances if node in (e[1], e[2])]
-    others = [e for e in circuit.capacitances if node in (e[1], e[2]) and e[0] != capacitor]
+def series_resistor(circuit, node, capacitor, farads, depth=0):
+    # a node held only by one resistor and this capacitor (wire loads aside) is a series branch
+    links = [e for e in circuit.conductances if node in (e[1], e[2]) and not e[0].startswith("shunt.")]
+    others = [e for e in circuit.capacitances
+              if node in (e[1], e[2]) and e[0] != capacitor and e[3] > 0.3 * farads]
     controls = [e for e in circuit.transconductances if node in e[1:5]]
     if len(links) == 1 and not others and not controls:
         _, a, b, conductance = links[0]
-        return (b if a == node else a), 1.0 / conductance
+        far = b if a == node else a
+        # follow a second series element, such as the switch of a range-switched branch
+        beyond, more = series_resistor(circuit, far, capacitor, farads, 1) if depth == 0 else (far, 0.0)
+        return beyond, 1.0 / conductance + more
     return node, 0.0
 
 
@@ -210,6 +221,7 @@ def read_operating_point(path):
     circuit = SmallSignalCircuit()
     seen_elements = 0
     breaks = []
+    shunt = None
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
         if not line or line.startswith("*"):
@@ -223,6 +235,9 @@ def read_operating_point(path):
                 continue
             if kind == "output":
                 circuit.output = fields[1].lower()
+                continue
+            if kind == "shunt" and len(fields) == 2:
+                shunt = float(fields[1])
                 continue
             if kind == "break" and len(fields) == 3:
                 breaks.append((fields[1].lower(), fields[2].lower()))
@@ -248,6 +263,11 @@ def read_operating_point(path):
             raise OperatingPointError(f"{path.name}: a value is not finite")
     for load, drive in breaks:
         open_loop(circuit, load, drive)
+    if shunt is not None:
+        # the simulator's own shunt on every node, so the DC gains agree
+        nodes = {n for e in circuit.conductances + circuit.capacitances for n in e[1:3]}
+        for node in sorted(nodes - GROUND_NAMES):
+            circuit.add_resistor(f"shunt.{node}", node, "0", shunt)
     return circuit
 
 
@@ -271,6 +291,7 @@ def ground_quiet_nodes(circuit, share=1e-9):
     # loop, so they are grounded and their capacitances drop out of the estimate.
     if circuit.input is None or circuit.output is None:
         return []
+    drop_floating_nodes(circuit)
     g = circuit.freeze()
     excitation = np.zeros(g.shape[0])
     for _, op, om, ip, im, gm in circuit.transconductances:
@@ -292,3 +313,48 @@ def ground_quiet_nodes(circuit, share=1e-9):
              if reach[index] < share * reach.max() or seen[index] < share * seen.max()]
     circuit.grounded.update(quiet)
     return quiet
+
+
+def drop_floating_nodes(circuit):
+    # nodes with no DC path to ground once off switches are open leave with all their elements
+    links = {}
+    for name, a, b, _ in circuit.conductances:
+        if name.startswith("shunt."):
+            continue
+        links.setdefault(a, set()).add(b)
+        links.setdefault(b, set()).add(a)
+    for _, op, om, _, _, _ in circuit.transconductances:
+        links.setdefault(op, set()).add(om)
+        links.setdefault(om, set()).add(op)
+    anchored = set(GROUND_NAMES) | set(circuit.grounded)
+    frontier = list(anchored)
+    while frontier:
+        node = frontier.pop()
+        for other in links.get(node, ()):
+            if other not in anchored:
+                anchored.add(other)
+                frontier.append(other)
+    nodes = set(links) | {n for e in circuit.capacitances for n in e[1:3]}
+    floating = nodes - anchored
+    if floating:
+        circuit.conductances = [e for e in circuit.conductances if not floating & set(e[1:3])]
+        circuit.capacitances = [e for e in circuit.capacitances if not floating & set(e[1:3])]
+        circuit.transconductances = [e for e in circuit.transconductances if not floating & set(e[1:5])]
+    return sorted(floating)
+
+
+def loop_zeros(circuit):
+    # zeros of the capacitances left inside the loop, after quiet nodes are grounded
+    inside = [cap for cap in circuit.capacitances
+              if circuit.node(cap[1]) is not None and circuit.node(cap[2]) is not None]
+    names = {cap[0] for cap in inside}
+    return [(name, value) for name, value in estimate_zeros(circuit) if name in names]
+
+
+def effective_second_pole(second_pole, zeros):
+    # one pole that lags as the rest do near crossover: 1/p = 1/p2 + sum of 1/z, where a
+    # left-half-plane zero counts negative
+    lag = 1.0 / second_pole + sum(1.0 / value for _, value in zeros)
+    if lag <= 0:
+        raise OperatingPointError("the zeros lead more than the higher poles lag")
+    return 1.0 / lag

@@ -23,6 +23,9 @@ CORNERS = {
 # nets that the bench holds at AC ground through low impedances
 BENCH_GROUNDS = ["0", "vin", "sw", "pg", "range", "supply", "rangedrive", "pgdrive", "scale"]
 
+# the shunt that signoff/pucsen.toml gives every simulation
+SHUNT_OHMS = 1e10
+
 MOS_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdb", "csb"]
 KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 
@@ -117,7 +120,7 @@ def make_deck(loop, corner, gain, level, devices):
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param nominal_gain={gain}",
-        ".options method=gear reltol=1e-4 rshunt=1e10",
+        f".options method=gear reltol=1e-4 rshunt={SHUNT_OHMS:g}",
     ]
     control = [
         ".control",
@@ -157,6 +160,7 @@ def write_operating_point(out_path, loop, devices, values):
     lines = [f"* small-signal operating point of loop {loop}, written by pucsen/opextract.py",
              "ground " + " ".join(BENCH_GROUNDS),
              "break load " + ("drive" if loop == "vi" else "out"),
+             f"shunt {SHUNT_OHMS:g}",
              "r rbias ibias 0 10e6",
              "c cbias ibias 0 1e-12"]
 

@@ -94,3 +94,50 @@ def test_garbled_operating_point_fails():
 def test_missing_operating_point_fails(tmp_path):
     with pytest.raises(estimator.OperatingPointError, match="missing"):
         estimator.read_operating_point(tmp_path / "none.op")
+
+
+def test_effective_second_pole_counts_zeros():
+    # a left-half-plane zero at 200 MHz leads, so 100 MHz of lag becomes 200 MHz
+    assert estimator.effective_second_pole(100e6, [("cc", -200e6)]) == pytest.approx(200e6)
+    assert estimator.effective_second_pole(100e6, [("cgd", 100e6)]) == pytest.approx(50e6)
+    with pytest.raises(estimator.OperatingPointError):
+        estimator.effective_second_pole(100e6, [("cc", -50e6)])
+
+
+def test_opened_loop_grounds_what_it_cannot_reach(tmp_path):
+    # a two-stage loop opened at the second gate, with a bias node and an off branch beside it
+    text = "\n".join([
+        "ground vin",
+        "break load drive",
+        "g gm1 x 0 load 0 1e-4",
+        "r r1 x 0 1e6",
+        "g gm2 drive 0 x 0 1e-3",
+        "r r2 drive 0 1e5",
+        "c cc x drive 1e-12",
+        "c cload load 0 2e-13",
+        "r rbias bias 0 1e6",
+        "c cbias bias 0 1e-9",
+        "m mswitch branch 0 x 0 0 1e-12 0 0 0 0 0 0",
+        "c cbranch branch drive 1e-12",
+    ]) + "\n"
+    path = tmp_path / "loop.op"
+    path.write_text(text)
+    circuit = estimator.read_operating_point(path)
+    quiet = estimator.ground_quiet_nodes(circuit)
+    assert "bias" in quiet
+    assert all(cap[0] != "cbranch" for cap in circuit.capacitances)
+    # the load capacitance moved to the driver side of the break
+    assert ("cload", "drive", "0", 2e-13) in circuit.capacitances
+    poles, order = estimator.estimate_poles(circuit, count=1)
+    assert order == ["cc"]
+    assert poles[0] == pytest.approx(1 / (2 * math.pi * 1e-12 * (1e6 + 1e5 + 1e-3 * 1e6 * 1e5)), rel=0.05)
+
+
+def test_zero_through_nulling_resistor_and_switch():
+    circuit = miller_two_stage(1e-12)
+    circuit.capacitances = [c for c in circuit.capacitances if c[0] != "cc"]
+    circuit.add_resistor("rz", "y", "m", 3e3)
+    circuit.add_capacitor("cc", "m", "k", 1e-12)
+    circuit.add_resistor("rswitch", "k", "x", 1e3)
+    zeros = dict(estimator.estimate_zeros(circuit))
+    assert zeros["cc"] == pytest.approx(-1 / (2 * math.pi * 1e-12 * 3e3), rel=1e-6)
