@@ -33,9 +33,10 @@ lock:
 gmid:
 	$(PYTHON) design/gmid/sweep.py
 
-# compare the estimator's loop poles with ngspice at typical
+# compare the estimator's loop poles with ngspice at typical, then sweep the Miller capacitors
 estimate: lock
 	$(PYTHON) design/estimate/compare.py
+	$(PYTHON) design/estimate/place.py
 
 # run the block testbenches by hand, each in its own folder
 BLOCKS := $(wildcard benches/blocks/*.sp)

@@ -283,7 +283,7 @@ def post_psrr(folder):
     gain = nominal_gain()
     worst, residual = None, None
     for level in (10, 50, 90):
-        freq, (vin, vs, out) = read_wrdata(folder / f"psrr_{level}.dat", 3, complex_values=True)
+        freq, (vin, vs, out, pin) = read_wrdata(folder / f"psrr_{level}.dat", 4, complex_values=True)
         rejection = float(at_frequency(freq, 20 * np.log10(gain * np.abs(vin) / np.abs(out)),
                                        RIPPLE_HZ))
         sense = float(at_frequency(freq, 20 * np.log10(np.abs(vs) / np.abs(vin)), RIPPLE_HZ))
@@ -292,6 +292,7 @@ def post_psrr(folder):
         residual = sense if residual is None else max(residual, sense)
     report("psrr_db", worst)
     report("sense_ripple_db", residual)
+    report("pin_ripple_db", float(at_frequency(freq, 20 * np.log10(np.abs(pin) / np.abs(vin)), RIPPLE_HZ)))
 
 
 def post_supply(folder):

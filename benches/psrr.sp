@@ -43,7 +43,7 @@ foreach level 10 50 90
   reset
   ac dec 20 100k 100meg
   let sense = v(vin) - v(sw)
-  wrdata psrr_{$level}.dat v(vin) sense v(out)
+  wrdata psrr_{$level}.dat v(vin) sense v(out) v(ibias)
 end
 .endc
 .end

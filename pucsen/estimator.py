@@ -9,6 +9,7 @@ GROUND_NAMES = {"0", "gnd"}
 FLOATING_OHMS = 1e11
 OFF_SIEMENS = 1e-8
 TRIODE_SHARE = 0.05
+CLUSTER_SPAN = 10.0
 
 
 class OperatingPointError(Exception):
@@ -171,7 +172,10 @@ def estimate_poles(circuit, count=3):
         constants = [item for item in constants if item[0] > 0]
         if not constants:
             break
-        total = sum(tau for tau, _ in constants)
+        # time constants within a decade of the largest are coupled and add (Section 6.1);
+        # those further down have not started to shunt yet
+        largest = max(tau for tau, _ in constants)
+        total = sum(tau for tau, _ in constants if tau >= largest / CLUSTER_SPAN)
         poles.append(1.0 / (2 * math.pi * total))
         # the capacitor with the largest time constant shunts its resistance away
         _, dominant = max(constants, key=lambda item: item[0])
@@ -293,14 +297,7 @@ def ground_quiet_nodes(circuit, share=1e-9):
         return []
     drop_floating_nodes(circuit)
     g = circuit.freeze()
-    excitation = np.zeros(g.shape[0])
-    for _, op, om, ip, im, gm in circuit.transconductances:
-        sign = 1.0 if ip == circuit.input else -1.0 if im == circuit.input else 0.0
-        for node, direction in ((op, -1.0), (om, 1.0)):
-            index = circuit.node(node)
-            if sign and index is not None:
-                excitation[index] += direction * sign * gm
-    reach = np.abs(np.linalg.solve(g, excitation))
+    reach = np.abs(input_response(circuit, g))
     output = circuit.node(circuit.output)
     if output is None:
         raise OperatingPointError(f"loop output {circuit.output} is grounded")
@@ -313,6 +310,27 @@ def ground_quiet_nodes(circuit, share=1e-9):
              if reach[index] < share * reach.max() or seen[index] < share * seen.max()]
     circuit.grounded.update(quiet)
     return quiet
+
+
+def input_response(circuit, g):
+    # DC node voltages for 1 V at the loop input, which drives only transconductances
+    excitation = np.zeros(g.shape[0])
+    for _, op, om, ip, im, gm in circuit.transconductances:
+        sign = 1.0 if ip == circuit.input else -1.0 if im == circuit.input else 0.0
+        for node, direction in ((op, -1.0), (om, 1.0)):
+            index = circuit.node(node)
+            if sign and index is not None:
+                excitation[index] += direction * sign * gm
+    return np.linalg.solve(g, excitation)
+
+
+def dc_loop_gain(circuit):
+    # the loop gain is minus the driver's answer to the load side
+    g = circuit.freeze()
+    output = circuit.node(circuit.output)
+    if circuit.input is None or output is None:
+        raise OperatingPointError("the loop has no break")
+    return -float(input_response(circuit, g)[output])
 
 
 def drop_floating_nodes(circuit):
@@ -358,3 +376,32 @@ def effective_second_pole(second_pole, zeros):
     if lag <= 0:
         raise OperatingPointError("the zeros lead more than the higher poles lag")
     return 1.0 / lag
+
+
+def predicted_margin(circuit, count=3):
+    # loop gain rebuilt from the DC gain, the first estimated poles and the loop zeros below them
+    gain = dc_loop_gain(circuit)
+    if gain <= 1:
+        raise OperatingPointError(f"DC loop gain {gain:.3g} is not above 1")
+    poles, _ = estimate_poles(circuit, count=count)
+    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(poles)]
+
+    def loop_gain(freq):
+        s = 1j * freq
+        value = gain + 0j
+        for zero in zeros:
+            value *= 1 + s / -zero
+        for pole in poles:
+            value /= 1 + s / pole
+        return value
+
+    low, high = poles[0], 1e12
+    if abs(loop_gain(high)) >= 1:
+        raise OperatingPointError("loop gain stays above 1")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(middle)) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    phase = -sum(math.atan(crossover / pole) for pole in poles)
+    phase += sum(math.atan(crossover / -zero) for zero in zeros)
+    return crossover, 180.0 + math.degrees(phase)

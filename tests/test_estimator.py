@@ -141,3 +141,12 @@ def test_zero_through_nulling_resistor_and_switch():
     circuit.add_resistor("rswitch", "k", "x", 1e3)
     zeros = dict(estimator.estimate_zeros(circuit))
     assert zeros["cc"] == pytest.approx(-1 / (2 * math.pi * 1e-12 * 3e3), rel=1e-6)
+
+
+def test_predicted_margin_of_two_stage_miller():
+    circuit = miller_two_stage(1e-12)
+    circuit.input, circuit.output = "in", "y"
+    crossover, margin = estimator.predicted_margin(circuit, count=2)
+    # gain-bandwidth gm1 / Cc, and the second pole near gm2 / (C1 + C2) less the plain zero
+    assert crossover == pytest.approx(1e-4 / (2 * math.pi * 1e-12), rel=0.1)
+    assert 60 < margin < 90

@@ -147,8 +147,10 @@ def test_psrr_at_two_megahertz(tmp_path, monkeypatch, capsys):
         # OUT ripple grows with frequency, 24 V/V over 'leak' at 2 MHz
         out = leak * (freq / 2e6) * (1 + 0j)
         write_wrdata(tmp_path / f"psrr_{level}.dat", freq,
-                     [np.ones_like(freq) + 0j, 1e-4 * np.ones_like(freq) + 0j, out], True)
+                     [np.ones_like(freq) + 0j, 1e-4 * np.ones_like(freq) + 0j, out,
+                      0.01 * np.ones_like(freq) + 0j], True)
     measure.post_psrr(tmp_path)
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["psrr_db"]) == pytest.approx(20 * math.log10(24 / 0.30), abs=0.01)
     assert float(lines["sense_ripple_db"]) == pytest.approx(-80.0, abs=0.01)
+    assert float(lines["pin_ripple_db"]) == pytest.approx(-40.0, abs=0.01)

@@ -38,15 +38,21 @@ def ngspice_loop(loop, gain, level):
     return freq, measure.middlebrook(v_driver, v_load, i_driver)
 
 
-def simulated_poles(freq, loop_gain):
-    # First pole at the -3 dB point of the loop gain. Second pole from the phase left at
-    # crossover, which lumps every higher pole and zero into one, as the estimate does.
-    first = measure.bandwidth_hz(freq, loop_gain)
-    margin, crossover = measure.phase_margin_deg(freq, loop_gain)
+def second_from_margin(first, crossover, margin):
+    # the single pole that leaves this margin at crossover once the first pole is taken out
     lag = 180.0 - margin - math.degrees(math.atan(crossover / first))
     if not 0 < lag < 90:
-        return None, f"phase at crossover leaves {lag:.1f} degrees"
-    return [first, crossover / math.tan(math.radians(lag))], f"margin {margin:.1f} deg at {crossover / 1e6:.3g} MHz"
+        return math.nan
+    return crossover / math.tan(math.radians(lag))
+
+
+def simulated_poles(freq, loop_gain):
+    # First pole at the -3 dB point of the loop gain, second from the phase left at crossover,
+    # so that it lumps every higher pole and zero as the estimate's does.
+    first = measure.bandwidth_hz(freq, loop_gain)
+    margin, crossover = measure.phase_margin_deg(freq, loop_gain)
+    return [first, second_from_margin(first, crossover, margin)], \
+        f"margin {margin:.1f} deg at {crossover / 1e6:.3g} MHz"
 
 
 def main():
@@ -62,17 +68,17 @@ def main():
         circuit = estimator.read_operating_point(op_file)
         estimator.ground_quiet_nodes(circuit)
         estimate, order = estimator.estimate_poles(circuit, count=2)
-        zeros = estimator.loop_zeros(circuit)
-        estimate[1] = estimator.effective_second_pole(estimate[1], zeros)
-        for name, value in zeros:
-            print(f"  zero of {name}: {value / 1e6:+.4g} MHz (negative: left half plane)", flush=True)
+        crossover, margin = estimator.predicted_margin(circuit)
+        estimate[1] = second_from_margin(estimate[0], crossover, margin)
+        print(f"  estimate: crossover {crossover / 1e6:.3g} MHz, margin {margin:.1f} deg", flush=True)
         freq, loop_gain = ngspice_loop(loop, gain, level)
         simulated, fit = simulated_poles(freq, loop_gain)
         for index in range(2):
             row = {"loop": loop, "gain": f"{gain:g}", "level_pct": level, "case": label,
                    "pole": index + 1, "estimate_hz": f"{estimate[index]:.4g}",
-                   "shunted": order[index], "fit": fit}
-            if simulated is None:
+                   "shunted": order[index], "estimate_crossover_hz": f"{crossover:.4g}",
+                   "estimate_margin_deg": f"{margin:.1f}", "ngspice": fit}
+            if simulated is None or math.isnan(simulated[index]) or math.isnan(estimate[index]):
                 row.update(ngspice_hz="", error_pct="", within_aim="no")
                 print(f"  pole {index + 1}: estimate {estimate[index] / 1e6:.4g} MHz, ngspice {fit}",
                       flush=True)
@@ -82,7 +88,7 @@ def main():
                            within_aim="yes" if abs(ratio - 1) <= AIM else "no")
                 print(f"  pole {index + 1}: estimate {estimate[index] / 1e6:.4g} MHz, ngspice "
                       f"{simulated[index] / 1e6:.4g} MHz, {100 * (ratio - 1):+.1f}% "
-                      f"(shunted by {order[index]}; fit {fit})", flush=True)
+                      f"(shunted by {order[index]}; ngspice {fit})", flush=True)
             rows.append(row)
     path = ROOT / "design" / "estimate" / "comparison.csv"
     with open(path, "w", newline="") as handle:
