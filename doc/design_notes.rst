@@ -18,6 +18,15 @@ Phase margin of 22 degrees with one large nulling resistor
 Systematic offset from unequal pair drain voltages
    Without cascodes the drains of M1 and M2 differed by about 1.4 V, which through their output conductance gave about 3 mV of input offset (estimated from gds/ID). PMOS cascodes with a 20 kohm level shift from the pair gate now hold both drains at the same voltage.
 
+Supply rejection of 31.6 dB through the Miller capacitors
+   The first error amplifier drove the pass gate Y from an NMOS common-source stage, so its input D1 was ground-referenced while Y follows VIN. The Miller capacitors from Y to D1, and the junctions of the cascode at D1, carried the 2 MHz ripple into D1, and the loop could only cancel it with a pair error of 17 mV per volt (psrr at tt, x8: 31.6 dB). The gain stage is now a PMOS with its source at VIN, so D1, Y and the Miller capacitors all follow VIN. The least rejection over the corners is now 46.0 dB.
+
+Phase margin of 47 to 57 degrees after the PMOS gain stage
+   The PMOS gate adds about 65 fF at D1, which weakens the pole splitting. The stage now runs at 80 uA with larger Miller capacitors, and larger nulling resistors put their zeros near 80 MHz against the Y pole.
+
+Miller switch that could not pass D1
+   The x8 Miller branch was switched by an NMOS on RANGEB, which stops conducting once D1 sits near VIN - 0.8 V. It is now a PMOS with its gate on RANGE.
+
 Output buffer
 -------------
 
@@ -32,6 +41,27 @@ Margin lost to the load node's impedance
 
 Node name null
    A Miller midpoint named ``null`` coupled AC signal between separate buffer instances in one deck. The node was renamed, and no net is called ``null``.
+
+Sense switch and bias
+---------------------
+
+Node A lifted 0.36 V above VIN at the clamp break
+   A floats while both switches are open, so the channel charge of the breaking clamp lifted it. An 8.4 pF cmim from A to VIN now holds it.
+
+clamp_mid and the sense gate above VIN
+   A fast clamp break lifted clamp_mid 34 mV above VIN, and the SW turn-on edge coupled into the off sense gate and lifted it 0.14 V above VIN. The clamp driver was slowed (+13 mV left), and the sense switch got a split pull-up: a 100 um device breaks the switch and a 300 um device, turned on two inverters later, holds it off. A single strong pull-up had broken the switch in 0.1 ns and pushed A 0.3 V above VIN.
+
+Slow close of the sense switch at ss_hot
+   A first driver stage of 8u/1u made the close take 10 to 19 ns, and A followed SW down to 2.29 V at ss_hot. The stage is back at 32u/2u.
+
+IBN cascode out of saturation
+   A PMOS cascode on the IBN output left the pin cascode 0.18 V at ss_cold and fell out of saturation on the error amplifier's stacked diode (IBN node at 1.89 V). IBN is now a plain unit.
+
+VBP wire load to ground
+   Capacitance from VBP to ground set IBN's 2 MHz sensitivity near 9% per volt. The VBP wire load is taken to a VIN shield, and the pin cascode's gate filter grew from 1 to 1.9 pF.
+
+Device voltages above the momentary VIN
+   In the buck cycle the gate-driver nodes of pucsen_sense stood up to 0.12 V above VIN at the PG edges (ratio 1.044 at ss_cold, x24). Three attempts were recorded. A 48u pull-up for hold_drive in place of 16u brought the ratio to 1.033. A 0.3 pF capacitor from hold_drive to VIN brought it to 1.027, and that cell is the committed one. A 1 pF capacitor reached only 1.0271, because the worst point moved to the turn-on edge, where the package inductance dips VIN by 0.14 V under nodes that the drivers hold at the old VIN. The row stays open in signoff/pending.
 
 Benches
 -------
@@ -50,3 +80,12 @@ Supply bench operating point at VIN = 0 V
 
 Control vectors lost across reset
    Vectors made with ``let`` belong to the plot of their analysis and are gone after ``reset``, so a later ``op`` could not use the on-resistance found earlier. The benches keep such values in control variables with ``set``.
+
+Operating points lost to the first Newton step
+   With every node starting at 0 V, the 100 mA load current drove SW far below ground, the rppd models warned of voltages beyond their range, and some operating points failed even on ngspice's transient fallback (4 or 5 of the 60 mismatch runs). Each bench now sets a nodeset of VIN and SW near the on-state, and every run has a 10 Gohm shunt on each node, which removed every failure.
+
+Psrr read one frequency point
+   ``ac lin 2`` between 2 MHz and 2.001 MHz gave one row. The bench now sweeps 100 kHz to 100 MHz and takes the value at 2 MHz.
+
+Planted fault that moved only the pedestal
+   Crossing the sense-side tap switches leaves the gain at 8 and 24 and moves only the pedestal, which the tracking error takes from the off-time, so function_tt still passed (3.5% and 2.0%). The gain bench's offset sees it. The planted fault crosses the VIN-side tap switches instead, which gives each range the other's gain.
