@@ -5,6 +5,9 @@ CONFIG := signoff/pucsen.toml
 CORNER ?= tt
 GAIN ?= 8
 
+# one thread for each ngspice run
+export OMP_NUM_THREADS := 1
+
 .PHONY: all cycle test unit signoff gmid estimate blocks lock sim clean
 
 all: cycle

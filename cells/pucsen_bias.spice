@@ -4,26 +4,20 @@
 
 * Cascode gate divider
 * Filter the gate near 100 kHz, so the pin stays still against VIN ripple at 2 MHz.
-* 14 segments of 50u rhigh, 2.1 Mohm, keep the divider under 1 uA
-XDIVIDER_TOP VIN cascode_gate GND rhigh w=0.5u l=50u b=13
-* 9 segments, ratio 9/23 puts the gate near 1.3 V at 3.3 V
-XDIVIDER_BOTTOM cascode_gate GND GND rhigh w=0.5u l=50u b=8
-* 1.9 pF against the 0.8 Mohm divider source
-XFILTER cascode_gate GND cap_cmim w=36u l=36u
+XDIVIDER_TOP VIN cascode_gate GND rhigh w=0.5u l=50u b=13 $ 14 segments of 50u rhigh, 2.1 Mohm, keep the divider under 1 uA
+XDIVIDER_BOTTOM cascode_gate GND GND rhigh w=0.5u l=50u b=8 $ 9 segments, ratio 9/23 puts the gate near 1.3 V at 3.3 V
+XFILTER cascode_gate GND cap_cmim w=36u l=36u $ 1.9 pF against the 0.8 Mohm divider source
 
 * Pin cascode
 * Hold IBIAS one Vgs below the filtered gate, so the pin capacitance carries no VIN ripple.
-* gm/ID 15, 10 uA, L 1u
-XPIN_CASCODE VBP cascode_gate IBIAS GND sg13_hv_nmos w=20u l=1u ng=2
+XPIN_CASCODE VBP cascode_gate IBIAS GND sg13_hv_nmos w=20u l=1u ng=2 $ gm/ID 15, 10 uA, L 1u
 
 * Reference diode
-* unit mirror device, 10 uA at gm/ID 5
-XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1
+XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1 $ unit mirror device, 10 uA at gm/ID 5
 
 * IBN source
 * Leave the IBN unit without a cascode, because the error amplifier's cascoded diode sits up to 1.9 V and leaves no headroom for one.
-* unit mirror device, matches the diode
-XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1
+XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1 $ unit mirror device, matches the diode
 
 * Wire loads
 * Route VBP over a VIN shield, so most of its wire load returns to VIN and not to ground.

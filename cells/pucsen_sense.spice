@@ -4,60 +4,42 @@
 
 * Sense path
 * Tie the series well to the inner node, so the well stays reverse-biased when SW rings below ground.
-* 1000 um at L 0.45u gives 5.3 ohm at Vsg 3.3 V, half of the 12 ohm path budget
-XSENSE_SERIES SW GND sense_mid sense_mid sg13_hv_pmos w=1000u l=0.45u ng=100
-* same 1000 um, 5.3 ohm, so (Ib + Ik) Ron stays near 0.45 mV
-XSENSE_SWITCH A sense_gate sense_mid VIN sg13_hv_pmos w=1000u l=0.45u ng=100
+XSENSE_SERIES SW GND sense_mid sense_mid sg13_hv_pmos w=1000u l=0.45u ng=100 $ 1000 um at L 0.45u gives 5.3 ohm at Vsg 3.3 V, half of the 12 ohm path budget
+XSENSE_SWITCH A sense_gate sense_mid VIN sg13_hv_pmos w=1000u l=0.45u ng=100 $ same 1000 um, 5.3 ohm, so (Ib + Ik) Ron stays near 0.45 mV
 
 * Clamp path
 * Copy the sense path device for device, so the off-time pedestal equals the on-time zero.
-* copy of the sense series device for equal Ron
-XCLAMP_SERIES VIN GND clamp_mid clamp_mid sg13_hv_pmos w=1000u l=0.45u ng=100
-* copy of the sense switch for equal Ron
-XCLAMP_SWITCH A clamp_gate clamp_mid VIN sg13_hv_pmos w=1000u l=0.45u ng=100
+XCLAMP_SERIES VIN GND clamp_mid clamp_mid sg13_hv_pmos w=1000u l=0.45u ng=100 $ copy of the sense series device for equal Ron
+XCLAMP_SWITCH A clamp_gate clamp_mid VIN sg13_hv_pmos w=1000u l=0.45u ng=100 $ copy of the sense switch for equal Ron
 
 * Node A hold
 * Hold A to VIN while both switches are open, because each switch pushes its channel charge into A as it breaks.
-* 8.4 pF keeps the break kick near 0.2 V at most
-XHOLD A VIN cap_cmim w=75u l=75u
+XHOLD A VIN cap_cmim w=75u l=75u $ 8.4 pF keeps the break kick near 0.2 V at most
 
 * Sense switch driver
 * Trip the first stage low, so the sense switch closes late on a falling PG and opens early on a rising one.
-* 16:1 NMOS to PMOS width sets the trip point near 0.85 V
-XSENSE_LOW_N sense_drive PG GND GND sg13_hv_nmos w=32u l=0.45u ng=4
-* weak pull-up delays the make by about 3 ns
-XSENSE_LOW_P sense_drive PG VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
+XSENSE_LOW_N sense_drive PG GND GND sg13_hv_nmos w=32u l=0.45u ng=4 $ 16:1 NMOS to PMOS width sets the trip point near 0.85 V
+XSENSE_LOW_P sense_drive PG VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1 $ weak pull-up delays the make by about 3 ns
 
 * Split the pull-up, so a moderate device breaks the switch and a strong one holds it off once open.
 * A fast break pushes the channel charge into A and sense_mid, and a weak hold lets the SW edge lift the gate above VIN.
-* 20 mA pull-up opens the 2.2 pF switch gate in about 0.35 ns
-XSENSE_OUT_P sense_gate sense_drive VIN VIN sg13_hv_pmos w=100u l=0.45u ng=10
-* 5.5 mA pull-down closes the switch over about 1.5 ns
-XSENSE_OUT_N sense_gate sense_drive GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+XSENSE_OUT_P sense_gate sense_drive VIN VIN sg13_hv_pmos w=100u l=0.45u ng=10 $ 20 mA pull-up opens the 2.2 pF switch gate in about 0.35 ns
+XSENSE_OUT_N sense_gate sense_drive GND GND sg13_hv_nmos w=10u l=0.45u ng=1 $ 5.5 mA pull-down closes the switch over about 1.5 ns
 
 * Delay the hold device by two inverters after the break.
-* small first stage, loads sense_drive lightly
-XHOLD_DELAY1_N hold_delay sense_drive GND GND sg13_hv_nmos w=4u l=0.45u ng=1
-* 2:1 with the NMOS for a mid-rail trip point
-XHOLD_DELAY1_P hold_delay sense_drive VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1
-* 4.4 mA turns the hold device on in about 0.5 ns
-XHOLD_DELAY2_N hold_drive hold_delay GND GND sg13_hv_nmos w=8u l=0.45u ng=1
-* 9.6 mA turns the hold device off in about 0.3 ns, and holds hold_drive at VIN against the
-* kick of the 300u gate when sense_gate breaks
-XHOLD_DELAY2_P hold_drive hold_delay VIN VIN sg13_hv_pmos w=48u l=0.45u ng=6
-* 60 mA hold keeps the off-state gate near VIN through the SW edge
-XSENSE_HOLD_P sense_gate hold_drive VIN VIN sg13_hv_pmos w=300u l=0.45u ng=30
+XHOLD_DELAY1_N hold_delay sense_drive GND GND sg13_hv_nmos w=4u l=0.45u ng=1 $ small first stage, loads sense_drive lightly
+XHOLD_DELAY1_P hold_delay sense_drive VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1 $ 2:1 with the NMOS for a mid-rail trip point
+XHOLD_DELAY2_N hold_drive hold_delay GND GND sg13_hv_nmos w=8u l=0.45u ng=1 $ 4.4 mA turns the hold device on in about 0.5 ns
+XHOLD_DELAY2_P hold_drive hold_delay VIN VIN sg13_hv_pmos w=48u l=0.45u ng=6 $ 9.6 mA turns the hold device off in about 0.3 ns and holds hold_drive against the kick of the 300u gate
+XSENSE_HOLD_P sense_gate hold_drive VIN VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ 60 mA hold keeps the off-state gate near VIN through the SW edge
 * Tie hold_drive to VIN with 0.3 pF, so the break edge on the 300u drain cannot kick it above VIN.
-* four times the hold device's gate-drain capacitance
-XHOLD_BYPASS hold_drive VIN cap_cmim w=14u l=14u
+XHOLD_BYPASS hold_drive VIN cap_cmim w=14u l=14u $ four times the gate-drain capacitance of the hold device
 
 * Clamp driver
 * Use one inverter that trips high, so the clamp opens early on a falling PG and closes late on a rising one.
 * Open the clamp in about 1 ns, because a faster edge lifts clamp_mid above VIN through the gate charge.
-* 6 mA pull-up, 30:1 with the pull-down for a 2.2 V trip point
-XCLAMP_DRIVE_P clamp_gate PG VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3
-* 0.55 mA pull-down closes the clamp over about 6 ns
-XCLAMP_DRIVE_N clamp_gate PG GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+XCLAMP_DRIVE_P clamp_gate PG VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3 $ 6 mA pull-up, 30:1 with the pull-down for a 2.2 V trip point
+XCLAMP_DRIVE_N clamp_gate PG GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ 0.55 mA pull-down closes the clamp over about 6 ns
 
 * Wire loads
 XC_VIN VIN GND cparasitic c=20f
