@@ -292,7 +292,9 @@ def post_psrr(folder):
         residual = sense if residual is None else max(residual, sense)
     report("psrr_db", worst)
     report("sense_ripple_db", residual)
-    report("pin_ripple_db", float(at_frequency(freq, 20 * np.log10(np.abs(pin) / np.abs(vin)), RIPPLE_HZ)))
+    pin_ripple = float(at_frequency(freq, 20 * np.log10(np.abs(pin) / np.abs(vin)), RIPPLE_HZ))
+    report("pin_ripple_db", pin_ripple)
+    report("pin_rejection_db", -pin_ripple)
 
 
 def post_supply(folder):

@@ -154,3 +154,4 @@ def test_psrr_at_two_megahertz(tmp_path, monkeypatch, capsys):
     assert float(lines["psrr_db"]) == pytest.approx(20 * math.log10(24 / 0.30), abs=0.01)
     assert float(lines["sense_ripple_db"]) == pytest.approx(-80.0, abs=0.01)
     assert float(lines["pin_ripple_db"]) == pytest.approx(-40.0, abs=0.01)
+    assert float(lines["pin_rejection_db"]) == pytest.approx(40.0, abs=0.01)
