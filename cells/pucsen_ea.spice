@@ -33,6 +33,7 @@ XCMILLER8 MILLER8 MILLER_SWITCH cap_cmim w=8.5u l=8.5u $ 110 fF more in x8
 XSWMILLER MILLER_SWITCH RANGE D1 VIN sg13_hv_pmos w=32u l=0.5u ng=4 $ 300 ohm at tt, small beside the nulling resistor
 
 * Wire loads
+* No device here uses VBP or RANGEB, so the cell draws no wire for them.
 XC_D1 D1 GND cparasitic c=5f
 XC_D2 D2 GND cparasitic c=5f
 XC_BP BP GND cparasitic c=5f
@@ -43,11 +44,9 @@ XC_SINK1_LOW SINK1_LOW GND cparasitic c=2f
 XC_SINK2_LOW SINK2_LOW GND cparasitic c=2f
 XC_IK_LOW IK_LOW GND cparasitic c=3f
 XC_LOAD_LOW LOAD_LOW GND cparasitic c=3f
-XC_VBP VBP GND cparasitic c=5f
 XC_MILLER24 MILLER24 GND cparasitic c=3f
 XC_MILLER8 MILLER8 GND cparasitic c=3f
 XC_MILLER_SWITCH MILLER_SWITCH GND cparasitic c=3f
 XC_RANGE RANGE GND cparasitic c=2f
-XC_RANGEB RANGEB GND cparasitic c=3f
 
 .ends pucsen_ea
