@@ -71,4 +71,4 @@ The plan was reviewed before any circuit was designed, and a second set of cases
      - A PMOS cascode with its drain at IBIAS cannot hold the pin, so the pin follows VIN and the 1 pF bench capacitance modulates the pedestal (26.5 dB at x8).
      - serious
      - Fixed. An NMOS cascode has its source at IBIAS and its drain at the PMOS mirror diode, and its gate sits on an rhigh divider from VIN filtered by 1.9 pF to ground.
-     - psrr at ff_hot, x8: the pin carries -31.2 dB of the VIN ripple, and rejection is 46.0 dB, the least of every corner. The project's own row bias_pin_rejection holds the pin at 20 dB or more at every corner (least 31.2 dB).
+     - psrr at ff_hot, x8: the pin carries -31.3 dB of the VIN ripple, and rejection is 46.0 dB, the least of every corner. The project's own row bias_pin_rejection holds the pin at 20 dB or more at every corner (least 31.3 dB).

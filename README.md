@@ -44,7 +44,7 @@ The figures below come from `signoff run signoff/pucsen.toml` on the transistor-
 | Tracking in a buck cycle, tt | at most 5% | 1.34% | tt, x24 | met |
 | Tracking in a buck cycle | at most 5% | 1.77% | ss_hot, x24 | met |
 | Model bandwidth against transistors | within 15% | | | pending, no model yet |
-| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 31.2 dB | ff_hot | met |
+| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 31.3 dB | ff_hot | met |
 | Sense-block device voltage over VIN (own row) | at most 1 | 1.027 | ss_cold, x24 | pending |
 
 Open items are listed in `signoff/pending`, which CI prints. The review of the plan and the runs that cover it are in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, and the pole and zero estimator with its comparison against ngspice in `doc/estimator.rst`.
