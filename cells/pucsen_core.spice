@@ -14,21 +14,25 @@ XRSENSE3 MID_SENSE BP GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
 
 * Tap switches
 * Each switch carries only the pair current, so its drop is matched and costs no gain.
-XSW24 S1 RANGEB T1 VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
-XSW8 S1 RANGE B VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
+XSW24 S1_TAP RANGEB T1 VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
+XSW8 S1_TAP RANGE B VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
 XSW24_SENSE S2 RANGEB T1_SENSE VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW24
 XSW8_SENSE S2 RANGE BP VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW8
 
+* Sense path replica
+* Drop (Ib + Ik) Ron of the sense path in the VIN-side branch too, scaled by Ib / (Ib + Ik), so the sense path's drop leaves no mean offset.
+XREPLICA S1 GND S1_TAP VIN sg13_hv_pmos w=120u l=0.45u ng=12 $ 500 um of series sense path times 10 / 41.25, about 45 ohm at tt
+
 * Common-gate pair
 * The sense side is the diode, so S1 reaches D1 without inversion and the loop through the inverting gain stage is negative.
-XM1 CASCODE_VIN PAIR_GATE S1 VIN sg13_hv_pmos w=40u l=1u ng=4 $ gm/ID 12 at 10 uA, 40 um2 for offset
+XM1 CASCODE_VIN PAIR_GATE S1 VIN sg13_hv_pmos w=40u l=1u ng=4 $ gm/ID 14 at 10 uA, 80 um2 for the 4 mV offset stretch
 XM2 CASCODE_SENSE PAIR_GATE S2 VIN sg13_hv_pmos w=40u l=1u ng=4 $ matches XM1
 
 * Pair cascodes
 * Both cascode gates sit one resistor drop below the pair gate, so M1 and M2 see the same source-drain voltage and D1 does not set the offset.
 XMC1 D1 D2 CASCODE_VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ gm/ID 15 at 10 uA, low Vsg for pair headroom
 XMC2 PAIR_GATE D2 CASCODE_SENSE VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ matches XMC1
-XRSHIFT PAIR_GATE D2 GND rppd w=1u l=19u b=3 $ 20 kohm, 0.2 V at 10 uA
+XRSHIFT PAIR_GATE D2 GND rppd w=1u l=19u b=6 $ 35 kohm, 0.35 V at 10 uA, splits the headroom of M1 and MC2 at ff_hot
 
 * Pass device
 XMPASS L Y B VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ gm/ID 8 to 13 over 31 to 131 uA, short for the gate pole
@@ -72,6 +76,7 @@ XC_T1_SENSE T1_SENSE GND cparasitic c=5f
 XC_MID_SENSE MID_SENSE GND cparasitic c=3f
 XC_BP BP GND cparasitic c=10f
 XC_S1 S1 GND cparasitic c=10f
+XC_S1_TAP S1_TAP GND cparasitic c=5f
 XC_S2 S2 GND cparasitic c=10f
 XC_PAIR_GATE PAIR_GATE GND cparasitic c=8f
 XC_CASCODE_VIN CASCODE_VIN GND cparasitic c=3f
