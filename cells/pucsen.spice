@@ -15,9 +15,9 @@ xloops VIN SW PG RANGE IBIAS OUT GND Y Y OUT pucsen_loops
 * blocks
 xsense VIN SW PG A GND pucsen_sense
 xcore VIN A BP D1 D2 Y L RANGE RANGEB GND pucsen_core
-xea VIN D1 D2 BP Y_DRIVE RANGE RANGEB VBP IBN GND pucsen_ea
+xea VIN D1 D2 BP Y_DRIVE RANGE RANGEB IBN IBG GND pucsen_ea
 xbuffer VIN L FEEDBACK OUT VBP GND pucsen_buffer
-xbias VIN IBIAS VBP IBN GND pucsen_bias
+xbias VIN IBIAS VBP IBN IBG GND pucsen_bias
 
 * wire loads between blocks
 * A and BP run from the sense block along the resistor array, about 60 um of Metal2 each
@@ -33,6 +33,7 @@ xwire_rangeb RANGEB GND cparasitic c=5f
 * VBP runs over a VIN shield, so its wire load is to VIN
 xwire_vbp VBP VIN cparasitic c=20f
 xwire_ibn IBN GND cparasitic c=6f
+xwire_ibg IBG GND cparasitic c=6f
 xwire_pg PG GND cparasitic c=8f
 xwire_ibias IBIAS GND cparasitic c=10f
 

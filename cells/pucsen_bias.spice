@@ -1,23 +1,27 @@
 * pucsen_bias: bias mirror and pin cascode
 
-.subckt pucsen_bias VIN IBIAS VBP IBN GND
+.subckt pucsen_bias VIN IBIAS VBP IBN IBG GND
 
 * Cascode gate divider
 * Filter the gate near 100 kHz, so the pin stays still against VIN ripple at 2 MHz.
-XDIVIDER_TOP VIN cascode_gate GND rhigh w=0.5u l=50u b=13 $ 14 segments of 50u rhigh, 2.1 Mohm, keep the divider under 1 uA
-XDIVIDER_BOTTOM cascode_gate GND GND rhigh w=0.5u l=50u b=8 $ 9 segments, ratio 9/23 puts the gate near 1.3 V at 3.3 V
-XFILTER cascode_gate GND cap_cmim w=36u l=36u $ 1.9 pF against the 0.8 Mohm divider source
+XDIVIDER_TOP VIN cascode_gate GND rhigh w=0.5u l=50u b=10 $ 11 segments of 50u rhigh, 1.65 Mohm, keeps the divider under 1 uA
+XDIVIDER_BOTTOM cascode_gate GND GND rhigh w=0.5u l=50u b=11 $ 12 segments, ratio 12/23 puts the gate near 1.57 V at 3.0 V and the pin above 0.6 V
+XFILTER cascode_gate GND cap_cmim w=36u l=36u $ 1.9 pF against the 0.86 Mohm divider source
 
 * Pin cascode
 * Hold IBIAS one Vgs below the filtered gate, so the pin capacitance carries no VIN ripple.
 XPIN_CASCODE VBP cascode_gate IBIAS GND sg13_hv_nmos w=20u l=1u ng=2 $ gm/ID 15, 10 uA, L 1u
 
 * Reference diode
-XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1 $ unit mirror device, 10 uA at gm/ID 5
+XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ 36 um2, so the IBN copy adds under 0.15 mV of offset
 
 * IBN source
 * Leave the IBN unit without a cascode, because the error amplifier's cascoded diode sits up to 1.9 V and leaves no headroom for one.
-XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1 $ unit mirror device, matches the diode
+XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ matches the diode, 10 uA to the precision sinks
+
+* IBG source
+* Feed the gain stage's load from a line of its own, so the swing on Y does not kick the precision sinks.
+XIBG_UNIT IBG VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ copy of the IBN unit, 10 uA
 
 * Wire loads
 * Route VBP over a VIN shield, so most of its wire load returns to VIN and not to ground.
@@ -26,6 +30,7 @@ XC_IBIAS IBIAS GND cparasitic c=20f
 XC_VBP VBP GND cparasitic c=20f
 XC_VBP_SHIELD VBP VIN cparasitic c=30f
 XC_IBN IBN GND cparasitic c=30f
+XC_IBG IBG GND cparasitic c=30f
 XC_CASCODE_GATE cascode_gate GND cparasitic c=5f
 
 .ends pucsen_bias

@@ -1,45 +1,58 @@
 * pucsen_ea: error amplifier loads and gain stage
 
-.subckt pucsen_ea VIN D1 D2 BP Y RANGE RANGEB VBP IBN GND
+.subckt pucsen_ea VIN D1 D2 BP Y RANGE RANGEB IBN IBG GND
 
 * Reference diode stack
-XMREF IBN_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ 8 units of 1.25 uA, gm/ID 7.6 for mirror matching
+XMREF IBN_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ 8 units of 1.25 uA, L 8u for gm/ID near 5 and 128 um2
 XMREF_CASCODE IBN IBN IBN_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, sets the cascode gates
 
 * Pair loads
-XMSINK1 SINK1_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ 10 uA, 64 um2 for offset
+XMSINK1 SINK1_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ 10 uA, 128 um2 at gm/ID 5, about 0.25 mV of offset
 XMSINK1_CASCODE D1 IBN SINK1_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ holds XMSINK1 at the diode voltage
-XMSINK2 SINK2_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ matches XMSINK1
+XMSINK2 SINK2_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ matches XMSINK1
 XMSINK2_CASCODE D2 IBN SINK2_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ matches XMSINK1_CASCODE
 
 * Pedestal sink
-XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=50u l=4u ng=25 $ 25 units, 31.25 uA
+XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=50u l=8u ng=25 $ 25 units, 31.25 uA
 XMIK_CASCODE BP IBN IK_LOW GND sg13_hv_nmos w=50u l=1u ng=25 $ 25 units, output resistance for Ik against VIN
 
 * Gain stage
 * The stage is referred to VIN, so D1, Y and the Miller capacitors all follow VIN ripple and inject no current into D1.
 XMGAIN Y D1 VIN VIN sg13_hv_pmos w=48u l=0.5u ng=8 $ gm/ID 8 at 80 uA, short for a small gate load on D1
-XMGAIN_LOAD LOAD_LOW IBN_LOW GND GND sg13_hv_nmos w=128u l=4u ng=64 $ 64 units, 80 uA
-XMGAIN_LOAD_CASCODE Y IBN LOAD_LOW GND sg13_hv_nmos w=128u l=1u ng=64 $ 64 units, holds XMGAIN_LOAD at the diode voltage
+XMGAIN_LOAD LOAD_LOW IBG_LOW GND GND sg13_hv_nmos w=128u l=4u ng=64 $ 64 units, 80 uA
+XMGAIN_LOAD_CASCODE Y IBG LOAD_LOW GND sg13_hv_nmos w=128u l=1u ng=64 $ 64 units, holds XMGAIN_LOAD at the diode voltage
+
+* Gain stage bias line
+XMREF_GAIN IBG_LOW IBG_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ 8 units of 1.25 uA, sets the load's 1:8
+XMREF_GAIN_CASCODE IBG IBG IBG_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, sets the load cascode gate
 
 * Miller compensation
 * Add the second branch in x8, where the loop factor is about three times higher.
 * Give each branch its own nulling resistor, because both zeros sit near 80 MHz to cancel the Y pole, which the gain stage's gate load on D1 keeps low.
 XRNULL24 Y MILLER24 GND rppd w=1u l=120u b=0 $ 31 kohm, zero near 80 MHz against the Y pole
-XCMILLER24 MILLER24 D1 cap_cmim w=6.75u l=6.75u $ 70 fF, 64 degrees at the highest x24 loop factor
+XCMILLER24 MILLER24 D1 cap_cmim w=7.25u l=7.25u $ 80 fF, 60 degrees at the highest x24 loop factor at ss_cold
 XRNULL8 Y MILLER8 GND rppd w=1u l=70u b=0 $ 18 kohm, same zero as the x24 branch
 XCMILLER8 MILLER8 MILLER_SWITCH cap_cmim w=8.5u l=8.5u $ 110 fF more in x8
-* MILLER_SWITCH floats in x24 and is held only by the switch junctions, so expect a short step on D1 when the range changes.
-XSWMILLER MILLER_SWITCH RANGE D1 VIN sg13_hv_pmos w=32u l=0.5u ng=4 $ 300 ohm at tt, small beside the nulling resistor
+XSWMILLER MILLER_SWITCH RANGE D1 VIN sg13_hv_pmos w=8u l=0.5u ng=1 $ 1.2 kohm at tt, small beside the nulling resistor, and little channel charge
+* Cancel the switch's gate charge on D1 with a half-size device on RANGEB, because D1 is the high-impedance node.
+XSWMILLER_DUMMY D1 RANGEB D1 VIN sg13_hv_pmos w=4u l=0.5u ng=1 $ half of XSWMILLER, shorted
+* Hold the switched plate at a copy of D1's level in x24, so closing the switch dumps no charge into D1.
+* The hold must not touch D1 itself, because every femtofarad on D1 costs phase margin.
+XMILLER_HOLD MILLER_SWITCH RANGEB D1_COPY VIN sg13_hv_pmos w=0.5u l=4u ng=1 $ about 0.3 Mohm, light on Y at the crossover, 40 ns to follow D1
+XD1_COPY D1_COPY D1_COPY VIN VIN sg13_hv_pmos w=6u l=0.5u ng=1 $ one eighth of XMGAIN at one eighth of its current, so D1_COPY sits at D1's level
+XD1_COPY_SINK D1_COPY_LOW IBG_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ 8 units, 10 uA
+XD1_COPY_CASCODE D1_COPY IBG D1_COPY_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ matches the load cascode
 
 * Wire loads
-* No device here uses VBP or RANGEB, so the cell draws no wire for them.
 XC_D1 D1 GND cparasitic c=5f
 XC_D2 D2 GND cparasitic c=5f
 XC_BP BP GND cparasitic c=5f
 XC_Y Y GND cparasitic c=8f
 XC_IBN IBN GND cparasitic c=5f
 XC_IBN_LOW IBN_LOW GND cparasitic c=8f
+XC_IBG IBG GND cparasitic c=5f
+XC_IBG_LOW IBG_LOW GND cparasitic c=5f
+XC_RANGEB RANGEB GND cparasitic c=2f
 XC_SINK1_LOW SINK1_LOW GND cparasitic c=2f
 XC_SINK2_LOW SINK2_LOW GND cparasitic c=2f
 XC_IK_LOW IK_LOW GND cparasitic c=3f
@@ -47,6 +60,7 @@ XC_LOAD_LOW LOAD_LOW GND cparasitic c=3f
 XC_MILLER24 MILLER24 GND cparasitic c=3f
 XC_MILLER8 MILLER8 GND cparasitic c=3f
 XC_MILLER_SWITCH MILLER_SWITCH GND cparasitic c=3f
+XC_D1_COPY D1_COPY GND cparasitic c=2f
 XC_RANGE RANGE GND cparasitic c=2f
 
 .ends pucsen_ea
