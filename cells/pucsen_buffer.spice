@@ -8,8 +8,8 @@ XTAIL tail VBP VIN VIN sg13_hv_pmos w=16u l=1u ng=4 $ 4 VBP units, 40 uA for sle
 * input pair
 * Tie the pair's well to its sources. With the well at VIN, ripple at 2 MHz reaches OUT
 * at only -48 dB through the 9.6 kohm load node, against -85 dB here.
-XINPUT first INP tail tail sg13_hv_pmos w=60u l=0.5u ng=6 $ gm/ID 14, 20 uA, 30 um2 for offset
-XFEEDBACK diode FEEDBACK tail tail sg13_hv_pmos w=60u l=0.5u ng=6 $ matched to XINPUT
+XINPUT first INP tail tail sg13_hv_pmos w=40u l=1u ng=4 $ gm/ID 12, 20 uA, 40 um2, higher Vsg for 100 mV of headroom at 0.27 V
+XFEEDBACK diode FEEDBACK tail tail sg13_hv_pmos w=40u l=1u ng=4 $ matched to XINPUT
 
 * mirror load
 XDIODE diode diode GND GND sg13_hv_nmos w=40u l=1.5u ng=4 $ gm/ID 12, 20 uA, 60 um2 for offset, low Vgs for pair headroom at 0.25 V
@@ -24,7 +24,7 @@ XLOAD OUT VBP VIN VIN sg13_hv_pmos w=44u l=1u ng=11 $ 11 VBP units, 110 uA, sets
 * miller compensation
 XNULL first miller GND rppd w=1u l=6u b=0 $ 1.6 kohm, three times 1/gm of the driver, zero in the left half plane
 * Keep the bottom plate on OUT, where its parasitic adds to the load.
-XCOMP miller OUT cap_cmim w=24u l=24u $ 0.87 pF, closed-loop bandwidth above 40 MHz at ss_hot
+XCOMP miller OUT cap_cmim w=21.5u l=21.5u $ 0.7 pF, 63 degrees at ff_hot with the 40u/1u pair, chain bandwidth 17 MHz at ss_hot
 
 * wire loads
 XCVIN VIN GND cparasitic c=10f

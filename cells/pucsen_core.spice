@@ -32,7 +32,7 @@ XM2 CASCODE_SENSE PAIR_GATE S2 VIN sg13_hv_pmos w=40u l=1u ng=4 $ matches XM1
 * Both cascode gates sit one resistor drop below the pair gate, so M1 and M2 see the same source-drain voltage and D1 does not set the offset.
 XMC1 D1 D2 CASCODE_VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ gm/ID 15 at 10 uA, low Vsg for pair headroom
 XMC2 PAIR_GATE D2 CASCODE_SENSE VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ matches XMC1
-XRSHIFT PAIR_GATE D2 GND rppd w=1u l=19u b=6 $ 35 kohm, 0.35 V at 10 uA, splits the headroom of M1 and MC2 at ff_hot
+XRSHIFT PAIR_GATE D2 GND rppd w=1u l=18u b=6 $ 33 kohm, 0.33 V at 10 uA, leaves M1 and MC2 100 mV each over both passive corners at ff_hot
 
 * Pass device
 XMPASS L Y B VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ gm/ID 8 to 13 over 31 to 131 uA, short for the gate pole

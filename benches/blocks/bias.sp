@@ -18,14 +18,18 @@ CSINK ibias 0 1p
 
 * Error amplifier reference stack
 VIBN ibn ibn_diode 0
-XEA_REF ibn_low ibn_low 0 0 sg13_hv_nmos w=16u l=4u ng=8
-XEA_REF_CASCODE ibn_diode ibn_diode ibn_low 0 sg13_hv_nmos w=16u l=1u ng=8
+XEA_REF ibn_low ibn_low 0 0 sg13_hv_nmos w=16u l=8u ng=8 $ copy of the error amplifier's reference diode
+XEA_REF_CASCODE ibn_diode ibn_diode ibn_low 0 sg13_hv_nmos w=16u l=1u ng=8 $ copy of its cascode diode
+
+* Gain stage line load
+XEA_GAIN_REF ibg_low ibg_low 0 0 sg13_hv_nmos w=16u l=4u ng=8 $ copy of the gain line's reference diode
+XEA_GAIN_REF_CASCODE ibg ibg ibg_low 0 sg13_hv_nmos w=16u l=1u ng=8 $ copy of its cascode diode
 
 * VBP probe unit
 VPROBE probe_drain 0 0
 XPROBE probe_drain vbp vin vin sg13_hv_pmos w=4u l=1u ng=1
 
-XDUT vin ibias vbp ibn 0 pucsen_bias
+XDUT vin ibias vbp ibn ibg 0 pucsen_bias
 
 .control
 set num_threads=1

@@ -17,14 +17,13 @@ VSENSE VIN A DC 0.12
 * Loop under test
 * Break the loop at the pass gate, with the gain stage on Y and the pass device on Y_CORE.
 XCORE VIN A BP D1 D2 Y_CORE L RANGE RANGEB 0 pucsen_core
-XEA VIN D1 D2 BP Y RANGE RANGEB VBP IBN 0 pucsen_ea
+XEA VIN D1 D2 BP Y RANGE RANGEB IBN IBG 0 pucsen_ea
 VINJECT Y_CORE Y DC 0 AC 1
 IINJECT 0 Y_CORE DC 0 AC 0
 
 * Bias lines
-XVBP VBP VBP VIN VIN sg13_hv_pmos w=4u l=1u ng=1 $ one VBP unit
-IVBP VBP 0 10u
 IIBN VIN IBN 10u
+IIBG VIN IBG 10u
 
 * Buffer input load
 XBUFFER_INPUT VIN L VIN VIN sg13_hv_pmos w=20u l=1u ng=1 $ buffer input pair gate
