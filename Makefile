@@ -36,10 +36,11 @@ lock:
 gmid:
 	$(PYTHON) design/gmid/sweep.py
 
-# compare the estimator's loop poles with ngspice at typical, then sweep the Miller capacitors
+# compare the estimator's loop poles with ngspice at typical, then place the compensation
+ESTIMATE_OUT ?= build/estimate
 estimate: lock
-	$(PYTHON) design/estimate/compare.py
-	$(PYTHON) design/estimate/place.py
+	$(PYTHON) design/estimate/compare.py --out $(ESTIMATE_OUT)
+	$(PYTHON) design/estimate/place.py --out $(ESTIMATE_OUT)
 
 # run the block testbenches by hand, each in its own folder
 BLOCKS := $(wildcard benches/blocks/*.sp)

@@ -6,10 +6,13 @@ import pathlib
 import numpy as np
 
 GROUND_NAMES = {"0", "gnd"}
-FLOATING_OHMS = 1e11
 OFF_SIEMENS = 1e-8
 TRIODE_SHARE = 0.05
-CLUSTER_SPAN = 10.0
+WIRE_SHARE = 0.99
+WIRE_HZ = 1e9
+# poles in the rebuilt loop gain, the count whose margins came closest to the loop benches
+MARGIN_POLES = 4
+SPARE_SHARE = 1e-6
 
 
 class OperatingPointError(Exception):
@@ -96,26 +99,14 @@ class SmallSignalCircuit:
                         g[out, control] += sign_out * sign_in * value
         return g
 
-    def resistance_seen(self, g, a, b, shorted):
-        # driving-point resistance between a and b with the capacitors in shorted as wires
-        size = g.shape[0]
-        matrix = g.copy()
-        big = 1e6 * max(1.0, np.abs(g).max())
-        for _, x, y, _ in shorted:
-            stamp(matrix, self.node(x), self.node(y), big)
-        current = np.zeros(size)
-        ia, ib = self.node(a), self.node(b)
-        if ia is not None:
-            current[ia] += 1.0
-        if ib is not None:
-            current[ib] -= 1.0
-        try:
-            voltage = np.linalg.solve(matrix, current)
-        except np.linalg.LinAlgError:
-            return math.inf
-        va = voltage[ia] if ia is not None else 0.0
-        vb = voltage[ib] if ib is not None else 0.0
-        return abs(va - vb)
+    def capacitance_matrix(self):
+        c = np.zeros((len(self.nodes), len(self.nodes)))
+        for _, a, b, value in self.capacitances:
+            stamp(c, self.node(a), self.node(b), value)
+        return c
+
+    def name_of(self, index):
+        return next(name for name, number in self.nodes.items() if number == index)
 
 
 def stamp(matrix, a, b, value):
@@ -156,32 +147,85 @@ def dominant_term_roots(coefficients):
 
 # Recursive transformation
 
-def estimate_poles(circuit, count=3):
-    g = circuit.freeze()
-    shorted = []
-    poles = []
-    remaining = list(circuit.capacitances)
-    for _ in range(count):
-        constants = []
-        for cap in remaining:
-            _, a, b, value = cap
-            resistance = circuit.resistance_seen(g, a, b, shorted)
-            # a capacitor held only through an open switch forms a doublet, not a pole
-            if math.isfinite(resistance) and resistance < FLOATING_OHMS:
-                constants.append((resistance * value, cap))
-        constants = [item for item in constants if item[0] > 0]
-        if not constants:
+def shunt_circuit(g, c, shunted, kept):
+    # Past its pole a shunted node is held by its capacitors alone, so its conductances are
+    # dropped and its voltage is the capacitive divider of the kept nodes. Substituting that
+    # divider merges the capacitances and turns every current into the node's neighbours into
+    # a conductance on the kept nodes (the capacitively divided gm).
+    if not shunted:
+        return g.copy(), c.copy()
+    divider = -np.linalg.solve(c[np.ix_(shunted, shunted)], c[np.ix_(shunted, kept)])
+    g_kept = g[np.ix_(kept, kept)] + g[np.ix_(kept, shunted)] @ divider
+    c_kept = c[np.ix_(kept, kept)] + c[np.ix_(kept, shunted)] @ divider
+    return g_kept, c_kept
+
+
+def node_time_constants(g, c):
+    # R_k C_k of every node, with each cross capacitance split by the low-frequency gain from
+    # that node: injecting at node k gives v = G^-1 e_k, so C_k v_k = (C G^-1)_kk
+    try:
+        resistance = np.linalg.inv(g)
+    except np.linalg.LinAlgError:
+        raise OperatingPointError("a kept node has no resistive path once the shunted nodes are removed")
+    return np.diag(c @ resistance).copy(), np.diag(resistance).copy()
+
+
+def wired_nodes(circuit, g, c):
+    # A conductance that carries nearly all of the conductance at both of its nodes, and whose
+    # corner with their capacitances lies above WIRE_HZ (a switch in triode between two
+    # high-impedance nodes), is a wire in the shunt circuit, so its nodes are merged. Shunting
+    # one of them alone would cut the wire along with the node's own resistance.
+    size = g.shape[0]
+    group = list(range(size))
+
+    def root(k):
+        while group[k] != k:
+            k = group[k]
+        return k
+
+    for a in range(size):
+        for b in range(a + 1, size):
+            link = min(-g[a, b], -g[b, a])
+            if link <= 0 or link < WIRE_SHARE * g[a, a] or link < WIRE_SHARE * g[b, b]:
+                continue
+            series = c[a, a] * c[b, b] / (c[a, a] + c[b, b]) if c[a, a] + c[b, b] > 0 else 0.0
+            if link >= 2 * math.pi * WIRE_HZ * series:
+                group[root(b)] = root(a)
+    roots = sorted({root(k) for k in range(size)})
+    merge = np.zeros((size, len(roots)))
+    for k in range(size):
+        merge[k, roots.index(root(k))] = 1.0
+    names = ["+".join(circuit.name_of(k) for k in range(size) if root(k) == r) for r in roots]
+    return merge.T @ g @ merge, merge.T @ c @ merge, names
+
+
+def shunt_steps(circuit, count=3):
+    """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
+    g, c, names = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
+    shunted, steps = [], []
+    while len(steps) < count and len(shunted) < g.shape[0]:
+        kept = [k for k in range(g.shape[0]) if k not in shunted]
+        g_kept, c_kept = shunt_circuit(g, c, shunted, kept)
+        taus, resistances = node_time_constants(g_kept, c_kept)
+        dominant = int(np.argmax(taus))
+        if taus[dominant] <= 0:
             break
-        # time constants within a decade of the largest are coupled and add (Section 6.1);
-        # those further down have not started to shunt yet
-        largest = max(tau for tau, _ in constants)
-        total = sum(tau for tau, _ in constants if tau >= largest / CLUSTER_SPAN)
-        poles.append(1.0 / (2 * math.pi * total))
-        # the capacitor with the largest time constant shunts its resistance away
-        _, dominant = max(constants, key=lambda item: item[0])
-        shorted.append(dominant)
-        remaining.remove(dominant)
-    return poles, [cap[0] for cap in shorted]
+
+        # Below the first pole every resistance is in place, so all node time constants add
+        # (open-circuit time constants, the same a1 as the dominant terms of Section 7.2).
+        # Each later pole is the largest time constant of its own shunt circuit (Section 2.4).
+        total = taus.sum() if not shunted else taus[dominant]
+        steps.append({"node": names[kept[dominant]], "pole_hz": 1.0 / (2 * math.pi * total),
+                      "ohms": resistances[dominant], "farads": taus[dominant] / resistances[dominant]})
+
+        # shunt the dominant resistance away and keep its capacitors
+        shunted.append(kept[dominant])
+    return steps
+
+
+def estimate_poles(circuit, count=3):
+    steps = shunt_steps(circuit, count)
+    return [s["pole_hz"] for s in steps], [s["node"] for s in steps]
 
 
 def estimate_zeros(circuit):
@@ -202,12 +246,13 @@ def estimate_zeros(circuit):
 
 
 def series_resistor(circuit, node, capacitor, farads, depth=0):
-    # a node held only by one resistor and this capacitor (wire loads aside) is a series branch
+    # A node held only by one resistor and this capacitor is a series branch. Its other
+    # capacitances (wire loads, a switch's junctions and gate) may add up to less than the
+    # branch capacitor.
     links = [e for e in circuit.conductances if node in (e[1], e[2]) and not e[0].startswith("shunt.")]
-    others = [e for e in circuit.capacitances
-              if node in (e[1], e[2]) and e[0] != capacitor and e[3] > 0.3 * farads]
+    others = sum(e[3] for e in circuit.capacitances if node in (e[1], e[2]) and e[0] != capacitor)
     controls = [e for e in circuit.transconductances if node in e[1:5]]
-    if len(links) == 1 and not others and not controls:
+    if len(links) == 1 and others < farads and not controls:
         _, a, b, conductance = links[0]
         far = b if a == node else a
         # follow a second series element, such as the switch of a range-switched branch
@@ -378,7 +423,7 @@ def effective_second_pole(second_pole, zeros):
     return 1.0 / lag
 
 
-def predicted_margin(circuit, count=3):
+def predicted_margin(circuit, count=MARGIN_POLES):
     # loop gain rebuilt from the DC gain, the first estimated poles and the loop zeros below them
     gain = dc_loop_gain(circuit)
     if gain <= 1:
@@ -405,3 +450,106 @@ def predicted_margin(circuit, count=3):
     phase = -sum(math.atan(crossover / pole) for pole in poles)
     phase += sum(math.atan(crossover / -zero) for zero in zeros)
     return crossover, 180.0 + math.degrees(phase)
+
+
+# Loop gain of the operating point
+
+def loop_gain(circuit, freq):
+    # the opened loop's response at each frequency, from the full nodal matrices
+    g = circuit.freeze()
+    c = circuit.capacitance_matrix()
+    output = circuit.node(circuit.output)
+    if circuit.input is None or output is None:
+        raise OperatingPointError("the loop has no break")
+    excitation = np.zeros(g.shape[0])
+    for _, op, om, ip, im, gm in circuit.transconductances:
+        sign = 1.0 if ip == circuit.input else -1.0 if im == circuit.input else 0.0
+        for node, direction in ((op, -1.0), (om, 1.0)):
+            index = circuit.node(node)
+            if sign and index is not None:
+                excitation[index] += direction * sign * gm
+    return np.array([-np.linalg.solve(g + 2j * math.pi * f * c, excitation)[output] for f in freq])
+
+
+# Rational fit of a simulated response
+
+def vector_fit(freq, response, order, iterations=40):
+    # Vector fitting with a relative weight. The data are mirrored to negative frequencies, so
+    # the complex least-squares solution keeps conjugate pole pairs together.
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    s = 2j * math.pi * np.concatenate([freq, -freq])
+    h = np.concatenate([response, np.conj(response)])
+    weight = 1.0 / np.abs(h)
+
+    # start from lightly damped pairs spread over the band, and one real pole for an odd order
+    low, high = math.log10(2 * math.pi * freq[0]), math.log10(2 * math.pi * freq[-1])
+    spread = np.logspace(low, high, order // 2)
+    poles = np.concatenate([-spread / 100 + 1j * spread, -spread / 100 - 1j * spread])
+    if order % 2:
+        poles = np.append(poles, -10 ** ((low + high) / 2))
+    for _ in range(iterations):
+        basis = 1.0 / (s[:, None] - poles[None, :])
+        matrix = np.hstack([basis, np.ones((len(s), 1)), -h[:, None] * basis]) * weight[:, None]
+        scale = np.linalg.norm(matrix, axis=0)
+        solution = np.linalg.lstsq(matrix / scale, h * weight, rcond=None)[0] / scale
+        relocated = np.linalg.eigvals(np.diag(poles) - np.outer(np.ones(len(poles)), solution[len(poles) + 1:]))
+        # an unstable pole is flipped into the left half plane
+        poles = np.where(relocated.real > 0, -relocated.real + 1j * relocated.imag, relocated)
+
+    # residues and zeros of the final poles
+    basis = 1.0 / (s[:, None] - poles[None, :])
+    matrix = np.hstack([basis, np.ones((len(s), 1))]) * weight[:, None]
+    scale = np.linalg.norm(matrix, axis=0)
+    solution = np.linalg.lstsq(matrix / scale, h * weight, rcond=None)[0] / scale
+    residues, direct = solution[:-1], solution[-1]
+    error = float(np.max(np.abs(basis @ residues + direct - h) / np.abs(h)))
+    # A response that falls to nothing has no direct term, which leaves its zeros undefined, so
+    # a direct term far below the data stands in. It moves the zeros in the band by much less
+    # than the fit error and puts the extra ones far above it.
+    floor = 1e-9 * np.min(np.abs(h))
+    if abs(direct) < floor:
+        direct = floor
+    zeros = np.linalg.eigvals(np.diag(poles) - np.outer(np.ones(len(poles)), residues) / direct)
+
+    # a pole whose share of the response at its own frequency is nil is spare order
+    at_pole = 1j * np.abs(poles)
+    fitted = np.array([np.sum(residues / (x - poles)) + direct for x in at_pole])
+    share = np.abs(residues / (at_pole - poles)) / np.abs(fitted)
+    return poles[share > SPARE_SHARE], zeros, error
+
+
+def fitted_loop_poles(freq, response, max_error=0.01, orders=range(2, 19), doublet=1.25):
+    """First poles of a simulated loop gain, with pole and zero doublets taken out"""
+    fits = []
+    for order in orders:
+        poles, zeros, error = vector_fit(freq, response, order)
+        if error <= max_error:
+            fits.append((order, error, *loop_poles(poles, zeros, doublet)))
+    if not fits:
+        raise OperatingPointError(f"no rational fit up to order {orders[-1]} is within {100 * max_error:g}%")
+
+    # The lowest order that fits is reported. Where poles and zeros crowd near a pole, higher
+    # orders share them out differently, so each pole's range over every fitting order is kept.
+    order, error, kept, doublets = fits[0]
+    spread = [(min(f[2][k] for f in fits if len(f[2]) > k), max(f[2][k] for f in fits if len(f[2]) > k))
+              for k in range(len(kept))]
+    return {"poles_hz": kept, "doublets_hz": doublets, "order": order, "error": error, "spread_hz": spread}
+
+
+def loop_poles(poles, zeros, doublet):
+    # one entry per real pole or conjugate pair, in hertz, lowest first
+    def upper(values):
+        return sorted((v for v in values if v.imag >= -1e-6 * abs(v)), key=abs)
+
+    left_zeros = [abs(z) / (2 * math.pi) for z in upper(zeros) if z.real < 0]
+    kept, doublets = [], []
+    for pole in upper(poles):
+        hz = abs(pole) / (2 * math.pi)
+        partner = next((z for z in left_zeros if max(z, hz) / min(z, hz) <= doublet), None)
+        if partner is None:
+            kept.append(hz)
+        else:
+            left_zeros.remove(partner)
+            doublets.append((hz, partner))
+    return kept, doublets

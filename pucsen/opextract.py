@@ -27,7 +27,20 @@ BENCH_GROUNDS = ["0", "vin", "sw", "pg", "range", "supply", "rangedrive", "pgdri
 SHUNT_OHMS = 1e10
 
 MOS_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdb", "csb"]
+# PSP prints the overlap and junction capacitances apart from the intrinsic ones
+MOS_EXTRA = {"cgs": "cgsol", "cgd": "cgdol", "cdb": "cjd", "csb": "cjs"}
 KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_RESISTORS = {"rppd", "rhigh", "rsil"}
+
+# The kit's resistors print no capacitance, so each end gets the model's own area and
+# perimeter capacitance to the body (cax, cpx, kappa, ps and lhead of the res_* cards).
+RESISTOR_AREA_F_PER_UM2 = 90e-18
+RESISTOR_PERIMETER_F_PER_UM = 25e-18
+RESISTOR_KAPPA = 1.85
+RESISTOR_BEND_UM = 0.18
+RESISTOR_HEAD_UM = 0.86
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class ExtractError(Exception):
@@ -65,6 +78,8 @@ def flatten(cells, name, prefix, nets, devices):
 
     def net(local):
         local = local.lower()
+        if local == "0":
+            return local
         if local in mapping:
             return mapping[local]
         return f"{prefix}.{local}"
@@ -81,8 +96,28 @@ def flatten(cells, name, prefix, nets, devices):
             devices.append((path, model, nodes, params))
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise ExtractError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def resistor_end_farads(params):
+    # area and perimeter of one end, as the kit's subcircuit computes them
+    width = spice_number(params.get("w", "0.5u")) * 1e6
+    length = spice_number(params.get("l", "0.5u")) * 1e6
+    bends = spice_number(params.get("b", "0"))
+    count = spice_number(params.get("m", "1"))
+    effective_width = width + 0.006
+    effective_length = (bends + 1) * length + (2 / RESISTOR_KAPPA * effective_width + RESISTOR_BEND_UM) * bends
+    area = 0.5 * (effective_length + RESISTOR_HEAD_UM) * width
+    perimeter = effective_length + RESISTOR_HEAD_UM + width
+    return count * (RESISTOR_AREA_F_PER_UM2 * area + RESISTOR_PERIMETER_F_PER_UM * perimeter)
+
+
 def bench_devices(loop):
-    cells = parse_subcircuits(sorted((ROOT / "cells").glob("*.spice")))
+    cells = parse_subcircuits(sorted((ROOT / "cells").glob("*.spice")) + [ROOT / "benches" / "fixture.spice"])
     if "pucsen_loops" not in cells:
         raise ExtractError("cells/pucsen.spice has no pucsen_loops")
     if loop == "vi":
@@ -91,6 +126,11 @@ def bench_devices(loop):
         ports = ["vin", "sw", "pg", "range", "ibias", "out", "0", "y", "y", "load"]
     devices = []
     flatten(cells, "pucsen_loops", "xdut", ports, devices)
+
+    # take the bench's output load along, since OUT is inside the buffer loop
+    if "bench_load" not in cells:
+        raise ExtractError("benches/fixture.spice has no bench_load")
+    flatten(cells, "bench_load", "xload", ["out"], devices)
     return devices
 
 
@@ -98,8 +138,8 @@ def probes(devices):
     names = []
     for path, model, _, _ in devices:
         if model in KIT_MOS:
-            names += [f"@n.{path}.n{model}[{value}]" for value in MOS_VALUES]
-        elif model in ("rppd", "rhigh", "rsil"):
+            names += [f"@n.{path}.n{model}[{value}]" for value in MOS_VALUES + list(MOS_EXTRA.values())]
+        elif model in KIT_RESISTORS:
             names.append(f"@n.{path}.nr1[r_ac]")
         elif model in ("cap_cmim", "cparasitic"):
             names.append(f"@c.{path}.c1[capacitance]")
@@ -170,12 +210,17 @@ def write_operating_point(out_path, loop, devices, values):
             raise ExtractError(f"ngspice printed no {probe}")
         return values[key]
 
-    for path, model, nodes, _ in devices:
+    for path, model, nodes, params in devices:
         if model in KIT_MOS:
-            numbers = [value(f"@n.{path}.n{model}[{name}]") for name in MOS_VALUES]
+            numbers = [value(f"@n.{path}.n{model}[{name}]")
+                       + (value(f"@n.{path}.n{model}[{MOS_EXTRA[name]}]") if name in MOS_EXTRA else 0.0)
+                       for name in MOS_VALUES]
             lines.append("m " + " ".join([path] + nodes[:4] + [f"{n:.6e}" for n in numbers]))
-        elif model in ("rppd", "rhigh", "rsil"):
+        elif model in KIT_RESISTORS:
             lines.append(f"r {path} {nodes[0]} {nodes[1]} {value(f'@n.{path}.nr1[r_ac]'):.6e}")
+            farads = resistor_end_farads(params)
+            for end, node in (("end1", nodes[0]), ("end2", nodes[1])):
+                lines.append(f"c {path}.{end} {node} {nodes[2]} {farads:.6e}")
         elif model in ("cap_cmim", "cparasitic"):
             lines.append(f"c {path} {nodes[0]} {nodes[1]} {value(f'@c.{path}.c1[capacitance]'):.6e}")
     pathlib.Path(out_path).write_text("\n".join(lines) + "\n")

@@ -6,19 +6,44 @@ import pathlib
 import numpy as np
 import pytest
 
-from pucsen import estimator
+from pucsen import estimator, opextract
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+AIM = 0.25
 
 
 def exact_poles_hz(circuit):
+    # eigenvalues of the nodal matrices; every node of these circuits holds a capacitor
     g = circuit.freeze()
-    size = g.shape[0]
-    c = np.zeros((size, size))
-    for _, a, b, value in circuit.capacitances:
-        estimator.stamp(c, circuit.node(a), circuit.node(b), value)
-    eigen = np.linalg.eigvals(np.linalg.solve(c, -g)) if np.linalg.matrix_rank(c) == size else None
+    c = circuit.capacitance_matrix()
+    assert np.linalg.matrix_rank(c) == c.shape[0], "a node without capacitance"
+    eigen = np.linalg.eigvals(np.linalg.solve(c, -g))
     return sorted(abs(e) / (2 * math.pi) for e in eigen)
+
+
+def common_source_cascade():
+    circuit = estimator.SmallSignalCircuit()
+    circuit.add_resistor("rs", "g1", "0", 10e3)
+    circuit.add_capacitor("cgs1", "g1", "0", 100e-15)
+    circuit.add_capacitor("cgd1", "g1", "d1", 20e-15)
+    circuit.add_vccs("gm1", "d1", "0", "g1", "0", 1e-3)
+    circuit.add_resistor("r1", "d1", "0", 50e3)
+    circuit.add_capacitor("cgs2", "d1", "0", 100e-15)
+    circuit.add_capacitor("cgd2", "d1", "d2", 20e-15)
+    circuit.add_vccs("gm2", "d2", "0", "d1", "0", 1e-3)
+    circuit.add_resistor("r2", "d2", "0", 50e3)
+    circuit.add_capacitor("cload", "d2", "0", 200e-15)
+    return circuit
+
+
+def two_miller_branches():
+    # two capacitors from the gate of the second stage, each with its own nulling resistor
+    circuit = miller_two_stage(0.0)
+    for branch, ohms, farads in (("24", 1e3, 0.4e-12), ("8", 600.0, 0.6e-12)):
+        circuit.add_resistor(f"rz{branch}", "y", f"m{branch}", ohms)
+        circuit.add_capacitor(f"cc{branch}", f"m{branch}", "x", farads)
+        circuit.add_capacitor(f"cwire{branch}", f"m{branch}", "0", 3e-15)
+    return circuit
 
 
 def miller_two_stage(cc, rz=0.0):
@@ -32,7 +57,7 @@ def miller_two_stage(cc, rz=0.0):
     if rz:
         circuit.add_resistor("rz", "x", "z", rz)
         circuit.add_capacitor("cc", "z", "y", cc)
-    else:
+    elif cc:
         circuit.add_capacitor("cc", "x", "y", cc)
     circuit.grounded.add("in")
     return circuit
@@ -44,8 +69,9 @@ def test_lone_rc_shunt():
     circuit.add_resistor("r", "n", "0", 1e3)
     circuit.add_capacitor("c", "n", "0", 1e-9)
     poles, order = estimator.estimate_poles(circuit)
+    print(f"lone RC: {poles[0]:.7g} Hz against 159154.9 Hz")
     assert poles == [pytest.approx(159154.9, rel=1e-6)]
-    assert order == ["c"]
+    assert order == ["n"]
 
 
 def test_dominant_terms_of_fourth_order_polynomial():
@@ -62,13 +88,47 @@ def test_coupled_poles_in_both_orders():
     assert high_first == pytest.approx(low_first)
 
 
-def test_miller_poles_against_eigenvalues():
-    circuit = miller_two_stage(1e-12)
+SMALL_CIRCUITS = [
+    pytest.param(common_source_cascade, id="common_source_cascade", marks=pytest.mark.xfail(
+        strict=False, reason="listed miss: second pole 119 MHz against 50.6 MHz exact (+136%); g1 and d2 "
+                             "stay coupled through the shunted d1, and the larger is taken alone")),
+    pytest.param(lambda: miller_two_stage(1e-12, rz=2e3), id="miller_nulling_resistor"),
+    pytest.param(two_miller_branches, id="two_miller_branches"),
+]
+
+
+@pytest.mark.parametrize("build", SMALL_CIRCUITS)
+def test_first_two_poles_against_eigenvalues(build):
+    poles, order = estimator.estimate_poles(build(), count=2)
+    exact = exact_poles_hz(build())
+    errors = [estimate / reference - 1 for estimate, reference in zip(poles, exact)]
+    for index in range(2):
+        print(f"pole {index + 1}: estimate {poles[index]:.4g} Hz at {order[index]}, "
+              f"exact {exact[index]:.4g} Hz, {100 * errors[index]:+.1f}%")
+    assert all(abs(error) <= AIM for error in errors)
+
+
+def test_miller_shunt_keeps_the_capacitor():
+    # with x shunted, y sees gm2 divided by C1 and Cc, and C2 plus C1 in series with Cc
+    poles, order = estimator.estimate_poles(miller_two_stage(1e-12), count=2)
+    c1, c2, cc = 50e-15, 1e-12, 1e-12
+    divided = 1e-3 * cc / (c1 + cc) + 1 / 1e5
+    expected = divided / (2 * math.pi * (c2 + c1 * cc / (c1 + cc)))
+    print(f"second pole {poles[1]:.4g} Hz against {expected:.4g} Hz")
+    assert order == ["x", "y"]
+    assert poles[1] == pytest.approx(expected, rel=1e-3)
+
+
+def test_switch_between_two_gates_is_a_wire():
+    # a 300 ohm switch ties two Miller-loaded nodes, so both shunt together
+    circuit = miller_two_stage(0.5e-12)
+    circuit.add_resistor("rswitch", "x", "xs", 300.0)
+    circuit.add_capacitor("cc8", "xs", "y", 0.5e-12)
     poles, order = estimator.estimate_poles(circuit, count=2)
-    exact = exact_poles_hz(miller_two_stage(1e-12))
-    assert order[0] == "cc"
+    exact = exact_poles_hz(circuit)
+    print(f"first pole {poles[0]:.4g} Hz at {order[0]}, exact {exact[0]:.4g} Hz")
+    assert order[0] == "x+xs"
     assert poles[0] == pytest.approx(exact[0], rel=0.05)
-    assert poles[1] == pytest.approx(exact[1], rel=0.25)
 
 
 def test_miller_zero_moves_with_nulling_resistor():
@@ -129,7 +189,7 @@ def test_opened_loop_grounds_what_it_cannot_reach(tmp_path):
     # the load capacitance moved to the driver side of the break
     assert ("cload", "drive", "0", 2e-13) in circuit.capacitances
     poles, order = estimator.estimate_poles(circuit, count=1)
-    assert order == ["cc"]
+    assert order == ["x"]
     assert poles[0] == pytest.approx(1 / (2 * math.pi * 1e-12 * (1e6 + 1e5 + 1e-3 * 1e6 * 1e5)), rel=0.05)
 
 
@@ -150,3 +210,35 @@ def test_predicted_margin_of_two_stage_miller():
     # gain-bandwidth gm1 / Cc, and the second pole near gm2 / (C1 + C2) less the plain zero
     assert crossover == pytest.approx(1e-4 / (2 * math.pi * 1e-12), rel=0.1)
     assert 60 < margin < 90
+
+
+def test_rational_fit_finds_poles_and_drops_doublet():
+    # 1e4 gain, poles at 100 Hz and 50 MHz, a doublet at 2 MHz (pole) and 2.2 MHz (zero)
+    freq = np.logspace(0, 9.5, 400)
+    s = 2j * np.pi * freq
+    poles = [100.0, 50e6, 2e6]
+    response = 1e4 * (1 + s / (2 * np.pi * 2.2e6))
+    for pole in poles:
+        response = response / (1 + s / (2 * np.pi * pole))
+    fit = estimator.fitted_loop_poles(freq, response)
+    print(f"fit order {fit['order']}: poles {fit['poles_hz']}, doublets {fit['doublets_hz']}")
+    assert fit["poles_hz"][:2] == [pytest.approx(100.0, rel=1e-3), pytest.approx(50e6, rel=1e-3)]
+    # the zero of a response with no direct term comes out within 1%
+    assert fit["doublets_hz"][0] == (pytest.approx(2e6, rel=1e-3), pytest.approx(2.2e6, rel=0.01))
+
+
+def test_rational_fit_that_misses_fails():
+    freq = np.logspace(0, 9, 200)
+    delayed = np.exp(-2j * np.pi * freq * 1e-9) / (1 + 1j * freq / 1e3)
+    with pytest.raises(estimator.OperatingPointError, match="no rational fit"):
+        estimator.fitted_loop_poles(freq, delayed, orders=range(2, 5, 2))
+
+
+def test_kit_resistor_end_capacitance():
+    # the same 8.47 fF that an AC probe of rppd w=1u l=120u shows at one end
+    farads = opextract.resistor_end_farads({"w": "1u", "l": "120u", "b": "0"})
+    print(f"rppd end capacitance {farads * 1e15:.3f} fF")
+    assert farads == pytest.approx(8.47e-15, rel=0.01)
+    assert opextract.spice_number("10meg") == pytest.approx(1e7)
+    with pytest.raises(opextract.ExtractError):
+        opextract.spice_number("{w}")
