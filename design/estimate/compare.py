@@ -32,7 +32,7 @@ def ngspice_loop(out_dir, loop, gain, level):
     folder = run_dir / "spec" / f"loop_{loop}" / f"tt_nominal_gain_{gain:.1f}"
     if not folder.is_dir():
         command = ["signoff", "sim", "signoff/pucsen.toml", f"loop_{loop}", "--corner", "tt",
-                   "--at", f"nominal_gain={gain:g}", "--out", str(run_dir)]
+                   "--at", f"nominal_gain={gain:g}", "--schematic", "--out", str(run_dir)]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
         if result.returncode not in (0, 1) or not folder.is_dir():
