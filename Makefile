@@ -8,14 +8,26 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cycle test unit signoff gmid estimate blocks lock sim clean
+.PHONY: all main test unit signoff gmid estimate blocks lock packages sim on-time pedestal clean
 
-all: cycle
+all: main
 
-# run the main bench, the whole circuit in a buck cycle, at typical in both ranges
-cycle: lock
-	signoff sim $(CONFIG) cycle --corner tt --at nominal_gain=8
-	signoff sim $(CONFIG) cycle --corner tt --at nominal_gain=24
+# run the main bench, the whole circuit in a buck cycle, at typical in both ranges, and draw
+# OUT into build/main/cycle.png; exits 0 when the function row is met in both ranges
+main: lock packages
+	$(PYTHON) -m benches.main
+
+# sweep the on-time of the cycle bench at tt and the slow corners into doc/on_time.rst
+on-time: lock packages
+	$(PYTHON) -m benches.on_time
+
+# run the gain bench with both bias schemes at every corner into doc/pedestal.rst
+pedestal: lock packages
+	$(PYTHON) -m benches.pedestal
+
+# install the Python packages when one is missing
+packages:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # run one bench at one corner while designing: make sim BENCH=ac CORNER=ss_hot GAIN=24
 sim: lock

@@ -38,8 +38,8 @@ let full = v(scale)
 set ron = $&ron
 set full = $&full
 
-* sweep frequency at each sense level
-foreach level 10 50 90
+* sweep frequency at each sense level, 0% as in every off-time
+foreach level 0 10 50 90
   let current = $level / 100 * $full / $ron
   alterparam load_current = $&current
   reset

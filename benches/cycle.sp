@@ -9,14 +9,15 @@
 .param inductance = 10u
 .param start_sense = 10m
 .param output_voltage = 1.2
+.param on_time_ns = 0
 
-* supply and high-side switch, gate driven at 2 MHz with 2 ns edges
+* supply and high-side switch, gate driver on the die-side VIN, 2 MHz
 vsupply supply 0 {vdd}
 xvin supply vin bench_vin
 xswitch vin sw pg bench_switch
 .nodeset v(vin)={vdd} v(sw)={vdd - 0.05}
-vpg pgdrive 0 pulse(0 {vdd} {on_time - 1n} 2n 2n {period - on_time - 2n} {period})
-rpg pgdrive pg 2
+vdrive drive 0 pulse({vdd} 0 {on_time - 1n} 0.5n 0.5n {period - on_time - 0.5n} {period})
+xdriver vin pg drive bench_gate
 
 * power stage: inductor, low-side diode and a stiff output rail
 * The rail starts one sense voltage below VIN and steps to its value at once, so the
@@ -26,6 +27,8 @@ dlow 0 sw power_diode
 vrail output 0 pwl(0 {vdd - start_sense} 1p {output_voltage})
 vrailref railref 0 {output_voltage}
 rrailref railref 0 1meg
+vontime ontarget 0 {on_time_ns}
+rontime ontarget 0 1meg
 .model power_diode d(is=1e-11 n=1.2 rs=0.1 cjo=40p)
 
 * range pin, bias and output load
@@ -56,6 +59,15 @@ let valley = average * 0.85
 let sense = valley * ron
 let drop = average * ron
 let rail = v(railref)
+
+* set the rail for an asked on-time (on_time_ns), else keep the 1.2 V rail
+* Below about 90 ns the rail that balances the inductor is negative. The stiff rail takes
+* it, and SW still swings from VIN less the switch drop to one diode below ground.
+let target = v(ontarget) * 1e-9
+if target > 0
+  let rail = target / 500n * (v(vin) - drop + 0.7) - 0.7
+end
+alterparam output_voltage = $&rail
 let duty = (rail + 0.7) / (v(vin) - drop + 0.7)
 let on = duty * 500n
 let henry = (v(vin) - drop - rail) * on / (0.3 * average)

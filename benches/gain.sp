@@ -5,6 +5,7 @@
 .param full_scale = {0.96 / nominal_gain}
 .param range_level = {nominal_gain > 16 ? vdd : 0}
 .param load_current = 1m
+.param bias_scheme = 0
 
 * supply, power switch and load
 * Start Newton near the on-state, because the load current otherwise drives SW far
@@ -20,7 +21,7 @@ iload sw 0 {load_current}
 * range pin, bias and output load
 vrange rangedrive 0 {range_level}
 rrange rangedrive range 1k
-xbias ibias bench_bias
+xbias ibias bench_bias scheme={bias_scheme}
 xload out bench_load
 
 * device under test
@@ -50,7 +51,7 @@ set sweep_step = "$&step"
 dc iload 0 $sweep_top $sweep_step
 let sense = v(vin) - v(sw)
 let ron_sense = (v(swpin) - v(xdut.xloops.a)) / i(vswmeter)
-wrdata gain_sweep.dat sense v(out)
+wrdata gain_sweep.dat sense v(out) v(ibias)
 wrdata sense_ron.dat ron_sense
 
 * sweep VIN at zero sense, where OUT is the pedestal Ik Rload

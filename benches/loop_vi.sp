@@ -41,8 +41,8 @@ let full = v(scale)
 set ron = $&ron
 set full = $&full
 
-* inject voltage, then current, at each sense level
-foreach level 10 50 100
+* inject voltage, then current, at each sense level, 0% as in every off-time
+foreach level 0 10 50 100
   let current = $level / 100 * $full / $ron + 1u
   alterparam load_current = $&current
   alterparam current_mode = 0

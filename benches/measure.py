@@ -228,9 +228,10 @@ def report(name, value):
 
 
 def post_gain(folder):
-    _, (vs, out) = read_wrdata(folder / "gain_sweep.dat", 2)
+    _, (vs, out, pin) = read_wrdata(folder / "gain_sweep.dat", 3)
     for name, value in two_point_fit(vs, out, nominal_gain()).items():
         report(name, value)
+    report("ibias_pin_v", float(pin.min()))
     _, (ron,) = read_wrdata(folder / "sense_ron.dat", 1)
     report("sense_ron_ohm", float(ron[-1]))
     _, (vin, pedestal) = read_wrdata(folder / "gain_vin.dat", 2)
@@ -240,20 +241,47 @@ def post_gain(folder):
 
 
 def post_ac(folder):
-    widths = []
-    for level in (10, 50, 90):
+    # bw_mhz keeps to 10, 50 and 90% of full scale, and 0% gets a figure of its own
+    widths = {}
+    for level in (0, 10, 50, 90):
         freq, (vs, out) = read_wrdata(folder / f"ac_{level}.dat", 2, complex_values=True)
-        width = bandwidth_hz(freq, out / vs)
-        report(f"bw_{level}_mhz", width / 1e6)
-        widths.append(width)
-    report("bw_mhz", min(widths) / 1e6)
+        widths[level] = bandwidth_hz(freq, out / vs)
+        report(f"bw_{level}_mhz", widths[level] / 1e6)
+    report("bw_mhz", min(widths[level] for level in (10, 50, 90)) / 1e6)
+
+
+def step_edges(t, load):
+    # the load steps up where it first passes 1% of its peak and down where it last leaves 99%
+    t, load = np.asarray(t), np.asarray(load)
+    peak = float(np.max(np.abs(load)))
+    if peak == 0:
+        raise MeasureError("load current stays at zero")
+    above = np.nonzero(np.abs(load) > 0.01 * peak)[0]
+    high = np.nonzero(np.abs(load) >= 0.99 * peak)[0]
+    if above[0] == 0:
+        raise MeasureError("load current does not step up from zero")
+    if high[-1] + 1 >= len(t) or abs(load[-1]) > 0.01 * peak:
+        raise MeasureError("load current does not step back down to zero")
+    return float(t[above[0]]), float(t[high[-1] + 1])
+
+
+def settle_both_ways(t, out, rise, fall):
+    # the rising step settles before the falling one starts, each to its own final value
+    t, out = np.asarray(t), np.asarray(out)
+    up = t < fall
+    down = t >= fall
+    return settle_time(t[up], out[up], rise), settle_time(t[down], out[down], fall)
 
 
 def post_settle(folder):
     t, (vs, out, load) = read_wrdata(folder / "settle.dat", 3)
-    t_step = step_start(t, load)
-    report("settle_ns", settle_time(t, out, t_step) * 1e9)
-    report("sense_rise_ns", rise_time(t, vs, t_step) * 1e9)
+    rise, fall = step_edges(t, load)
+    settle_rise, settle_fall = settle_both_ways(t, out, rise, fall)
+    report("settle_rise_ns", settle_rise * 1e9)
+    report("settle_fall_ns", settle_fall * 1e9)
+    report("settle_ns", max(settle_rise, settle_fall) * 1e9)
+    up = t < fall
+    report("sense_rise_ns", rise_time(t[up], vs[up], rise) * 1e9)
 
 
 def post_loop(folder, levels):
@@ -280,21 +308,21 @@ def at_frequency(freq, values, target):
 
 
 def post_psrr(folder):
+    # worst of every level: least rejection, most sense and pin ripple
     gain = nominal_gain()
-    worst, residual = None, None
+    rejections, senses, pins = [], [], []
     for level in (10, 50, 90):
         freq, (vin, vs, out, pin) = read_wrdata(folder / f"psrr_{level}.dat", 4, complex_values=True)
         rejection = float(at_frequency(freq, 20 * np.log10(gain * np.abs(vin) / np.abs(out)),
                                        RIPPLE_HZ))
-        sense = float(at_frequency(freq, 20 * np.log10(np.abs(vs) / np.abs(vin)), RIPPLE_HZ))
         report(f"psrr_{level}_db", rejection)
-        worst = rejection if worst is None else min(worst, rejection)
-        residual = sense if residual is None else max(residual, sense)
-    report("psrr_db", worst)
-    report("sense_ripple_db", residual)
-    pin_ripple = float(at_frequency(freq, 20 * np.log10(np.abs(pin) / np.abs(vin)), RIPPLE_HZ))
-    report("pin_ripple_db", pin_ripple)
-    report("pin_rejection_db", -pin_ripple)
+        rejections.append(rejection)
+        senses.append(float(at_frequency(freq, 20 * np.log10(np.abs(vs) / np.abs(vin)), RIPPLE_HZ)))
+        pins.append(float(at_frequency(freq, 20 * np.log10(np.abs(pin) / np.abs(vin)), RIPPLE_HZ)))
+    report("psrr_db", min(rejections))
+    report("sense_ripple_db", max(senses))
+    report("pin_ripple_db", max(pins))
+    report("pin_rejection_db", -max(pins))
 
 
 def post_supply(folder):
@@ -389,29 +417,68 @@ def device_stress(waveforms, devices, port_nets, prefix):
 SENSE_PORTS = {"vin": "v(vin)", "sw": "v(sw)", "pg": "v(pg)", "a": "v(xdut.xloops.a)", "gnd": "0"}
 
 
+BLANKING_S = 100e-9
+END_WINDOW_S = 20e-9
+
+
+def on_times(t, pg, vin):
+    turn_on, turn_off = edges(t, pg, vin)
+    pairs = []
+    for start in turn_on:
+        stop = [edge for edge in turn_off if edge > start]
+        if stop:
+            pairs.append((start, stop[0]))
+    if len(pairs) < 2:
+        raise MeasureError(f"{len(pairs)} whole on-times, at least two are needed")
+    return pairs
+
+
+def off_time_pedestal(t, out, turn_on):
+    quiet = (t >= turn_on - 25e-9) & (t <= turn_on - 5e-9)
+    if np.count_nonzero(quiet) < 3:
+        raise MeasureError("off-time before a turn-on holds fewer than three samples")
+    return float(np.mean(out[quiet]))
+
+
+def cycle_tracking(t, vs, out, pg, vin, gain, blanking=BLANKING_S):
+    # Track against the off-time pedestal from the blanking to the end of each on-time, and
+    # over its last 20 ns, where a peak-current comparator trips. An on-time within the
+    # blanking leaves the first figure out (None) and keeps the second.
+    t, vs, out = np.asarray(t), np.asarray(vs), np.asarray(out)
+    pairs = on_times(t, pg, vin)
+    pedestals = [off_time_pedestal(t, out, start) for start, _ in pairs]
+    shortest = min(stop - start for start, stop in pairs)
+    ends = [(stop - END_WINDOW_S, stop) for _, stop in pairs]
+    if shortest <= END_WINDOW_S:
+        raise MeasureError(f"on-time of {shortest * 1e9:.1f} ns is within its {END_WINDOW_S * 1e9:.0f} ns end window")
+    result = {
+        "on_time_ns": shortest * 1e9,
+        "end_error_pct": max(tracking_error_pct(t, vs, out, gain, [window], pedestal)
+                             for window, pedestal in zip(ends, pedestals)),
+        "pedestal_v": pedestals[-1],
+        "track_error_pct": None,
+    }
+    windows = ends
+    if shortest > blanking:
+        windows = [(start + blanking, stop) for start, stop in pairs]
+        result["track_error_pct"] = max(tracking_error_pct(t, vs, out, gain, [window], pedestal)
+                                        for window, pedestal in zip(windows, pedestals))
+    inside = np.zeros(len(t), dtype=bool)
+    for first, last in windows:
+        inside |= (t >= first) & (t <= last)
+    result["sense_peak_mv"] = 1e3 * float(vs[inside].max())
+    return result
+
+
 def post_cycle(folder):
     gain = nominal_gain()
     t, (vs, out, node_a, pg, vin) = read_wrdata(folder / "cycle.dat", 5)
-    turn_on, turn_off = edges(t, pg, vin)
-    windows, pedestals = [], []
-    for start in turn_on:
-        stop = [edge for edge in turn_off if edge > start]
-        if not stop:
-            continue
-        if stop[0] - start <= 100e-9:
-            raise MeasureError("on-time is shorter than 100 ns")
-        windows.append((start + 100e-9, stop[0]))
-        quiet = (t >= start - 25e-9) & (t <= start - 5e-9)
-        if np.count_nonzero(quiet) < 3:
-            raise MeasureError("off-time before a turn-on holds fewer than three samples")
-        pedestals.append(float(np.mean(out[quiet])))
-    if len(windows) < 2:
-        raise MeasureError(f"{len(windows)} whole on-times, at least two are needed")
-    worst = max(tracking_error_pct(t, vs, out, gain, [window], pedestal)
-                for window, pedestal in zip(windows, pedestals))
-    report("track_error_pct", worst)
-    report("pedestal_v", pedestals[-1])
-    report("sense_peak_mv", 1e3 * float(vs.max()))
+    tracking = cycle_tracking(t, vs, out, pg, vin, gain)
+    if tracking["track_error_pct"] is None:
+        raise MeasureError(f"on-time of {tracking['on_time_ns']:.1f} ns is not longer than "
+                           f"the {BLANKING_S * 1e9:.0f} ns blanking")
+    for name in ("track_error_pct", "end_error_pct", "on_time_ns", "pedestal_v", "sense_peak_mv"):
+        report(name, tracking[name])
     report("node_a_min_v", float(node_a.min()))
     waveforms = read_ascii_raw(folder / "cycle_sense.raw")
     root = pathlib.Path(__file__).resolve().parent.parent
@@ -422,15 +489,117 @@ def post_cycle(folder):
     report("sense_device_ratio", float(np.max(stress / waveforms["v(vin)"])))
 
 
+# Range change while switching
+
+# The on-time band holds the normal ramp tracking (up to 2% of the swing at the corners, from
+# 40 ns after turn-on). The off-time band is 1% of the swing, which holds the tail of the
+# normal fall to the pedestal 70 ns after turn-off (up to 6.4 mV at ss_hot, x24).
+RANGE_ON_BAND_V = 0.03 * SWING_V
+RANGE_OFF_BAND_V = 0.01 * SWING_V
+
+
+def level_edges(t, level, vin):
+    # both edges of a VIN-level logic signal, where it passes half of VIN
+    above = np.asarray(level) - 0.5 * np.asarray(vin)
+    high = above >= 0
+    index = np.nonzero(high[:-1] != high[1:])[0]
+    return [float(t[i] + above[i] * (t[i + 1] - t[i]) / (above[i] - above[i + 1])) for i in index]
+
+
+def band_settle(t, out, expected, t_edge, t_end, band, step=False):
+    # Settle is the time from the edge to the last entry into the band before t_end. The glitch
+    # is the largest excursion from the expected value. Where the expected value steps at the
+    # edge (a gain change), only the part past the new value counts.
+    t, error = np.asarray(t), np.asarray(out) - np.asarray(expected)
+    after = np.nonzero((t >= t_edge) & (t <= t_end))[0]
+    if len(after) < 3:
+        raise MeasureError(f"window {t_edge:.4g} to {t_end:.4g} s holds fewer than three samples")
+    past = after
+    if step:
+        reached = np.nonzero(np.sign(error[after]) != np.sign(error[after[0]]))[0]
+        past = after[reached[0]:] if len(reached) else after[:0]
+    glitch = float(np.max(np.abs(error[past]))) if len(past) else 0.0
+    outside = after[np.abs(error[after]) > band]
+    if len(outside) == 0:
+        return 0.0, glitch
+    last = outside[-1]
+    if last == after[-1]:
+        raise MeasureError(f"OUT is still {1e3 * abs(error[last]):.1f} mV off at the end of its window")
+    first, second = abs(error[last]), abs(error[last + 1])
+    share = (first - band) / (first - second)
+    return float(t[last] + share * (t[last + 1] - t[last]) - t_edge), glitch
+
+
+def range_change(t, vs, out, pg, vin, level, gain):
+    t, vs, out, vin = (np.asarray(x) for x in (t, vs, out, vin))
+    changes = level_edges(t, level, vin)
+    if len(changes) != 2:
+        raise MeasureError(f"RANGE changes {len(changes)} times, expected twice")
+    start_high = level[0] > 0.5 * vin[0]
+    if start_high != (gain > 16):
+        raise MeasureError(f"RANGE starts {'high' if start_high else 'low'} in the x{gain:g} run")
+    off_change, on_change = changes
+    pairs = on_times(t, pg, vin)
+    turn_on, turn_off = edges(t, pg, vin)
+    during = [(start, stop) for start, stop in pairs if start < on_change < stop]
+    before_off = [edge for edge in turn_off if edge < off_change]
+    if any(start < off_change < stop for start, stop in pairs) or not before_off or not during:
+        raise MeasureError("RANGE does not change once in an off-time and then in an on-time")
+    delay = off_change - before_off[-1]
+    next_on = [edge for edge in turn_on if edge > off_change]
+    normal_on = [(start, stop) for start, stop in pairs if start > on_change]
+    if not next_on or not normal_on:
+        raise MeasureError("no whole cycle follows the range changes")
+
+    # off-time: to the other range, against the pedestal at the end of that off-time
+    pedestal_other = off_time_pedestal(t, out, next_on[0])
+    off_settle, off_glitch = band_settle(t, out, pedestal_other, off_change,
+                                         next_on[0] - 25e-9, RANGE_OFF_BAND_V)
+
+    # on-time: back to the starting range, against the pedestal plus G times the sense voltage
+    start, stop = normal_on[0]
+    pedestal = off_time_pedestal(t, out, start)
+    on_settle, on_glitch = band_settle(t, out, pedestal + gain * vs, on_change,
+                                       during[0][1], RANGE_ON_BAND_V, step=True)
+
+    # normal off-time and on-time in the starting range, which must sit inside both bands
+    normal_track = tracking_error_pct(t, vs, out, gain, [(start + BLANKING_S, stop)], pedestal)
+    quiet = (t >= during[0][1] + delay) & (t <= start - 25e-9)
+    if np.count_nonzero(quiet) < 3:
+        raise MeasureError("normal off-time holds fewer than three samples")
+    normal_off = float(np.max(np.abs(out[quiet] - pedestal)))
+    if normal_track * SWING_V / 100 > RANGE_ON_BAND_V or normal_off > RANGE_OFF_BAND_V:
+        raise MeasureError(f"normal tracking {normal_track:.2f}% or off-time {1e3 * normal_off:.1f} mV "
+                           "leaves its band, so the band cannot judge a range change")
+    return {
+        "off_glitch_mv": 1e3 * off_glitch,
+        "off_settle_ns": 1e9 * off_settle,
+        "on_glitch_mv": 1e3 * on_glitch,
+        "on_settle_ns": 1e9 * on_settle,
+        "settle_ns": 1e9 * max(off_settle, on_settle),
+        "normal_track_pct": normal_track,
+        "normal_off_mv": 1e3 * normal_off,
+    }
+
+
+def post_range(folder):
+    t, (vs, out, pg, vin, level) = read_wrdata(folder / "range.dat", 5)
+    result = range_change(t, vs, out, pg, vin, level, nominal_gain())
+    for name in ("off_glitch_mv", "off_settle_ns", "on_glitch_mv", "on_settle_ns", "settle_ns",
+                 "normal_track_pct", "normal_off_mv"):
+        report(f"range_{name}", result[name])
+
+
 BENCHES = {
     "gain": post_gain,
     "ac": post_ac,
     "settle": post_settle,
-    "loop_vi": lambda folder: post_loop(folder, (10, 50, 100)),
+    "loop_vi": lambda folder: post_loop(folder, (0, 10, 50, 100)),
     "loop_buffer": lambda folder: post_loop(folder, (0, 50, 100)),
     "psrr": post_psrr,
     "supply": post_supply,
     "cycle": post_cycle,
+    "range": post_range,
 }
 
 

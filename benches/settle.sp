@@ -7,14 +7,14 @@
 .param initial_current = 1m
 .param load_current = 1m
 
-* supply, power switch and load stepped in 2 ns
+* supply, power switch and load stepped up and back down in 2 ns
 vsupply supply 0 {vdd}
 xvin supply vin bench_vin
 xswitch vin sw pg bench_switch
 .nodeset v(vin)={vdd} v(sw)={vdd - 0.05}
 vpg pgdrive 0 0
 rpg pgdrive pg 2
-iload sw meter pwl(0 {initial_current} 30n {initial_current} 32n {load_current})
+iload sw meter pwl(0 {initial_current} 30n {initial_current} 32n {load_current} 280n {load_current} 282n {initial_current})
 vloadmeter meter 0 0
 
 * range pin, bias and output load
@@ -47,9 +47,9 @@ alterparam initial_current = 0
 alterparam load_current = $&full
 reset
 
-* step the load and follow OUT
+* step the load up and down and follow OUT
 save v(vin) v(sw) v(out) i(vloadmeter)
-tran 50p 250n
+tran 50p 530n
 let sense = v(vin) - v(sw)
 wrdata settle.dat sense v(out) i(vloadmeter)
 .endc

@@ -1,0 +1,94 @@
+Pedestal and bias scheme
+========================
+
+The pedestal sink Ik mirrors the IBIAS pin current at 3.125 times into Rload, so the pedestal is the pin current times an absolute rppd resistance. A fixed pin current leaves the pedestal, and OUT at full scale with it, to follow the rppd sheet resistance and its temperature coefficient. When the converter sets the pin current from a bandgap voltage over an rppd resistor, the sheet resistance cancels and the pedestal holds at 0.30 V.
+
+The gain bench has both bias schemes, selected by the deck parameter ``bias_scheme``. Each sinks the pin current through an sg13_hv NMOS mirror with 1 pF at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``bias_scheme``
+     - Pin current
+   * - 0 (sign-off)
+     - 10 uA, fixed
+   * - 1
+     - 1.2 V over four Rload units in series, divided by 75 (10 uA at 400 ohm a unit)
+
+You rebuild the table with ``make pedestal``, which calls::
+
+    signoff sim signoff/pucsen.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/pedestal --at nominal_gain=8,24 --at bias_scheme=0,1 --samples 0
+
+The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the gain bench on the transistor-level schematic with estimated wire loads. The specification's highest output is 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Pedestal, fixed (V)
+     - Pedestal, bandgap (V)
+     - Full scale, fixed (V)
+     - Full scale, bandgap (V)
+   * - tt
+     - x8
+     - 0.302
+     - 0.303
+     - 1.262
+     - 1.262
+   * - tt
+     - x24
+     - 0.310
+     - 0.310
+     - 1.269
+     - 1.269
+   * - ss_cold
+     - x8
+     - 0.322
+     - 0.297
+     - 1.282
+     - 1.257
+   * - ss_cold
+     - x24
+     - 0.332
+     - 0.306
+     - 1.290
+     - 1.264
+   * - ss_hot
+     - x8
+     - 0.335
+     - 0.304
+     - 1.294
+     - 1.263
+   * - ss_hot
+     - x24
+     - 0.347
+     - 0.316
+     - 1.305
+     - 1.274
+   * - ff_cold
+     - x8
+     - 0.276
+     - 0.304
+     - 1.235
+     - 1.263
+   * - ff_cold
+     - x24
+     - 0.281
+     - 0.310
+     - 1.240
+     - 1.269
+   * - ff_hot
+     - x8
+     - 0.283
+     - 0.308
+     - 1.242
+     - 1.267
+   * - ff_hot
+     - x24
+     - 0.290
+     - 0.316
+     - 1.249
+     - 1.275
+
+With the fixed current the pedestal spans 0.276 to 0.347 V and OUT reaches 1.305 V at full scale. With the bandgap current it spans 0.297 to 0.316 V and OUT reaches 1.275 V.
