@@ -13,7 +13,7 @@ XMSINK2 SINK2_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ matches XMSINK1
 XMSINK2_CASCODE D2 IBN SINK2_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ matches XMSINK1_CASCODE
 
 * Pedestal sink
-XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=50u l=8u ng=25 $ 25 units, 31.25 uA
+XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=49.5u l=8u ng=25 $ 25 units trimmed 1% narrow, 30.9 uA, brings the pedestal to 0.300 V at tt
 XMIK_CASCODE BP IBN IK_LOW GND sg13_hv_nmos w=50u l=1u ng=25 $ 25 units, output resistance for Ik against VIN
 
 * Gain stage
