@@ -15,6 +15,11 @@ XPIN_CASCODE VBP cascode_gate IBIAS GND sg13_hv_nmos w=20u l=1u ng=2 $ gm/ID 15,
 * Reference diode
 XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ 36 um2, so the IBN copy adds under 0.15 mV of offset
 
+* VBP hold
+* Tie VBP to VIN with a real capacitor, because its wire and junction loads to ground let the package ringing at a load step
+* through to IBN, and the long reference stack then recovers over about 50 ns.
+XVBP_HOLD VBP VIN cap_cmim w=18u l=18u $ 0.5 pF, ten times VBP's load to ground
+
 * IBN source
 * Leave the IBN unit without a cascode, because the error amplifier's cascoded diode sits up to 1.9 V and leaves no headroom for one.
 XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ matches the diode, 10 uA to the precision sinks

@@ -6,6 +6,10 @@
 XMREF IBN_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ 8 units of 1.25 uA, L 8u for gm/ID near 5 and 128 um2
 XMREF_CASCODE IBN IBN IBN_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, sets the cascode gates
 
+* Hold the cascode gate line with 1 pF, because D1 swings across the sink cascode's gate-drain capacitance in every
+* large step, and the kick then drains through the 8u-long reference stack over about 50 ns.
+XIBN_HOLD IBN GND cap_cmim w=25.5u l=25.5u $ 1 pF, five times the cascode gates on IBN
+
 * Pair loads
 XMSINK1 SINK1_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ 10 uA, 128 um2 at gm/ID 5, about 0.25 mV of offset
 XMSINK1_CASCODE D1 IBN SINK1_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ holds XMSINK1 at the diode voltage
@@ -13,7 +17,7 @@ XMSINK2 SINK2_LOW IBN_LOW GND GND sg13_hv_nmos w=16u l=8u ng=8 $ matches XMSINK1
 XMSINK2_CASCODE D2 IBN SINK2_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ matches XMSINK1_CASCODE
 
 * Pedestal sink
-XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=49.5u l=8u ng=25 $ 25 units trimmed 1% narrow, 30.9 uA, brings the pedestal to 0.300 V at tt
+XMIK IK_LOW IBN_LOW GND GND sg13_hv_nmos w=49.75u l=8u ng=25 $ 25 units trimmed 0.5% narrow, 31.1 uA, centres the pedestal on 0.300 V at tt
 XMIK_CASCODE BP IBN IK_LOW GND sg13_hv_nmos w=50u l=1u ng=25 $ 25 units, output resistance for Ik against VIN
 
 * Gain stage

@@ -82,7 +82,10 @@ Ik chain offset from small mirror devices
    The 4u/1u reference diode and IBN unit each gave 0.41 mV of input-referred offset (1 sigma, x8), and the 64 um2 pair loads 0.46 mV each. The diode and IBN unit are now 12u/3u, and the reference stack, pair loads and Ik sink are 8 um long. With the sense-path replica in the VIN-side branch (mean 0.31 mV at tt, x8, against 0.79 mV before), the 30-sample gain bench at tt gives 3.02 mV at x8 and 2.55 mV at x24 (mean plus or minus 3 sigma), inside the 4 mV stretch.
 
 Gain-stage load on the precision bias line
-   The 64-unit gain-stage load cascode shared IBN with the pair loads and Ik, so the Y swing of a load step kicked IBN by 9 mV and Ik with it. The gain stage now has its own line (IBG) from its own PMOS unit and reference stack.
+   The 64-unit gain-stage load cascode shared IBN with the pair loads and Ik, so the Y swing of a load step kicked IBN by 9 mV and Ik with it. The gain stage now has its own line (IBG) from its own PMOS unit and reference stack. The falling step at ss_hot, x24, came down from 117 to 50 ns (``signoff sim signoff/pucsen.toml settle --corner ss_hot --at nominal_gain=24``).
+
+Slow tail after a falling step at cold and at tt, x8
+   With its own gain-stage line in place, the falling step still took 72 to 78 ns at tt, x8, and at ff_cold. OUT came within 3 mV in 40 ns, then rose by 3 mV and fell back with a time constant near 50 ns. The longer reference stack (8 um devices, about 1.8 pF on IBN_LOW against 50 uS) made every kick on IBN slow to drain. Two kicks were found by probing the settle deck: the package ringing reached VBP through its load to ground and moved the IBN unit's current, and D1's swing crossed the sink cascodes' gate-drain capacitance into IBN. A 0.5 pF capacitor from VBP to VIN and a 1 pF capacitor from IBN to ground brought the falling step to 25 ns at ff_cold, x8, and 35.5 ns at ss_cold, x8, and left the supply rejection at 47.6 dB (ff_hot, x8).
 
 Device voltages above the momentary VIN
    In the buck cycle the gate-driver nodes of pucsen_sense stood up to 0.12 V above VIN at the PG edges (ratio 1.044 at ss_cold, x24). Three attempts were recorded. A 48u pull-up for hold_drive in place of 16u brought the ratio to 1.033. A 0.3 pF capacitor from hold_drive to VIN brought it to 1.027, and that cell is the committed one. A 1 pF capacitor reached only 1.0271, because the worst point moved to the turn-on edge, where the package inductance dips VIN by 0.14 V under nodes that the drivers hold at the old VIN. The row stays open in signoff/pending.
