@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all cycle test unit signoff gmid estimate blocks lock sim clean
+.PHONY: all cycle test unit signoff gmid estimate blocks lock sim clean layout core
 
 all: cycle
 
@@ -21,7 +21,15 @@ cycle: lock
 sim: lock
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at nominal_gain=$(GAIN)
 
-test: unit signoff
+test: layout unit core signoff
+
+# draw the core; every sign-off of pucsen reads this GDS
+layout:
+	$(PYTHON) layout/pucsen_core.py build/gds/pucsen_core.gds
+
+# sign off the drawn core alone: DRC, LVS and its bench on the extracted netlist
+core: layout
+	signoff run signoff/pucsen_core.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -67,48 +67,4 @@ XRL24 LOAD23 GND GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
 XRANGE_P RANGEB RANGE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ drives five switch gates within a few ns
 XRANGE_N RANGEB RANGE GND GND sg13_hv_nmos w=1u l=0.5u ng=1 $ half the PMOS width for a mid-rail trip
 
-* Wire loads
-XC_A A GND cparasitic c=5f
-XC_T1 T1 GND cparasitic c=5f
-XC_MID MID GND cparasitic c=3f
-XC_B B GND cparasitic c=15f
-XC_T1_SENSE T1_SENSE GND cparasitic c=5f
-XC_MID_SENSE MID_SENSE GND cparasitic c=3f
-XC_BP BP GND cparasitic c=10f
-XC_S1 S1 GND cparasitic c=10f
-XC_S1_TAP S1_TAP GND cparasitic c=5f
-XC_S2 S2 GND cparasitic c=10f
-XC_PAIR_GATE PAIR_GATE GND cparasitic c=8f
-XC_CASCODE_VIN CASCODE_VIN GND cparasitic c=3f
-XC_CASCODE_SENSE CASCODE_SENSE GND cparasitic c=3f
-XC_D1 D1 GND cparasitic c=5f
-XC_D2 D2 GND cparasitic c=5f
-XC_Y Y GND cparasitic c=8f
-XC_L L GND cparasitic c=20f
-XC_LOAD1 LOAD1 GND cparasitic c=1f
-XC_LOAD2 LOAD2 GND cparasitic c=1f
-XC_LOAD3 LOAD3 GND cparasitic c=1f
-XC_LOAD4 LOAD4 GND cparasitic c=1f
-XC_LOAD5 LOAD5 GND cparasitic c=1f
-XC_LOAD6 LOAD6 GND cparasitic c=1f
-XC_LOAD7 LOAD7 GND cparasitic c=1f
-XC_LOAD8 LOAD8 GND cparasitic c=1f
-XC_LOAD9 LOAD9 GND cparasitic c=1f
-XC_LOAD10 LOAD10 GND cparasitic c=1f
-XC_LOAD11 LOAD11 GND cparasitic c=1f
-XC_LOAD12 LOAD12 GND cparasitic c=1f
-XC_LOAD13 LOAD13 GND cparasitic c=1f
-XC_LOAD14 LOAD14 GND cparasitic c=1f
-XC_LOAD15 LOAD15 GND cparasitic c=1f
-XC_LOAD16 LOAD16 GND cparasitic c=1f
-XC_LOAD17 LOAD17 GND cparasitic c=1f
-XC_LOAD18 LOAD18 GND cparasitic c=1f
-XC_LOAD19 LOAD19 GND cparasitic c=1f
-XC_LOAD20 LOAD20 GND cparasitic c=1f
-XC_LOAD21 LOAD21 GND cparasitic c=1f
-XC_LOAD22 LOAD22 GND cparasitic c=1f
-XC_LOAD23 LOAD23 GND cparasitic c=1f
-XC_RANGE RANGE GND cparasitic c=5f
-XC_RANGEB RANGEB GND cparasitic c=10f
-
 .ends pucsen_core
