@@ -8,37 +8,45 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff gmid estimate blocks lock packages sim on-time pedestal clean
+.PHONY: all main test unit signoff core layout gmid estimate blocks lock packages sim on-time pedestal clean
 
 all: main
 
 # run the main bench, the whole circuit in a buck cycle, at typical in both ranges, and draw
 # OUT into build/main/cycle.png; exits 0 when the function row is met in both ranges
-main: lock packages
+main: lock packages layout
 	$(PYTHON) -m benches.main
 
 # sweep the on-time of the cycle bench at tt and the slow corners into doc/on_time.rst
-on-time: lock packages
+on-time: lock packages layout
 	$(PYTHON) -m benches.on_time
 
 # run the gain bench with both bias schemes at every corner into doc/pedestal.rst
-pedestal: lock packages
+pedestal: lock packages layout
 	$(PYTHON) -m benches.pedestal
 
 # install the Python packages when one is missing
 packages:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # run one bench at one corner while designing: make sim BENCH=ac CORNER=ss_hot GAIN=24
-sim: lock
+sim: lock layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at nominal_gain=$(GAIN)
 
-test: unit signoff
+test: layout unit core signoff
+
+# draw the core; every sign-off of pucsen reads this GDS
+layout: packages
+	$(PYTHON) layout/pucsen_core.py build/gds/pucsen_core.gds
+
+# sign off the drawn core alone: DRC, LVS and its bench on the extracted netlist
+core: layout
+	signoff run signoff/pucsen_core.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock
+signoff: lock layout
 	signoff run $(CONFIG)
 
 # the limits are locked; the project keeps an equal copy
