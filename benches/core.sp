@@ -17,8 +17,8 @@ rsource ibias 0 10meg $ bench source impedance
 
 * core under test, closed through the schematic error amplifier
 xcore vin a bp d1 d2 y l range rangeb 0 pucsen_core
-xea vin d1 d2 bp y range rangeb vbp ibn 0 pucsen_ea
-xbias vin ibias vbp ibn 0 pucsen_bias
+xea vin d1 d2 bp y range rangeb ibn ibg 0 pucsen_ea
+xbias vin ibias vbp ibn ibg 0 pucsen_bias
 xbuffer_input vin l vin vin sg13_hv_pmos w=20u l=1u ng=1 $ buffer input pair gate
 vscale scale 0 {full_scale} $ carries full scale into the control block
 rscale scale 0 1meg $ keeps the scale node from floating

@@ -22,9 +22,9 @@ XDRIVER OUT first GND GND sg13_hv_nmos w=120u l=0.5u ng=12 $ gm/ID 16, 110 uA, s
 XLOAD OUT VBP VIN VIN sg13_hv_pmos w=44u l=1u ng=11 $ 11 VBP units, 110 uA, sets gm of the driver
 
 * miller compensation
-XNULL first miller GND rppd w=1u l=6u b=0 $ 1.6 kohm, three times 1/gm of the driver, zero in the left half plane
+XNULL first miller GND rppd w=1u l=8u b=0 $ 2.1 kohm, zero in the left half plane near the second pole, for 60 degrees with the smaller Miller capacitor
 * Keep the bottom plate on OUT, where its parasitic adds to the load.
-XCOMP miller OUT cap_cmim w=21.5u l=21.5u $ 0.7 pF, 63 degrees at ff_hot with the 40u/1u pair, chain bandwidth 17 MHz at ss_hot
+XCOMP miller OUT cap_cmim w=20u l=20u $ 0.61 pF, 62 degrees at ff_hot with the 40u/1u pair, chain bandwidth near 17 MHz at ss_hot
 
 * wire loads
 XCVIN VIN GND cparasitic c=10f
