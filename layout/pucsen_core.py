@@ -118,6 +118,13 @@ class PCell:
         for entry in (os.path.join(root, "pycell4klayout-api/source/python"), root):
             if entry not in sys.path:
                 sys.path.insert(0, entry)
+
+        # Give the kit's PCell library a temporary folder of its own, because it writes and removes
+        # fixed file names there, and two builds at once (planted faults) collide.
+        import tempfile
+        private = os.path.join(os.path.abspath(folder), "tmp")
+        os.makedirs(private, exist_ok=True)
+        tempfile.tempdir = private
         import sg13g2_pycell_lib  # noqa: F401
 
         layout = db.Layout()
