@@ -29,7 +29,7 @@ XSENSE_OUT_N sense_gate sense_drive GND GND sg13_hv_nmos w=10u l=0.45u ng=1 $ 5.
 * Delay the hold device by two inverters after the break.
 XHOLD_DELAY1_N hold_delay sense_drive GND GND sg13_hv_nmos w=4u l=0.45u ng=1 $ small first stage, loads sense_drive lightly
 XHOLD_DELAY1_P hold_delay sense_drive VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1 $ 2:1 with the NMOS for a mid-rail trip point
-XHOLD_DELAY2_N hold_drive hold_delay GND GND sg13_hv_nmos w=8u l=0.45u ng=1 $ 4.4 mA turns the hold device on in about 0.5 ns
+XHOLD_DELAY2_N hold_drive hold_delay GND GND sg13_hv_nmos w=24u l=0.45u ng=3 $ 13 mA holds hold_drive at ground while the turn-on dip of VIN couples in through the bypass capacitor and the 300u gate
 XHOLD_DELAY2_P hold_drive hold_delay VIN VIN sg13_hv_pmos w=160u l=0.45u ng=16 $ 30 ohm holds hold_drive within 25 mV of VIN against the 0.8 mA that the sense gate edge couples through the 300u hold device
 XSENSE_HOLD_P sense_gate hold_drive VIN VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ 60 mA hold keeps the off-state gate near VIN through the SW edge
 * Tie hold_drive to VIN with 0.3 pF, so the break edge on the 300u drain cannot kick it above VIN.

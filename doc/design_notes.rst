@@ -89,6 +89,7 @@ Slow tail after a falling step at cold and at tt, x8
 
 Device voltages above the momentary VIN
    In the buck cycle the gate-driver nodes of pucsen_sense stood up to 0.12 V above VIN at the PG edges (ratio 1.044 at ss_cold, x24). Three attempts were recorded. A 48u pull-up for hold_drive in place of 16u brought the ratio to 1.033. A 0.3 pF capacitor from hold_drive to VIN brought it to 1.027, and that cell is the committed one. A 1 pF capacitor reached only 1.0271, because the worst point moved to the turn-on edge, where the package inductance dips VIN by 0.14 V under nodes that the drivers hold at the old VIN. The row stays open in signoff/pending.
+   With PG from a bench gate driver on the die-side VIN, the row still read 1.0242 to 1.0269. Probing the cycle deck at ss_cold, x24, found hold_drive 80 mV above VIN at the turn-off edge, where the sense gate's break edge couples through the 300u hold device into a node held only by the 48u pull-up. A 160u pull-up brought ss_cold to 1.0198 (fourth attempt). At ff_cold the worst point was then the turn-on edge, where the package dips VIN by 0.25 V and the 0.3 pF bypass and the hold device's gate pulled hold_drive 80 mV below ground against the 8u pull-down. A 24u pull-down gives 1.0134 to 1.0171 over the corners at x8 (fifth attempt). A stronger first delay stage, meant to make hold_delay follow the dip, moved the slow corners back to 1.0188 and was not kept (sixth attempt). The row stays listed in signoff/pending with its best figure.
 
 Benches
 -------
@@ -116,3 +117,13 @@ Psrr read one frequency point
 
 Planted fault that moved only the pedestal
    Crossing the sense-side tap switches leaves the gain at 8 and 24 and moves only the pedestal, which the tracking error takes from the off-time, so function_tt still passed (3.5% and 2.0%). The gain bench's offset sees it. The planted fault crosses the VIN-side tap switches instead, which gives each range the other's gain.
+
+Planted fault on a cell that became drawn
+   The crossed tap switches were planted in cells/pucsen_core.spice. Once the core runs from its extracted layout, that schematic is no longer simulated, so the patch could not move function_tt. The same slip is now planted in the layout script, where LVS catches it, and the circuit fault moved to the sense block: a clamp switch entered at one tenth of its width reads 6.1% in function_tt at tt, x24.
+
+Layout builds that ran at once
+   Two planted layout faults built their GDS in parallel, and one build stopped in the kit's PCell library, which writes and removes a file of a fixed name in the temporary folder. The layout script now gives the library a temporary folder of its own under the build folder.
+
+Pedestal and OUT at full scale over the corners
+   Ik mirrors the fixed 10 uA bench current into the absolute rppd load, so OUT at full scale follows the rppd sheet resistance: 1.289 V at ss_hot and 1.279 V at ss_cold, x24, against the specification's highest output of 1.26 V. Ik was trimmed 0.5% low to centre the pedestal at 0.300 V at tt (1.259 V at full scale). No change inside the IP can hold an absolute pedestal from a fixed current. With the pin current set from a bandgap voltage over an rppd resistor the pedestal holds (``make pedestal``), and the row stays listed in signoff/pending with that analysis.
+

@@ -65,7 +65,7 @@ All 400 ohm units (w 2 um, l 2.82 um) share one array of two rows and 17 columns
      - XRSENSE2
      - XRIN2
 
-XRIN1 and XRSENSE1, the units that are active in the x24 range, share the centre column. Rin and Rin' are mirror images of each other, and both have their centroid in the centre column, as Rload has. Rload runs from column to column, two units a row at a time, so every inner node of a string (LOAD1 to LOAD23, MID, MID_SENSE) stays in one channel. The level-shift resistor (w 1 um, l 19 um, six bends) is the kit's PCell, turned so that both of its heads reach the channel under the lower row.
+XRIN1 and XRSENSE1, the units that are active in the x24 range, share the centre column. Rin and Rin' are mirror images of each other, and both have their centroid in the centre column, as Rload has. Rload runs from column to column, two units a row at a time, so every inner node of a string (LOAD1 to LOAD23, MID, MID_SENSE) stays in one channel. The level-shift resistor (w 1 um, l 18 um, six bends) is the kit's PCell, turned so that both of its heads reach the channel under the lower row.
 
 Wells and ties
 --------------
