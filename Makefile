@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core layout gmid estimate blocks lock packages sim on-time pedestal clean
+.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal clean
 
 all: main
 
@@ -61,6 +61,10 @@ ESTIMATE_OUT ?= build/estimate
 estimate: lock
 	$(PYTHON) design/estimate/compare.py --out $(ESTIMATE_OUT)
 	$(PYTHON) design/estimate/place.py --out $(ESTIMATE_OUT)
+
+# run the benches and block testbenches at the crossings outside the locked corners (build/crossings)
+crossings: lock packages layout
+	$(PYTHON) design/crossings/run.py
 
 # run the block testbenches by hand, each in its own folder
 BLOCKS := $(wildcard benches/blocks/*.sp)

@@ -27,146 +27,146 @@ Results
      - x8
      - 60
      - 59.0
-     - 4.76
+     - 3.94
      - within blanking
    * - tt
      - x8
      - 80
-     - 79.0
-     - 3.68
+     - 79.1
+     - 3.02
      - within blanking
    * - tt
      - x8
      - 100
      - 99.1
-     - 2.90
+     - 2.47
      - within blanking
    * - tt
      - x8
      - 120
-     - 119.1
-     - 2.36
-     - 2.36
+     - 119.0
+     - 2.09
+     - 2.09
    * - tt
      - x24
      - 60
      - 59.0
-     - 4.69
+     - 4.34
      - within blanking
    * - tt
      - x24
      - 80
-     - 79.0
-     - 3.70
+     - 79.1
+     - 3.02
      - within blanking
    * - tt
      - x24
      - 100
      - 99.0
-     - 2.94
+     - 2.50
      - within blanking
    * - tt
      - x24
      - 120
      - 119.1
-     - 2.37
-     - 2.36
+     - 2.13
+     - 2.13
    * - ss_cold
      - x8
      - 60
      - 59.1
-     - 4.67
-     - within blanking
-   * - ss_cold
-     - x8
-     - 80
-     - 79.1
-     - 3.61
-     - within blanking
-   * - ss_cold
-     - x8
-     - 100
-     - 99.1
-     - 2.83
-     - within blanking
-   * - ss_cold
-     - x8
-     - 120
-     - 119.1
-     - 2.29
-     - 2.29
-   * - ss_cold
-     - x24
-     - 60
-     - 59.1
-     - 4.56
-     - within blanking
-   * - ss_cold
-     - x24
-     - 80
-     - 79.1
-     - 3.60
-     - within blanking
-   * - ss_cold
-     - x24
-     - 100
-     - 99.1
-     - 2.83
-     - within blanking
-   * - ss_cold
-     - x24
-     - 120
-     - 119.1
-     - 2.27
-     - 2.27
-   * - ss_hot
-     - x8
-     - 60
-     - 58.9
-     - 8.28
-     - within blanking
-   * - ss_hot
-     - x8
-     - 80
-     - 78.9
-     - 4.79
-     - within blanking
-   * - ss_hot
-     - x8
-     - 100
-     - 98.9
      - 3.88
      - within blanking
+   * - ss_cold
+     - x8
+     - 80
+     - 79.1
+     - 2.91
+     - within blanking
+   * - ss_cold
+     - x8
+     - 100
+     - 99.1
+     - 2.38
+     - within blanking
+   * - ss_cold
+     - x8
+     - 120
+     - 119.1
+     - 2.01
+     - 2.01
+   * - ss_cold
+     - x24
+     - 60
+     - 59.1
+     - 4.32
+     - within blanking
+   * - ss_cold
+     - x24
+     - 80
+     - 79.1
+     - 2.90
+     - within blanking
+   * - ss_cold
+     - x24
+     - 100
+     - 99.1
+     - 2.39
+     - within blanking
+   * - ss_cold
+     - x24
+     - 120
+     - 119.1
+     - 2.03
+     - 2.03
+   * - ss_hot
+     - x8
+     - 60
+     - 58.9
+     - 6.23
+     - within blanking
+   * - ss_hot
+     - x8
+     - 80
+     - 78.9
+     - 3.93
+     - within blanking
+   * - ss_hot
+     - x8
+     - 100
+     - 98.9
+     - 3.22
+     - within blanking
    * - ss_hot
      - x8
      - 120
      - 118.9
-     - 3.18
-     - 3.18
+     - 2.73
+     - 2.73
    * - ss_hot
      - x24
      - 60
      - 58.9
-     - 21.92
+     - 8.29
      - within blanking
    * - ss_hot
      - x24
      - 80
      - 78.9
-     - 4.78
+     - 3.99
      - within blanking
    * - ss_hot
      - x24
      - 100
      - 98.9
-     - 3.96
+     - 3.23
      - within blanking
    * - ss_hot
      - x24
      - 120
      - 118.9
-     - 3.25
-     - 3.24
+     - 2.77
+     - 2.77
 
 .. list-table::
    :header-rows: 1

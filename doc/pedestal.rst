@@ -32,63 +32,63 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - Full scale, bandgap (V)
    * - tt
      - x8
-     - 0.302
-     - 0.303
-     - 1.262
-     - 1.262
+     - 0.300
+     - 0.300
+     - 1.259
+     - 1.259
    * - tt
      - x24
-     - 0.310
-     - 0.310
-     - 1.269
-     - 1.269
+     - 0.301
+     - 0.301
+     - 1.259
+     - 1.260
    * - ss_cold
      - x8
      - 0.322
      - 0.297
-     - 1.282
-     - 1.257
+     - 1.281
+     - 1.256
    * - ss_cold
      - x24
-     - 0.332
-     - 0.306
-     - 1.290
-     - 1.264
+     - 0.323
+     - 0.297
+     - 1.281
+     - 1.256
    * - ss_hot
      - x8
-     - 0.335
-     - 0.304
-     - 1.294
-     - 1.263
+     - 0.330
+     - 0.300
+     - 1.289
+     - 1.259
    * - ss_hot
      - x24
-     - 0.347
-     - 0.316
-     - 1.305
-     - 1.274
+     - 0.331
+     - 0.301
+     - 1.289
+     - 1.259
    * - ff_cold
      - x8
-     - 0.276
+     - 0.274
+     - 0.302
+     - 1.233
+     - 1.261
+   * - ff_cold
+     - x24
+     - 0.275
+     - 0.303
+     - 1.233
+     - 1.262
+   * - ff_hot
+     - x8
+     - 0.278
+     - 0.303
+     - 1.237
+     - 1.262
+   * - ff_hot
+     - x24
+     - 0.279
      - 0.304
-     - 1.235
+     - 1.238
      - 1.263
-   * - ff_cold
-     - x24
-     - 0.281
-     - 0.310
-     - 1.240
-     - 1.269
-   * - ff_hot
-     - x8
-     - 0.283
-     - 0.308
-     - 1.242
-     - 1.267
-   * - ff_hot
-     - x24
-     - 0.290
-     - 0.316
-     - 1.249
-     - 1.275
 
-With the fixed current the pedestal spans 0.276 to 0.347 V and OUT reaches 1.305 V at full scale. With the bandgap current it spans 0.297 to 0.316 V and OUT reaches 1.275 V.
+With the fixed current the pedestal spans 0.274 to 0.331 V and OUT reaches 1.289 V at full scale. With the bandgap current it spans 0.297 to 0.304 V and OUT reaches 1.263 V.

@@ -70,7 +70,7 @@ def figures(text, bench):
 def run_bench(project, crossing, bench, gain):
     folder = WORK / "runs" / f"{bench}_{crossing}_{gain}"
     command = ["signoff", "sim", "signoff/pucsen.toml", bench, "--corner", crossing,
-               "--at", f"nominal_gain={gain}", "--samples", "0", "--out", str(folder)]
+               "--at", f"nominal_gain={gain}", "--samples", "0", "--schematic", "--out", str(folder)]
     result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=1800,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     found = figures(result.stdout, bench)
