@@ -7,7 +7,7 @@ The first pole comes from that sum, which is the open-circuit time-constant esti
 
 Two further rules apply.
 
-- A conductance that carries at least 99% of the conductance at both of its nodes, and whose corner with their capacitances lies above 1 GHz, is a wire, so its two nodes are merged. The x8 Miller switch (300 ohm between D1 and MILLER_SWITCH) is such a wire. Shunting one of its nodes alone would cut the switch along with the node's resistance.
+- A conductance that carries at least 99% of the conductance at both of its nodes, and whose corner with their capacitances lies above 1 GHz, is a wire, so its two nodes are merged. The x8 Miller switch (1.2 kohm between D1 and MILLER_SWITCH) is such a wire. Shunting one of its nodes alone would cut the switch along with the node's resistance.
 - The coupled-pole sum of Section 6.1 is not applied inside the recursion. After the first shunt, the nodes coupled to the dominant one are the nulling-resistor branches and the load node, and the loop gain cancels their poles with zeros. Adding their time constants moved the second poles of both loops further from ngspice. ``coupled_poles_hz`` remains available as the rule of Section 6.1.
 
 Cross capacitances feed forward and give the zeros (Section 4.3), moved by a nulling resistor in series with them. A series node may hold other capacitances (wire loads, a switch's junctions and gate) as long as they add up to less than the branch capacitor. The predicted crossover and margin come from a loop gain rebuilt from the DC loop gain, the first four estimated poles and the zeros below them. Four is the count whose margins came closest to the loop benches.
@@ -67,7 +67,7 @@ Comparison with ngspice
 
 For each case the loop bench runs through ``signoff sim`` at tt, and the double-injection loop gain from 1 Hz to 3 GHz is fitted with a ratio of polynomials by vector fitting. The fit with the lowest order whose largest error stays within 1% is reported. A pole with a left-half-plane zero within 25% of it is a doublet and drops out, so the first and second poles are the two lowest that remain. Near the second pole, poles and zeros crowd together, and fits of higher order share them out differently. The range of each pole over every fitting order up to 18 is therefore given as well. The same fit of the operating point's own loop gain, solved from its nodal matrices, separates extraction errors from estimator errors.
 
-The table comes from ``make estimate`` on the cells as committed, at tt.
+The table comes from ``make estimate`` on the cells as committed, at tt. The loop benches run with ``--schematic``, so both sides see the same schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -78,34 +78,34 @@ The table comes from ``make estimate`` on the cells as committed, at tt.
      - Second pole of the operating point
      - Crossover and margin, estimate / ngspice
    * - V-to-I, x8, full scale (highest loop factor)
-     - 35.1 Hz / 34.1 Hz (+3.1%)
-     - 91.1 MHz at MILLER24 / 163 MHz (163 to 185 MHz), -44.1%, missed
-     - 148 MHz
-     - 58.6 MHz, 78.1 deg / 63.3 MHz, 71.0 deg
+     - 14.0 Hz / 15.5 Hz (-9.6%)
+     - 88.0 MHz at MILLER24 / 188 MHz (140 to 188 MHz), -53.3%, missed
+     - 185 MHz
+     - 59.4 MHz, 84.8 deg / 63.3 MHz, 77.3 deg
    * - V-to-I, x24, 10% (lowest loop factor)
-     - 90.0 Hz / 90.9 Hz (-1.0%)
-     - 112 MHz at L / 95.2 MHz (77.6 to 134 MHz), +17.4%
-     - 118 MHz
-     - 32.4 MHz, 64.4 deg / 40.0 MHz, 80.6 deg
+     - 30.1 Hz / 33.7 Hz (-10.7%)
+     - 61.9 MHz at MILLER8 / 135 MHz (82.0 to 135 MHz), -54.1%, missed
+     - 129 MHz
+     - 27.8 MHz, 65.2 deg / 33.6 MHz, 86.0 deg
    * - Buffer, OUT at 0%
-     - 21.1 kHz / 19.6 kHz (+7.8%)
-     - 106 MHz at DIODE / 130 MHz (91.7 to 148 MHz), -18.4%
-     - 457 MHz
-     - 44.5 MHz, 63.7 deg / 42.3 MHz, 70.3 deg
+     - 18.3 kHz / 16.9 kHz (+7.9%)
+     - 114 MHz at DIODE / 106 MHz (106 to 338 MHz), +7.8%
+     - 347 MHz
+     - 46.3 MHz, 60.9 deg / 44.8 MHz, 66.7 deg
    * - Buffer, OUT at 100%
-     - 9.49 kHz / 8.78 kHz (+8.1%)
-     - 106 MHz at DIODE / 145 MHz (84.9 to 151 MHz), -27.0%, missed
-     - 469 MHz
-     - 45.6 MHz, 63.4 deg / 44.8 MHz, 70.2 deg
+     - 10.5 kHz / 9.72 kHz (+8.1%)
+     - 114 MHz at DIODE / 126 MHz (102 to 314 MHz), -9.1%
+     - 351 MHz
+     - 47.1 MHz, 60.6 deg / 44.8 MHz, 66.6 deg
 
-Six of the eight poles land within 25%, and every first pole within 8.1%. Every ngspice fit also shows doublets near 4 MHz and between 12 and 24 MHz, which the operating point does not show. Their source has not been traced.
+Six of the eight poles land within 25%, and every first pole within 10.7%. Every ngspice fit also shows pole and zero doublets between 1 and 20 MHz (listed in the CSV file), which the operating point does not show. Their source has not been traced.
 
 Two second poles miss.
 
-- V-to-I, x8, full scale: -44.1%. The estimator's second pole is the x24 nulling-resistor branch (MILLER24, between XRNULL24 and XCMILLER24), whose pole the loop gain cancels with the branch's own zero. The extracted operating point has its second pole at 148 MHz, within 9% of ngspice, so the miss lies in the estimator and not in the extraction. The estimator does not pair its own poles with its zeros, although its zero of the branch (-78 MHz) lies 14% below that pole. Taking the pair out would leave the load node L at 111 MHz, still 32% low.
-- Buffer, OUT at 100%: -27.0%. The ngspice second pole ranges from 84.9 to 151 MHz over the fitting orders, and the estimate of 106 MHz lies inside that range. The lowest fitting order puts a pole and zero pair at 115 and 140 MHz, just outside the doublet rule, and moves the second pole up.
+- V-to-I, x8, full scale: -53.3%. The estimator's second pole is the x24 nulling-resistor branch (MILLER24, between XRNULL24 and XCMILLER24), whose pole the loop gain cancels with the branch's own zero. The extracted operating point has its second pole at 185 MHz, within 2% of ngspice, so the miss lies in the estimator and not in the extraction. The estimator does not pair its own poles with its zeros.
+- V-to-I, x24, 10%: -54.1%. In x24 the x8 branch is held at D1_COPY through a 0.3 Mohm device, so its series node MILLER8 forms a pole with XRNULL8 and XCMILLER8 that the loop again cancels with that branch's zero. The operating point's own second pole is 129 MHz, within 5% of ngspice.
 
-In the buffer the operating point's second pole reads 457 MHz, because its fit pairs an 84 MHz pole with a 103 MHz zero as a doublet. The extracted operating point still leaves 4 to 8 degrees more margin than ngspice (75.1, 88.0, 74.0 and 73.9 degrees in the order of the table). The cause has not been traced, and the file holds neither the transcapacitances nor the gate resistance of PSP.
+In the buffer the operating point's second pole reads near 350 MHz, because its fit pairs a lower pole with a nearby zero as a doublet. The extracted operating point still leaves 1 to 7 degrees more margin than ngspice (82.8, 87.5, 73.4 and 73.3 degrees in the order of the table). The cause has not been traced, and the file holds neither the transcapacitances nor the gate resistance of PSP.
 
 Placement
 ---------
@@ -120,25 +120,25 @@ Placement
      - Committed, lowest / highest loop factor
      - Estimator's pick
      - Pick, lowest / highest loop factor
-   * - x24 Miller branch (70 fF, 31 kohm)
+   * - x24 Miller branch (80 fF, 31 kohm)
      - x24, 10% and 100%
-     - 32.4 MHz, 64.4 deg / 43.3 MHz, 55.3 deg
-     - 1.25 C, 1.5 R (88 fF, 46 kohm)
-     - 28.1 MHz, 71.3 deg / 38.6 MHz, 62.8 deg
+     - 27.8 MHz, 65.2 deg / 37.3 MHz, 56.8 deg
+     - 1 C, 1.5 R (80 fF, 46 kohm)
+     - 30.0 MHz, 69.9 deg / 41.8 MHz, 60.6 deg
    * - x8 Miller branch (110 fF, 18 kohm)
      - x8, 10% and 100%
-     - 40.7 MHz, 83.4 deg / 58.6 MHz, 78.1 deg
-     - 0.75 C, 1.5 R (82 fF, 27 kohm)
-     - 49.4 MHz, 83.8 deg / 72.0 MHz, 76.6 deg
-   * - Buffer compensation (0.87 pF, 1.6 kohm)
+     - 39.7 MHz, 88.9 deg / 59.4 MHz, 84.8 deg
+     - 0.5 C, 1.5 R (55 fF, 27 kohm)
+     - 53.2 MHz, 79.7 deg / 76.0 MHz, 71.7 deg
+   * - Buffer compensation (0.61 pF, 2.1 kohm)
      - OUT at 0% and 100%
-     - 44.5 MHz, 63.7 deg / 45.6 MHz, 63.4 deg
-     - 1 C (0.87 pF)
-     - 44.5 MHz, 63.7 deg / 45.6 MHz, 63.4 deg
+     - 46.3 MHz, 60.9 deg / 47.1 MHz, 60.6 deg
+     - 1 C (0.61 pF)
+     - 46.3 MHz, 60.9 deg / 47.1 MHz, 60.6 deg
 
-The estimator picks the committed 0.87 pF for the buffer. For the two Miller branches it picks other values than the committed cell, and neither pick is a sound basis for a change yet.
+The estimator picks the committed buffer compensation. For the two Miller branches it picks other values than the committed cell, and neither pick is a sound basis for a change yet.
 
-- At x24 10% the estimator reads 64.4 degrees where the loop bench reads 80.6, so it asks for a larger capacitor than the loop needs.
-- At x8 the predicted margin jumps from 49 to 75 degrees between the 0.5 and 0.75 steps, because a branch zero enters or leaves the rebuilt loop gain below the fourth pole. The committed x8 branch therefore stays placed from loop_vi runs at the corners.
+- At x24, 10%, the estimator reads 65.2 degrees where the loop bench reads 86.0, so it asks for a larger nulling resistor than the loop needs.
+- At x8 it reads the committed branch at 84.8 degrees and would halve the capacitor, but its second pole there is the misplaced MILLER24 pole above, so the prediction at the highest loop factor is not trusted.
 
-Before you change either branch, run its pick in ``loop_vi`` at the corners.
+Both Miller branches were therefore placed from ``loop_vi`` runs at the corners, where the least margin is 63.1 degrees (ss_cold, x24, full scale, with the extracted core, from ``signoff run signoff/pucsen.toml``). Before you change either branch, run its pick in ``loop_vi`` at the corners.
