@@ -52,7 +52,7 @@ Margin lost to the load node's impedance
    Driven through the 9.6 kohm load node rather than an ideal source, the buffer lost up to 18 degrees. A 60u/0.5u pair in place of 80u/1u recovered the margin and raised the ss_hot bandwidth from 31 to 40 MHz.
 
 Pair headroom at the pedestal
-   At ff_hot the pedestal is 0.28 V, and the 60u/0.5u pair sat only 65 mV above saturation (46 mV at ff, 125 C, 3.0 V). Shortening the mirror to 1u lowered its Vgs by only 4 mV. A 40u/1u pair raises the pair's Vsg and leaves 156 mV, but its lower gm cut the buffer's crossover to 24 MHz at ss_hot and the chain bandwidth to 15.8 MHz at ss_hot, x24. The Miller capacitor came down from 0.87 to 0.7 pF, which gives 63 degrees at ff_hot and 17.4 MHz of chain bandwidth.
+   At ff_hot the pedestal is 0.28 V, and the 60u/0.5u pair sat only 65 mV above saturation (46 mV at ff, 125 C, 3.0 V). Shortening the mirror to 1u lowered its Vgs by only 4 mV. A 40u/1u pair raises the pair's Vsg and leaves 156 mV, but its lower gm cut the buffer's crossover to 24 MHz at ss_hot and the chain bandwidth to 15.8 MHz at ss_hot, x24. The Miller capacitor came down from 0.87 to 0.7 pF, which gave 63 degrees at ff_hot and 17.4 MHz of chain bandwidth on the schematic. With the extracted core the chain bandwidth at 0% of full scale read 15.4 MHz at ss_hot, x24, so the capacitor came down again to 0.61 pF with a 2.1 kohm nulling resistor, which gives 61.7 degrees at ff_hot and 15.7 MHz.
 
 Node name null
    A Miller midpoint named ``null`` coupled AC signal between separate buffer instances in one deck. The node was renamed, and no net is called ``null``.
@@ -89,7 +89,7 @@ Slow tail after a falling step at cold and at tt, x8
 
 Device voltages above the momentary VIN
    In the buck cycle the gate-driver nodes of pucsen_sense stood up to 0.12 V above VIN at the PG edges (ratio 1.044 at ss_cold, x24). Three attempts were recorded. A 48u pull-up for hold_drive in place of 16u brought the ratio to 1.033. A 0.3 pF capacitor from hold_drive to VIN brought it to 1.027, and that cell is the committed one. A 1 pF capacitor reached only 1.0271, because the worst point moved to the turn-on edge, where the package inductance dips VIN by 0.14 V under nodes that the drivers hold at the old VIN. The row stays open in signoff/pending.
-   With PG from a bench gate driver on the die-side VIN, the row still read 1.0242 to 1.0269. Probing the cycle deck at ss_cold, x24, found hold_drive 80 mV above VIN at the turn-off edge, where the sense gate's break edge couples through the 300u hold device into a node held only by the 48u pull-up. A 160u pull-up brought ss_cold to 1.0198 (fourth attempt). At ff_cold the worst point was then the turn-on edge, where the package dips VIN by 0.25 V and the 0.3 pF bypass and the hold device's gate pulled hold_drive 80 mV below ground against the 8u pull-down. A 24u pull-down gives 1.0134 to 1.0171 over the corners at x8 (fifth attempt). A stronger first delay stage, meant to make hold_delay follow the dip, moved the slow corners back to 1.0188 and was not kept (sixth attempt). The row stays listed in signoff/pending with its best figure.
+   With PG from a bench gate driver on the die-side VIN, the row still read 1.0242 to 1.0269. Probing the cycle deck at ss_cold, x24, found hold_drive 80 mV above VIN at the turn-off edge, where the sense gate's break edge couples through the 300u hold device into a node held only by the 48u pull-up. A 160u pull-up brought ss_cold to 1.0198 (fourth attempt). At ff_cold the worst point was then the turn-on edge, where the package dips VIN by 0.25 V and the 0.3 pF bypass and the hold device's gate pulled hold_drive 80 mV below ground against the 8u pull-down. A 24u pull-down gives 1.0133 to 1.0171 over the corners and both ranges (fifth attempt). A stronger first delay stage, meant to make hold_delay follow the dip, moved the slow corners back to 1.0188 and was not kept (sixth attempt). The row stays listed in signoff/pending with its best figure.
 
 Benches
 -------

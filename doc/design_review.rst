@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second set of cases was read against it later. Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. Figures come from ``signoff run signoff/pucsen.toml`` on the transistor-level schematic (the core is not drawn yet), unless another command is named.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), and the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. Figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,60 +18,128 @@ The plan was reviewed before any circuit was designed, and a second set of cases
    * - R1
      - With PG at 0 V the switch's on-resistance moves with VIN ripple, so the psrr bench measured the power switch (27 to 33 dB for a perfect IP).
      - serious
-     - The psrr bench drives PG's low level with the same ripple, so the switch's Vsg holds and the sense voltage stays put.
-     - psrr at x8, ss_cold: residual sense ripple -82.0 dB (limit -60 dB), rejection 47.7 dB at 90% of full scale.
+     - The psrr bench drives PG's low level with the same ripple, so the switch's Vsg holds and the sense voltage stays put. The residual sense ripple is an own row (sense_ripple, at most -60 dB).
+     - psrr at ss_cold, x8: residual sense ripple -82.5 dB, rejection 49.7 dB at 90% of full scale. Row sense_ripple: worst -80.4 dB (ss_hot, x8).
    * - R2
      - A load step behind the inductor ramps over microseconds, so settle_ns would read the inductor.
      - serious
-     - Every bench but cycle loads SW with a current source stepped in 2 ns.
+     - Every bench but cycle and range loads SW with a current source stepped in 2 ns.
      - settle: VIN - SW rises in 1.58 ns (10% to 90%) at tt, x8, and 1.59 ns at ss_hot, x24.
    * - R3
      - With SW caught at -0.7 V, the sense switch saw VIN + 0.7 V (4.3 V at ff_cold).
      - serious
      - A series PMOS with its gate at GND and its well on its source sits between SW and the sense switch and stops its inner node near 0.5 V.
-     - cycle at ff_cold, x8: largest device voltage 3.71 V against VIN 3.6 V. The off-time stress is gone, but gate-driver nodes overshoot the momentary VIN by 2.3 to 2.7% at the PG edges (row sense_device_voltage, listed in signoff/pending).
+     - cycle at ff_cold, x8: largest device voltage 3.71 V. The off-time stress is gone. At the PG edges the largest device voltage still stands 1.3 to 1.7% above the momentary VIN (own row sense_device_voltage, listed in signoff/pending, see L7).
    * - R4
      - A matched switch in series with Rin carries the signal current and costs 2.9% (tt) to 4.8% (ss_hot) of gain at x24.
      - serious
-     - Nothing sits in series with Rin. The sense path is 1000 um of series PMOS plus a 1000 um switch, about 11 ohm at tt.
-     - gain at ss_hot, x24: gain error -0.036%, sense path 17.3 ohm. At tt the sense path is 11.1 ohm.
+     - Nothing sits in series with Rin. The sense path is 1000 um of series PMOS plus a 1000 um switch, about 11 ohm at tt, and its (Ib + Ik) drop is matched by a 120 um replica in the VIN-side Ib branch, which carries only Ib.
+     - gain at ss_hot, x24: gain error -0.046%, sense path 17.3 ohm. At tt, x8, the mean offset is -0.07 mV without mismatch.
    * - R5
      - The loop factor spans 0.13 to 0.61, and one Miller capacitor sized for the lowest leaves 34 degrees at the highest.
      - serious
-     - The Miller capacitor is split into a 70 fF branch that is always in and a 110 fF branch switched in for x8, each with its own nulling resistor.
-     - loop_vi: 62.2 degrees at ff_cold, x8 full scale, 84.9 degrees at ss_hot, x24 10%. The estimator's first pole is within 8 to 11% of ngspice at typical (doc/estimator.rst).
+     - The Miller capacitor is split into an 80 fF branch that is always in and a 110 fF branch switched in for x8, each with its own nulling resistor.
+     - loop_vi: 71.1 degrees at ff_cold, x8 full scale, and 88.9 degrees at ss_hot, x24 (least over levels). The least over every corner is 63.1 degrees (ss_cold, x24, full scale). The estimator's first poles are within 10.7% of ngspice at typical (doc/estimator.rst).
    * - R6
      - A VIN-referenced IBIAS pin with 1 pF of bench capacitance puts 2 MHz ripple into Ik (26.5 dB at x8).
      - serious
-     - The pin is the source of an NMOS cascode whose gate sits on a filtered divider (case C1 below).
-     - psrr with the 10 Mohm and 1 pF bench source at every corner: least 46.0 dB (ff_hot, x8). gain at tt, x8: offset 0.79 mV, pedestal moves 4.1 mV per volt of VIN.
+     - The pin is the source of an NMOS cascode whose gate sits on a filtered divider (case C1 below). The bench sinks the pin current through an sg13_hv NMOS mirror with 1 pF at the pin (L4).
+     - psrr at every corner: least 49.7 dB (ff_hot, x8). gain at tt, x8: offset -0.07 mV, pedestal moves 5.9 mV per volt of VIN.
    * - R7
      - The clamp and the sense switch overlap at both edges, so the supply shorts into SW at -0.7 V.
      - moderate
      - Break-before-make drive from PG by inverters with skewed thresholds, a split pull-up for the sense switch and a hold capacitor on node A.
-     - cycle at ss_hot, x8: least voltage of node A 2.87 V (VIN 3.0 V), on-time tracking error 1.67%.
+     - cycle: least voltage of node A 2.85 V (ss_cold, x8, VIN 3.0 V), on-time tracking error at most 1.44% (ss_hot, x24).
    * - R8
      - Budgeted offset left out the mean and the Ik chain, giving 5.3 to 7.3 mV.
      - moderate
-     - The Ik sink and its diode are cascoded, the pair is 40 um2 a device, and the D1 and D2 sinks are both cascoded.
-     - gain, 30 mismatch samples at tt: x8 mean 1.00 mV, sigma 1.51 mV, limits -3.52 to 5.53 mV; x24 mean 0.53 mV, sigma 1.13 mV. The 4 mV stretch is missed.
+     - The Ik sink and its diode are cascoded, the pair is 40 um2 a device, the pair loads and the reference stack are 8 um long, the bias mirror is 36 um2 a device, and the replica removes the sense path's mean (L6).
+     - gain, 30 mismatch samples at tt: x8 from -2.52 to 3.21 mV (mean 0.34 mV, sigma 0.96 mV), x24 from -2.64 to 3.14 mV. The 4 mV stretch is met.
    * - R9
      - The pedestal follows the absolute rppd value.
      - moderate
-     - No row depends on the absolute pedestal, and the buffer works from 0.25 V to 1.35 V.
-     - gain, x8: OUT at 0% and 100% of full scale is 0.279 V and 1.238 V at ff_cold, 0.307 V and 1.266 V at tt, 0.340 V and 1.299 V at ss_hot.
+     - The buffer works from 0.25 V to 1.35 V. Own rows out_zero and out_full hold the absolute output (L5).
+     - gain, x8: OUT at 0% and 100% of full scale is 0.274 V and 1.233 V at ff_cold, 0.300 V and 1.259 V at tt, 0.330 V and 1.289 V at ss_hot (x24).
    * - R10
      - Gain error, ramp lag and the clamp's on-resistance share the cycle row's 5%.
      - moderate
      - The clamp is a copy of the sense path, and the gain error stays under 0.1%.
-     - cycle at x24: tracking error 1.34% at tt, 1.77% at ss_hot.
+     - cycle at x24: tracking error 1.17% at tt, 1.44% at ss_hot.
    * - R11
      - Chain bandwidth, load-node pole and lowest S1 were misstated.
      - moderate
      - The budget carries the corrected figures.
-     - ac at ss_hot, x24, 10% of full scale: 20.9 MHz, the least of every corner (limit 15 MHz).
+     - ac at ss_hot, x24, with the extracted core: 16.9 MHz at 10% of full scale and 15.7 MHz at 0%, the least of every corner (limit 15 MHz).
    * - C1
      - A PMOS cascode with its drain at IBIAS cannot hold the pin, so the pin follows VIN and the 1 pF bench capacitance modulates the pedestal (26.5 dB at x8).
      - serious
-     - Fixed. An NMOS cascode has its source at IBIAS and its drain at the PMOS mirror diode, and its gate sits on an rhigh divider from VIN filtered by 1.9 pF to ground.
-     - psrr at ff_hot, x8: the pin carries -31.3 dB of the VIN ripple, and rejection is 46.0 dB, the least of every corner. The project's own row bias_pin_rejection holds the pin at 20 dB or more at every corner (least 31.3 dB).
+     - Fixed. An NMOS cascode has its source at IBIAS and its drain at the PMOS mirror diode, and its gate sits on an rhigh divider from VIN (12/23) filtered by 1.9 pF to ground.
+     - psrr at ff_hot, x8: the pin carries -29.1 dB of the VIN ripple, and rejection is 49.7 dB. The own row bias_pin_rejection holds the pin at 20 dB or more at every corner (least 29.1 dB).
+
+Review of the first transistor-level cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - L1
+     - A full-scale step down missed 100 ns (104.7 ns at ss_hot, x8), because the gain stage's load shared IBN with the precision sinks.
+     - serious
+     - settle steps the load up and down in one run and prints the worse as settle_ns. The gain stage has its own bias line (IBG). VBP is held to VIN by 0.5 pF and IBN to ground by 1 pF, which removed a slow tail through the 8 um reference stack.
+     - settle at every corner: step down at most 51.2 ns, step up at most 38.2 ns (both ss_hot, x24).
+   * - L2
+     - The estimator shorted the dominant capacitor, so its second poles missed and it could not place the x8 branch.
+     - serious
+     - The estimator shunts as the reference does (the resistance goes, the capacitor stays, the rest are merged and split), is tested on three circuits against eigenvalues, and is compared with vector-fitted ngspice poles.
+     - make estimate at tt: six of eight poles within 25%. The V-to-I second poles miss by -53.3% (x8, full scale) and -54.1% (x24, 10%), because the estimator does not pair a nulling branch's pole with its zero. The Miller branches stay placed from loop_vi runs (doc/estimator.rst). The cascade test circuit misses its second pole and is kept as a listed miss.
+   * - L3
+     - A RANGE change kicked OUT by up to 0.66 V and took up to 80 ns to recover.
+     - serious
+     - The switched Miller plate is held at a copy of D1's level in x24, the Miller switch is smaller and has a half-size dummy on RANGEB. A range bench toggles RANGE in an off-time and in an on-time, with the own row range_settle.
+     - range at every corner: back in band within 36.9 ns (ss_hot, x8). The largest off-time glitch is 289 mV (ff_hot, x8, x8 to x24), against 0.74 V before these changes.
+   * - L4
+     - The IBIAS pin sat at 0.31 V, too low for a transistor current sink.
+     - serious
+     - The bench sinks the pin current through an sg13_hv NMOS mirror fed from 10 uA. The cascode gate divider is 12/23 of VIN. Own row bias_pin_voltage, at least 0.5 V.
+     - gain: least pin voltage 0.628 V (ss_cold).
+   * - L5
+     - OUT exceeded 1.26 V at the slow corners, and no row saw the absolute pedestal.
+     - serious
+     - Own rows out_zero (0.27 to 0.36 V) and out_full (at most 1.26 V). Ik is trimmed 0.5% low, which centres the pedestal on 0.300 V at tt. make pedestal shows the bandgap bias scheme that holds the pedestal.
+     - gain: out_zero 0.274 V (ff_cold) to 0.331 V (ss_hot), met. out_full 1.289 V at ss_hot, x24, missed and listed in signoff/pending with its analysis. With the bandgap scheme OUT at full scale stays at or below 1.263 V (doc/pedestal.rst).
+   * - L6
+     - Two 4 um2 bias mirror devices dominated the Ik chain's offset.
+     - moderate
+     - Mirror devices of 36 um2, pair loads and reference stack 8 um long, and the sense-path replica for the mean.
+     - gain, 30 samples at tt: 3.21 mV (x8) and 3.14 mV (x24), inside the 4 mV stretch.
+   * - L7
+     - The sense-device voltage row was judged against a PG driven from beyond the package.
+     - moderate
+     - PG comes from a bench gate driver (sg13_hv inverter) on the die-side VIN. The hold_drive pull-up and pull-down of pucsen_sense were strengthened.
+     - cycle at every corner: 1.0133 to 1.0171 (ff_cold, x8), against 1.0242 to 1.0269 with the new driver alone. Still missed, listed in signoff/pending, six attempts in doc/design_notes.rst.
+   * - L8
+     - A 60 ns on-time missed the 5% tracking limit.
+     - moderate
+     - make on-time sweeps the cycle bench's on-time (60, 80, 100 and 120 ns) at tt and the slow corners, and reads the error at the end of each on-time where the blanking leaves no window.
+     - make on-time: the least on-time is 80 ns (3.99% at ss_hot, x24). At 60 ns, ss_hot reads 6.2% (x8) and 8.3% (x24) (doc/on_time.rst).
+   * - L9
+     - Thin margins: 56.9 degrees with slow passives at cold, and M1 and M2 23 mV above saturation at ff_hot.
+     - moderate
+     - The level shift grew from 20 to 33 kohm and the x24 Miller capacitor from 70 to 80 fF. The buffer pair is 40u/1u, with 0.61 pF and 2.1 kohm of compensation.
+     - make crossings: least margin 64.7 degrees (V-to-I, ff_cold_wcs) and 61.5 degrees (buffer, ff_hot_3v0). Saturation margin is 100 mV or more at every locked corner and at four of the six crossings, and 92 mV (XM2, ss_hot_bcs) and 96 mV (XMC2, ff_hot_wcs) at the other two (doc/crossings.rst).
+   * - L10
+     - Measurement gaps in benches/measure.py.
+     - minor
+     - sense_peak_mv is read in the on-time windows. psrr reads the pin and sense ripple at every level. The residual sense ripple is an own row. ac prints bw_0_mhz with an own row, and loop_vi includes the 0% level. Each fix has a short test in tests/test_measure.py.
+     - cycle: sense_peak_mv at most 112 mV (ss_hot, x8). loop_vi: least margin at 0% is 81.8 degrees. Own rows sense_ripple (-80.4 dB) and bandwidth_at_zero (15.7 MHz) met.
+   * - L11
+     - make, the first command of the README, stopped with an error after x8.
+     - minor
+     - make draws the core, runs the cycle bench in both ranges, plots OUT against 0.30 V + G (VIN - SW) into build/main/cycle.png, and exits 0 when function_tt is met, naming the listed rows that missed.
+     - make on a clean clone: exit 0, function_tt 1.15% (x8) and 1.17% (x24), sense_device_voltage named as listed.

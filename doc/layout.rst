@@ -137,39 +137,52 @@ which runs ``signoff run signoff/pucsen_core.toml``. The result of that run:
    * - Area
      - 6360.2 um2 (64.0 x 99.3 um)
    * - Wiring capacitance (pex), coupling included
-     - 339.4 fF
+     - 338.4 fF
    * - core_gain_error, five corners, both ranges
-     - -0.099% (ff_hot, x8) to -0.028% (ss_cold, x24), limit 3%
-   * - Fault pair_column_typo
-     - Caught by LVS
-
-The planted fault (``tests/faults/pair_column_typo.patch``) types the last active column of the pair pattern as B, so XM2 and XMC2 get five units and XM1 and XMC1 three. LVS reports the unequal widths.
+     - -0.086% (ff_hot, x8) to -0.026% (ss_cold, x24), limit 3%
+   * - Planted faults pair_column_typo and crossed_tap_switches
+     - Both caught by LVS
 
 Extracted core in the main sign-off
 -----------------------------------
 
-``signoff/pucsen.toml`` gives pucsen_core its layout, so every bench there simulates the extracted core, and cells/pucsen_core.spice no longer holds estimated wire loads. The runs below compare the extracted core with the committed schematic that still had them (``signoff sim signoff/pucsen.toml BENCH --corner CORNER --at nominal_gain=G --samples 0``, with ``--schematic`` on the schematic copy):
+``signoff/pucsen.toml`` gives pucsen_core its layout, so every bench there simulates the extracted core, and cells/pucsen_core.spice no longer holds estimated wire loads. The table compares the extracted core with its schematic, now without wire loads (``signoff sim signoff/pucsen.toml BENCH --corner CORNER --at nominal_gain=G --samples 0``, with ``--schematic`` for the schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Extracted core
-     - Schematic with wire loads
+     - Schematic core
    * - gain_error_pct, tt, x8
-     - -0.051%
-     - -0.050%
-   * - offset_mv, tt, x8
-     - 0.352
-     - 0.333
-   * - gain_error_pct, tt, x24
-     - -0.043%
-     - -0.042%
-   * - pm_deg (loop_vi), tt, x8
-     - 69.8
-     - 65.1
+     - -0.049%
+     - -0.047%
+   * - bw_mhz, ss_hot, x24
+     - 16.9 MHz
+     - 17.8 MHz
+   * - bw_0_mhz, ss_hot, x24
+     - 15.7 MHz
+     - 16.5 MHz
    * - pm_deg (loop_vi), ss_cold, x24
-     - 50.2
-     - 55.2
+     - 63.1 deg
+     - 70.2 deg
+   * - psrr_db, ff_hot, x8
+     - 49.7 dB
+     - 46.9 dB
 
-The V-to-I loop misses the specification's 55 degrees at ss_cold in x24, at full scale, where the crossover moves from 84 to 100 MHz. Most of the change comes from the transistor models rather than the wiring. The extracted transistors carry ``pre_layout=0``, which removes the model's gate overlap and fringe capacitance on the assumption that extraction adds it back, and Magic's extraction does not add it. The schematic core without wire loads gives 56.7 degrees in the same bench (``--schematic``). Its deck, run again by hand in ngspice with ``pre_layout=0`` added to the core's transistors, gives 52.8 degrees.
+The extracted core raises the V-to-I loop's crossover at ss_cold, x24, full scale, from 75 to 95 MHz, and costs 7 degrees there. Part of that comes from the transistor models rather than the wiring. The extracted transistors carry ``pre_layout=0``, with which the kit's model drops its gate fringe capacitance (cfrw) and shortens the gate overlap, on the assumption that the extraction adds them back, and the capacitance-only extraction adds only part of them. The extracted figures therefore lean optimistic on bandwidth and pessimistic on phase margin. Both rows hold with the extracted core at every corner (``make test``).
+
+Planted layout faults
+---------------------
+
+Two slips in the layout script are planted by ``signoff run signoff/pucsen_core.toml``, each with ``build = "make layout"``, and both are caught by LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+   * - ``pair_column_typo``
+     - The last active column of the pair pattern is typed as B, so XM2 and XMC2 get five units and XM1 and XMC1 three
+   * - ``crossed_tap_switches``
+     - The VIN-side tap switches take the opposite range level to the sense-side ones

@@ -3,17 +3,17 @@
 pucsen is a high-side current-sense amplifier for the peak-current-mode buck converters of a PMIC in IHP SG13G2, built from sg13_hv devices and powered from the converter input VIN (3.0 to 3.6 V, -40 to 125 C). It senses the voltage across the high-side power switch while the switch is on, forces it across an rppd input resistor, and develops OUT = 0.30 V + G (VIN - SW) across an rppd load, with G of 8 V/V (0 to 120 mV) or 24 V/V (0 to 40 mV) set by the RANGE pin. The gain is a ratio of identical rppd units, so it needs no trim, and OUT drives 1 pF and the next stage with at least 15 MHz of bandwidth.
 
 ```
- VIN ---+---- Rin string (taps T1, B) ---- tap switch -- S1 --+
-        |                                                    +-- common-gate pair --- gain stage --- Y
-        clamp (off-time)                                     |   (pucsen_core)        (pucsen_ea)
-        |                                                    |
- SW --- series PMOS --- sense switch --- A --- Rin' string --+-- S2
+ VIN ---+---- Rin string (taps T1, B) -- tap switch -- replica -- S1 --+
+        |                                                            +-- common-gate pair --- gain stage --- Y
+        clamp (off-time)                                             |   (pucsen_core, drawn)  (pucsen_ea)
+        |                                                            |
+ SW --- series PMOS --- sense switch --- A --- Rin' string ----------+-- S2
         (pucsen_sense)                          |
                                                 BP -- cascoded Ik sink (pucsen_ea)
 
  pass device: source B, gate Y, drain L          L -- Rload (24 units) -- GND
  L -- two-stage Miller buffer (pucsen_buffer) -- OUT, into 1 pF and the next stage
- IBIAS (10 uA, held by an NMOS cascode) -- pucsen_bias -- VBP and IBN to every block
+ IBIAS (10 uA, held by an NMOS cascode) -- pucsen_bias -- VBP, IBN and IBG to every block
 ```
 
 | Pin | Direction | Description |
@@ -28,50 +28,74 @@ pucsen is a high-side current-sense amplifier for the peak-current-mode buck con
 
 ## Results
 
-The figures below come from `signoff run signoff/pucsen.toml` on the transistor-level schematic with estimated wire loads, both ranges, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). The core is not drawn yet, so no figure is from an extracted layout, and the run ends in SIGNOFF OPEN.
+The figures below come from `make test`, which runs `signoff run signoff/pucsen_core.toml` and then `signoff run signoff/pucsen.toml`, both ranges, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). pucsen_core runs from its drawn layout, extracted by the sign-off (capacitance only). The other four blocks are transistor-level schematics with estimated wire loads, so signoff labels every row "on the schematic". The main configuration ends in SIGNOFF OPEN and the core's in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error | within 3% | -0.092% | ff_hot, x8 | met |
-| Bandwidth | at least 15 MHz | 20.9 MHz | ss_hot, x24 | met |
-| Settling to 1% | at most 100 ns | 35.3 ns | ss_hot, x8 | met |
-| Phase margin, V-to-I loop | at least 55 deg | 60.9 deg | ss_cold, x24 | met |
-| Phase margin, buffer | at least 55 deg | 64.4 deg | ff_hot, x8 | met |
-| Offset, mean and 3 sigma of 30 samples | within 6 mV | 5.53 mV | tt, x8 | met |
-| Offset, stretch | within 4 mV | 5.53 mV | tt, x8 | missed (stretch) |
-| Supply rejection at 2 MHz | at least 32 dB | 46.0 dB | ff_hot, x8 | met, stretch met |
-| Supply current | at most 0.7 mA | 0.441 mA | tt, x24 | met |
-| Tracking in a buck cycle, tt | at most 5% | 1.34% | tt, x24 | met |
-| Tracking in a buck cycle | at most 5% | 1.77% | ss_hot, x24 | met |
+| Gain error | within 3% | -0.094% | ff_hot, x8 | met, extracted core |
+| Bandwidth, 10 to 90% of full scale | at least 15 MHz | 16.9 MHz | ss_hot, x24 | met, extracted core |
+| Settling to 1%, step up and step down | at most 100 ns | 51.2 ns | ss_hot, x24 | met |
+| Phase margin, V-to-I loop | at least 55 deg | 63.1 deg | ss_cold, x24 | met |
+| Phase margin, buffer | at least 55 deg | 61.7 deg | ff_hot, x8 | met |
+| Offset, mean and 3 sigma of 30 samples | within 6 mV | 3.21 mV | tt, x8 | met |
+| Offset, stretch | within 4 mV | 3.21 mV | tt, x8 | met (stretch) |
+| Supply rejection at 2 MHz | at least 32 dB | 49.7 dB | ff_hot, x8 | met, stretch (40 dB) met, extracted core |
+| Supply current | at most 0.7 mA | 0.482 mA | tt, x24 | met |
+| Tracking in a buck cycle, tt | at most 5% | 1.17% | tt, x24 | met |
+| Tracking in a buck cycle | at most 5% | 1.44% | ss_hot, x24 | met |
 | Model bandwidth against transistors | within 15% | | | pending, no model yet |
-| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 31.3 dB | ff_hot | met |
-| Sense-block device voltage over VIN (own row) | at most 1 | 1.027 | ss_cold, x24 | pending |
+| Sense-block device voltage over VIN (own row) | at most 1 | 1.017 | ff_cold, x8 | missed, listed |
+| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.1 dB | ff_hot, x8 | met |
+| Residual sense ripple in the psrr bench (own row) | at most -60 dB | -80.4 dB | ss_hot, x8 | met |
+| Bandwidth at 0% of full scale (own row) | at least 15 MHz | 15.7 MHz | ss_hot, x24 | met |
+| IBIAS pin voltage (own row) | at least 0.5 V | 0.628 V | ss_cold | met |
+| OUT at zero sense (own row) | 0.27 to 0.36 V | 0.274 V | ff_cold, x8 | met |
+| OUT at full scale (own row) | at most 1.26 V | 1.289 V | ss_hot, x24 | missed, listed |
+| Settling after a RANGE change (own row) | at most 100 ns | 36.9 ns | ss_hot, x8 | met |
+| pucsen_core: DRC, LVS, core gain error | clean, match, within 3% | -0.086% | ff_hot, x8 | met, extracted core |
 
-Open items are listed in `signoff/pending`, which CI prints. The review of the plan and the runs that cover it are in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, and the pole and zero estimator with its comparison against ngspice in `doc/estimator.rst`.
+Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). The sense-block row compares each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
+
+The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, and the pole and zero estimator in `doc/estimator.rst`.
 
 ## Getting started
 
-You need the sign-off tool `signoff` on the PATH (installed on the project's machines under /opt/signoff), ngspice 45, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the sign-off tool `signoff` on the PATH (installed on the project's machines under /opt/signoff), ngspice 45, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands set up and run the project:
 
 ```
-make        # runs the main bench, the whole circuit in a 2 MHz buck cycle, at typical in both ranges
-make test   # runs the Python tests, then signoff run signoff/pucsen.toml on every row, corner and planted fault
+make        # draws the core, runs the whole circuit in a 2 MHz buck cycle at typical in both ranges,
+            # and plots OUT against 0.30 V + G (VIN - SW) into build/main/cycle.png
+make test   # runs the Python tests, then signoff run on signoff/pucsen_core.toml and signoff/pucsen.toml
 ```
 
-`.ci/run` installs the packages that these use and calls `make test`.
+`make` exits 0 when the function row is met in both ranges, and names any other row that missed and whether it is listed in `signoff/pending`. `.ci/run` installs the packages that these use and calls `make test`.
 
-While designing you can run one bench at one corner, for example `make sim BENCH=psrr CORNER=ss_hot GAIN=24`. `make estimate` compares the estimator with ngspice, `make blocks` runs the block testbenches in `benches/blocks`, and `make gmid` rebuilds the gm/ID tables in `design/gmid`.
+While designing you can run one bench at one corner, for example `make sim BENCH=psrr CORNER=ss_hot GAIN=24`. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | `layout/pucsen_core.py`, which writes `build/gds/pucsen_core.gds` |
+| `make core` | `signoff run signoff/pucsen_core.toml`: DRC, LVS and the core bench on the extracted netlist |
+| `make on-time` | the cycle bench at 60 to 120 ns on-times at tt and the slow corners, into `doc/on_time.rst` |
+| `make pedestal` | the gain bench with the fixed and the bandgap bias schemes, into `doc/pedestal.rst` |
+| `make crossings` | the benches and block testbenches at the crossings, into `build/crossings` |
+| `make estimate` | the estimator against ngspice at typical, and the compensation placement |
+| `make blocks` | the block testbenches in `benches/blocks` at typical |
+| `make gmid` | the gm/ID tables in `design/gmid` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
-| `benches/` | The ngspice decks that signoff runs, their shared fixture, and `measure.py`, which turns each run into figures |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `layout/` | The gdstk script that draws pucsen_core, and the script that plots it |
+| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time` and `make pedestal` |
+| `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator and the operating-point extraction |
-| `design/` | gm/ID tables and the estimator's comparison and placement scripts |
+| `design/` | gm/ID tables, the estimator's comparison and placement scripts, and the crossing runner |
 | `tests/` | Tests of the measurements and the estimator, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| `doc/` | Design review, design notes and the estimator |
+| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal and estimator |
+
+The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
