@@ -53,6 +53,8 @@ def write_doc(command, results):
         "Minimum on-time",
         "===============",
         "",
+        "This page is written by ``make on-time`` (``benches/on_time.py``), so change the script rather than the page.",
+        "",
         "OUT follows the sense voltage only once the loop has recovered from the turn-on edge, "
         "so a converter that trips its peak-current comparator early in the on-time reads an "
         "error. The cycle bench is run here at shorter on-times (``on_time_ns``). It sets the "
@@ -74,7 +76,7 @@ def write_doc(command, results):
         f"    {command}",
         "",
         "and reads each run's ``cycle.dat`` with ``benches/measure.py``. The figures are from "
-        "the transistor-level schematic with estimated wire loads.",
+        "the extracted pucsen_core and the schematics of the other blocks.",
         "",
         "Results",
         "-------",

@@ -44,7 +44,9 @@ def write_doc(command, values):
         "Pedestal and bias scheme",
         "========================",
         "",
-        "The pedestal sink Ik mirrors the IBIAS pin current at 3.125 times into Rload, so the "
+        "This page is written by ``make pedestal`` (``benches/pedestal.py``), so change the script rather than the page.",
+        "",
+        "The pedestal sink Ik mirrors the IBIAS pin current at about 3.11 times into Rload, so the "
         "pedestal is the pin current times an absolute rppd resistance. A fixed pin current "
         "leaves the pedestal, and OUT at full scale with it, to follow the rppd sheet resistance "
         "and its temperature coefficient. When the converter sets the pin current from a bandgap "
@@ -69,7 +71,7 @@ def write_doc(command, values):
         f"    {command}",
         "",
         "The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the "
-        "gain bench on the transistor-level schematic with estimated wire loads. The "
+        "gain bench on the extracted pucsen_core and the schematics of the other blocks. The "
         "specification's highest output is 1.26 V.",
         "",
         ".. list-table::",

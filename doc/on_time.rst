@@ -1,6 +1,8 @@
 Minimum on-time
 ===============
 
+This page is written by ``make on-time`` (``benches/on_time.py``), so change the script rather than the page.
+
 OUT follows the sense voltage only once the loop has recovered from the turn-on edge, so a converter that trips its peak-current comparator early in the on-time reads an error. The cycle bench is run here at shorter on-times (``on_time_ns``). It sets the stiff output rail to the value whose duty gives that on-time at 2 MHz, so the inductor current still ramps from 67% to 90% of full scale. Below about 90 ns that rail is negative, which the bench accepts because SW still swings between VIN less the switch drop and one diode below ground.
 
 The function rows blank the first 100 ns after turn-on, so an on-time of 100 ns or less has no window for ``track_error_pct`` (the cycle measurement stops with an error there). The sweep therefore also reads ``end_error_pct``, the largest error over the last 20 ns of each on-time, where a peak-current comparator trips. The least on-time is the shortest one from which every longer on-time holds the 5% limit of the function rows in both figures. At the same ripple a shorter on-time has a steeper ramp, so OUT lags further behind it and the error at the end of the on-time grows.
@@ -9,7 +11,7 @@ You run the sweep with ``make on-time``, which calls::
 
     signoff sim signoff/pucsen.toml cycle --corner tt,ss_cold,ss_hot -j 2 --out build/on_time --at nominal_gain=8,24 --at on_time_ns=60,80,100,120
 
-and reads each run's ``cycle.dat`` with ``benches/measure.py``. The figures are from the transistor-level schematic with estimated wire loads.
+and reads each run's ``cycle.dat`` with ``benches/measure.py``. The figures are from the extracted pucsen_core and the schematics of the other blocks.
 
 Results
 -------

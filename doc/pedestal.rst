@@ -1,7 +1,9 @@
 Pedestal and bias scheme
 ========================
 
-The pedestal sink Ik mirrors the IBIAS pin current at 3.125 times into Rload, so the pedestal is the pin current times an absolute rppd resistance. A fixed pin current leaves the pedestal, and OUT at full scale with it, to follow the rppd sheet resistance and its temperature coefficient. When the converter sets the pin current from a bandgap voltage over an rppd resistor, the sheet resistance cancels and the pedestal holds at 0.30 V.
+This page is written by ``make pedestal`` (``benches/pedestal.py``), so change the script rather than the page.
+
+The pedestal sink Ik mirrors the IBIAS pin current at about 3.11 times into Rload, so the pedestal is the pin current times an absolute rppd resistance. A fixed pin current leaves the pedestal, and OUT at full scale with it, to follow the rppd sheet resistance and its temperature coefficient. When the converter sets the pin current from a bandgap voltage over an rppd resistor, the sheet resistance cancels and the pedestal holds at 0.30 V.
 
 The gain bench has both bias schemes, selected by the deck parameter ``bias_scheme``. Each sinks the pin current through an sg13_hv NMOS mirror with 1 pF at the pin.
 
@@ -19,7 +21,7 @@ You rebuild the table with ``make pedestal``, which calls::
 
     signoff sim signoff/pucsen.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/pedestal --at nominal_gain=8,24 --at bias_scheme=0,1 --samples 0
 
-The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the gain bench on the transistor-level schematic with estimated wire loads. The specification's highest output is 1.26 V.
+The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the gain bench on the extracted pucsen_core and the schematics of the other blocks. The specification's highest output is 1.26 V.
 
 .. list-table::
    :header-rows: 1
