@@ -357,15 +357,21 @@ def ground_quiet_nodes(circuit, share=1e-9):
     return quiet
 
 
-def input_response(circuit, g):
-    # DC node voltages for 1 V at the loop input, which drives only transconductances
-    excitation = np.zeros(g.shape[0])
+def input_excitation(circuit, size):
+    # node currents for 1 V at the loop input, which drives only transconductances
+    excitation = np.zeros(size)
     for _, op, om, ip, im, gm in circuit.transconductances:
         sign = 1.0 if ip == circuit.input else -1.0 if im == circuit.input else 0.0
         for node, direction in ((op, -1.0), (om, 1.0)):
             index = circuit.node(node)
             if sign and index is not None:
                 excitation[index] += direction * sign * gm
+    return excitation
+
+
+def input_response(circuit, g):
+    # DC node voltages for 1 V at the loop input, which drives only transconductances
+    excitation = input_excitation(circuit, g.shape[0])
     return np.linalg.solve(g, excitation)
 
 
@@ -461,13 +467,7 @@ def loop_gain(circuit, freq):
     output = circuit.node(circuit.output)
     if circuit.input is None or output is None:
         raise OperatingPointError("the loop has no break")
-    excitation = np.zeros(g.shape[0])
-    for _, op, om, ip, im, gm in circuit.transconductances:
-        sign = 1.0 if ip == circuit.input else -1.0 if im == circuit.input else 0.0
-        for node, direction in ((op, -1.0), (om, 1.0)):
-            index = circuit.node(node)
-            if sign and index is not None:
-                excitation[index] += direction * sign * gm
+    excitation = input_excitation(circuit, g.shape[0])
     return np.array([-np.linalg.solve(g + 2j * math.pi * f * c, excitation)[output] for f in freq])
 
 
