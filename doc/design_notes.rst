@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building pucsen is kept here with its cause and its fix. The figures name the run that showed them.
+Each design failure met while building pucsen is kept here with its cause and its fix. The figures name the run that showed them. Where a note names a bench, a corner and a range, the figure comes from ``signoff sim signoff/pucsen.toml BENCH --corner CORNER --at nominal_gain=G`` on the cells of that moment, and where it names the sign-off, from ``make test``.
 
 Voltage-to-current loop
 -----------------------
@@ -28,10 +28,10 @@ Margin lost to the larger level shift
    A 35 kohm level shift (0.35 V in place of 0.2 V) moved M1 and M2 out of near-triode, which raised the pair's gm and the loop gain. The x24 margin at ss_cold, full scale, fell from 60.9 to 55.2 degrees (``signoff sim signoff/pucsen.toml loop_vi --corner ss_cold --at nominal_gain=24``). The x24 Miller capacitor grew from 70 to 80 fF.
 
 Pair of 80 um2 for the offset stretch
-   Doubling M1 and M2 to 80u/1u raised their gm at the same current, and the V-to-I margin fell to 53 degrees at tt and 41.8 degrees at ff_cold, x8 full scale. A 40u/2u pair kept the margin but cut the crossover at x8, 10%, from 42 to 30 MHz. The pair stays at 40u/1u, and the offset was reached through the bias mirror and the pair loads instead.
+   Doubling M1 and M2 to 80u/1u raised their gm at the same current, and the V-to-I margin in loop_vi fell to 53 degrees at tt and 41.8 degrees at ff_cold, x8 full scale. A 40u/2u pair kept the margin but cut the crossover at x8, 10%, from 42 to 30 MHz. The pair stays at 40u/1u, and the offset was reached through the bias mirror and the pair loads instead.
 
 Miller plate hold on D1
-   A weak PMOS that held the switched Miller plate at D1 in x24 hung its gate capacitance on D1, which is the high-impedance node of the error amplifier. The x24 margin at ss_cold fell to 42.4 degrees with a 0.5u/20u device and to 30.3 degrees with 0.5u/100u, because every femtofarad on D1 lowers the non-dominant pole. The hold now ties the plate to D1_COPY, a diode-connected copy of the gain device at one eighth of its current, and the x24 margin at ss_cold is 65.5 degrees.
+   A weak PMOS that held the switched Miller plate at D1 in x24 hung its gate capacitance on D1, which is the high-impedance node of the error amplifier. The x24 margin in loop_vi at ss_cold fell to 42.4 degrees with a 0.5u/20u device and to 30.3 degrees with 0.5u/100u, because every femtofarad on D1 lowers the non-dominant pole. The hold now ties the plate to D1_COPY, a diode-connected copy of the gain device at one eighth of its current, and the x24 margin at ss_cold is 65.5 degrees.
 
 Range change kick
    Toggling RANGE in an off-time of the cycle bench at tt, x8 (a hand-edited copy of the deck) kicked OUT by 0.22 V for 33 ns (x8 to x24) and 0.21 V for 17 ns (x24 to x8) with the plate held at D1_COPY through 0.5u/20u. The plate was still 0.3 V off D1 after 500 ns in x24, because it follows Y through the Miller capacitor in every on-time. A 0.5u/4u hold follows within about 40 ns, and the x24 to x8 kick fell to 93 mV and 23 ns. The x8 to x24 kick comes from the unequal tap nodes (the replica sits on the VIN side only) and stays at 0.21 V for 33 ns.
@@ -52,7 +52,7 @@ Margin lost to the load node's impedance
    Driven through the 9.6 kohm load node rather than an ideal source, the buffer lost up to 18 degrees. A 60u/0.5u pair in place of 80u/1u recovered the margin and raised the ss_hot bandwidth from 31 to 40 MHz.
 
 Pair headroom at the pedestal
-   At ff_hot the pedestal is 0.28 V, and the 60u/0.5u pair sat only 65 mV above saturation (46 mV at ff, 125 C, 3.0 V). Shortening the mirror to 1u lowered its Vgs by only 4 mV. A 40u/1u pair raises the pair's Vsg and leaves 156 mV, but its lower gm cut the buffer's crossover to 24 MHz at ss_hot and the chain bandwidth to 15.8 MHz at ss_hot, x24. The Miller capacitor came down from 0.87 to 0.7 pF, which gave 63 degrees at ff_hot and 17.4 MHz of chain bandwidth on the schematic. With the extracted core the chain bandwidth at 0% of full scale read 15.4 MHz at ss_hot, x24, so the capacitor came down again to 0.61 pF with a 2.1 kohm nulling resistor, which gives 61.7 degrees at ff_hot and 15.7 MHz.
+   At ff_hot the pedestal is 0.28 V, and the 60u/0.5u pair sat only 65 mV above saturation in the gain bench's operating point (46 mV at ff, 125 C, 3.0 V, from ``make crossings``). Shortening the mirror to 1u lowered its Vgs by only 4 mV. A 40u/1u pair raises the pair's Vsg and leaves 156 mV, but its lower gm cut the buffer's crossover to 24 MHz at ss_hot and the chain bandwidth to 15.8 MHz at ss_hot, x24. The Miller capacitor came down from 0.87 to 0.7 pF, which gave 63 degrees at ff_hot and 17.4 MHz of chain bandwidth on the schematic. With the extracted core the chain bandwidth at 0% of full scale read 15.4 MHz at ss_hot, x24, so the capacitor came down again to 0.61 pF with a 2.1 kohm nulling resistor, which gives 61.7 degrees at ff_hot and 15.7 MHz.
 
 Node name null
    A Miller midpoint named ``null`` coupled AC signal between separate buffer instances in one deck. The node was renamed, and no net is called ``null``.
@@ -76,10 +76,10 @@ VBP wire load to ground
    Capacitance from VBP to ground set IBN's 2 MHz sensitivity near 9% per volt. The VBP wire load is taken to a VIN shield, and the pin cascode's gate filter grew from 1 to 1.9 pF.
 
 IBIAS pin at 0.31 V
-   With the cascode gate divider at 9/23 of VIN, the pin sat at 0.315 V at ss_cold, too low for a transistor current sink. The divider is now 12/23, and the pin sits above 0.6 V at every corner.
+   With the cascode gate divider at 9/23 of VIN, the pin sat at 0.315 V at ss_cold in the gain bench, too low for a transistor current sink. The divider is now 12/23, and the pin sits above 0.6 V at every corner.
 
 Ik chain offset from small mirror devices
-   The 4u/1u reference diode and IBN unit each gave 0.41 mV of input-referred offset (1 sigma, x8), and the 64 um2 pair loads 0.46 mV each. The diode and IBN unit are now 12u/3u, and the reference stack, pair loads and Ik sink are 8 um long. With the sense-path replica in the VIN-side branch (mean 0.31 mV at tt, x8, against 0.79 mV before), the 30-sample gain bench at tt gives 3.02 mV at x8 and 2.55 mV at x24 (mean plus or minus 3 sigma), inside the 4 mV stretch.
+   The 4u/1u reference diode and IBN unit each gave 0.41 mV of input-referred offset (1 sigma, x8), and the 64 um2 pair loads 0.46 mV each. The diode and IBN unit are now 12u/3u, and the reference stack, pair loads and Ik sink are 8 um long. With the sense-path replica in the VIN-side branch (mean 0.31 mV at tt, x8, against 0.79 mV before), the 30-sample gain bench at tt gave 3.02 mV at x8 and 2.55 mV at x24 (mean plus or minus 3 sigma), inside the 4 mV stretch. The final cells give 3.21 and 3.14 mV in ``make test``.
 
 Gain-stage load on the precision bias line
    The 64-unit gain-stage load cascode shared IBN with the pair loads and Ik, so the Y swing of a load step kicked IBN by 9 mV and Ik with it. The gain stage now has its own line (IBG) from its own PMOS unit and reference stack. The falling step at ss_hot, x24, came down from 117 to 50 ns (``signoff sim signoff/pucsen.toml settle --corner ss_hot --at nominal_gain=24``).
