@@ -1,6 +1,7 @@
 * pucsen_core bench: V-to-I loop gain
 .include ../cells/pucsen_ea.spice
 .include ../cells/pucsen_bias.spice
+.include fixture.spice
 
 .param full_scale = {0.96 / nominal_gain}
 .param range_level = {nominal_gain > 16 ? vdd : 0}
@@ -12,8 +13,7 @@ vsense vin a 0 $ swept from 0 to 90% of full scale
 
 * range pin and bias
 vrange range 0 {range_level} $ low for x8, VIN for x24
-isink ibias 0 10u $ the converter reference current
-rsource ibias 0 10meg $ bench source impedance
+xbias_sink ibias bench_bias
 
 * core under test, closed through the schematic error amplifier
 xcore vin a bp d1 d2 y l range rangeb 0 pucsen_core

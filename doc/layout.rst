@@ -119,7 +119,7 @@ Every port is labelled on a Metal3 pin at the top of its riser in the top cell. 
 Checks
 ------
 
-The core has its own sign-off configuration, ``signoff/pucsen_core.toml``, with the five corners of the main configuration and one bench (``benches/core.sp``). The bench closes the V-to-I loop of the extracted core with the schematic error amplifier and bias cells, drives A below VIN from an ideal source, sweeps the sense voltage from 0 to 90% of full scale and prints the gain error of the two-point fit at 10% and 90%. Run it with::
+The core has its own sign-off configuration, ``signoff/pucsen_core.toml``, with the five corners of the main configuration and one bench (``benches/core.sp``). The bench closes the V-to-I loop of the extracted core with the schematic error amplifier and bias cells, drives A below VIN from an ideal source, sinks IBIAS through the bench's NMOS mirror, sweeps the sense voltage from 0 to 90% of full scale and prints the gain error of the two-point fit at 10% and 90%. Run it with::
 
    make core
 
