@@ -67,7 +67,7 @@ def _initial_second_order(s, h):
 def fit_second_order(freq, response, f_max, weight=None):
     """Fit H(s) = K (1 + tz s) / (1 + t1 s + t2^2 s^2) up to f_max. Returns (K, t1, t2, tz).
 
-    K is the response at the lowest frequency. A Levenberg-Marquardt search on the log of the
+    K is real, the gain at low frequency. A Levenberg-Marquardt search on the log of the
     response, each frequency weighted by weight (default 1), starts from a linearised fit and
     from a single pole at the response's -3 dB frequency, and keeps the better. t1 and t2^2
     stay positive, so the poles stay in the left half plane.
@@ -79,35 +79,35 @@ def fit_second_order(freq, response, f_max, weight=None):
     band = freq <= f_max
     if np.count_nonzero(band) < 8:
         raise FitError(f"fewer than eight frequencies below {f_max:.3g} Hz")
-    gain = response[0]
-    if gain == 0:
-        raise FitError("the response is zero at the lowest frequency")
-    h = response[band] / gain
+    reference = response[0].real
+    if reference == 0:
+        raise FitError("the response has no real part at the lowest frequency")
+    h = response[band] / reference
     unit = 1.0 / (2 * math.pi * f_max)
 
-    # search on log t1, log t2^2 and tz, in units of 1/(2 pi f_max); the logs are held to
-    # +-60 so that a search that drops a pole cannot overflow
+    # search on log t1, log t2^2, tz in units of 1/(2 pi f_max) and the gain against the
+    # lowest frequency's; the logs are held to +-60 so that a dropped pole cannot overflow
     def times(point):
         first, second = np.clip(point[:2], -60, 60)
         return math.exp(first) * unit, math.exp(second / 2) * unit, point[2] * unit
 
     def residual(point):
-        model = second_order(freq[band], *times(point))
+        model = point[3] * second_order(freq[band], *times(point))
         error = np.log(model / h) * weight[band]
         return np.concatenate([error.real, error.imag])
 
     starts = []
     first, second, zero = _initial_second_order(2j * math.pi * freq[band], h)
     if first > 0 and second > 0:
-        starts.append(np.array([math.log(first / unit), math.log(second / unit ** 2), zero / unit]))
+        starts.append(np.array([math.log(first / unit), math.log(second / unit ** 2), zero / unit, 1.0]))
     try:
         pole = 1.0 / (2 * math.pi * bandwidth_hz(freq, response) * unit)
     except FitError:
         pole = 1.0
-    starts.append(np.array([math.log(pole), math.log(pole ** 2 / 10), 0.0]))
+    starts.append(np.array([math.log(pole), math.log(pole ** 2 / 10), 0.0, 1.0]))
 
     best = min((_levenberg_marquardt(residual, start) for start in starts), key=lambda point: np.sum(residual(point) ** 2))
-    return (complex(gain), *times(best))
+    return (float(best[3] * reference), *times(best))
 
 
 def second_order(freq, t1, t2, tz):
@@ -158,6 +158,8 @@ def fit_transfer(sense, out, gain, pedestal=PEDESTAL_V):
 def two_point_gain(sense, out, gain):
     """Gain error in % from the straight line through 10% and 90% of full scale"""
     full_scale = SWING_V / gain
+    if np.min(sense) > 0.1 * full_scale or np.max(sense) < 0.9 * full_scale:
+        raise FitError(f"the sweep does not span 10% to 90% of {full_scale:g} V")
     order = np.argsort(sense)
     low, high = np.interp([0.1 * full_scale, 0.9 * full_scale], np.asarray(sense)[order], np.asarray(out)[order])
     return 100.0 * ((high - low) / (0.8 * full_scale) / gain - 1.0)
