@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal clean
+.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal plots area clean
 
 all: main
 
@@ -24,6 +24,18 @@ on-time: lock packages layout
 # run the gain bench with both bias schemes at every corner into doc/pedestal.rst
 pedestal: lock packages layout
 	$(PYTHON) -m benches.pedestal
+
+# draw the datasheet plots of gain error, AC response, step and offset into doc/plot_*.png
+plots: lock packages layout
+	$(PYTHON) design/datasheet/plots.py
+
+# estimate the blocks that are not drawn from their PCells and add the drawn core, into doc/area.rst
+area: packages build/signoff/pucsen_core/report.json
+	$(PYTHON) design/datasheet/area.py
+
+# sign off the core again when its report is missing or older than its sources
+build/signoff/pucsen_core/report.json: layout/pucsen_core.py cells/pucsen_core.spice
+	$(MAKE) core
 
 # install the Python packages when one is missing
 packages:

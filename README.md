@@ -84,6 +84,8 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make estimate` | the estimator against ngspice at typical, and the compensation placement |
 | `make blocks` | the block testbenches in `benches/blocks` at typical |
 | `make gmid` | the gm/ID tables in `design/gmid` |
+| `make plots` | the gain, ac and settle benches and 30 offset samples through `signoff sim` into `build/datasheet`, drawn into `doc/plot_*.png` |
+| `make area` | the drawn core's area from its sign-off report and an estimate of the other blocks from their PCells, into `doc/area.rst` |
 
 ## Layout of the repository
 
@@ -94,8 +96,8 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time` and `make pedestal` |
 | `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator and the operating-point extraction |
-| `design/` | gm/ID tables, the estimator's comparison and placement scripts, and the crossing runner |
-| `tests/` | Tests of the measurements and the estimator, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal and estimator |
+| `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots and area estimate |
+| `tests/` | Tests of the measurements, the estimator, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
+| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area and the datasheet plots |
 
 The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
