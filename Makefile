@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal plots area clean
+.PHONY: model-cards datasheet-rows all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal plots area clean
 
 all: main
 
@@ -88,6 +88,14 @@ blocks:
 	  (cd build/blocks/$$name && PDK=ihp-sg13g2 ngspice -b ../../../$$deck > run.log 2>&1) || exit 1; \
 	  grep ' = ' build/blocks/$$name/run.log; \
 	done
+
+# fit the model at every corner in both ranges into model/cards
+model-cards: lock packages layout
+	$(PYTHON) -m benches.model_card
+
+# write the datasheet's table of rows from the reports of make test
+datasheet-rows:
+	$(PYTHON) design/datasheet/rows.py
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ SUPPLY_FIT_HZ = 100e6
 BIAS_A = 10e-6
 PIN_OHM = 5e3
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                         r"Unable to open|Undefined parameter|no such vector", re.M)
+                         r"Unable to open|Undefined parameter|no such vector|unrecognized parameter", re.M)
 
 
 class BenchError(Exception):
@@ -133,6 +133,9 @@ def fit_circuit(folder, gain, vdd):
     parameters["r_sense"] = float(np.median((switch_node[on_state] - node_a[on_state]) / sense_current[on_state]))
     parameters["r_clamp"] = parameters["r_sense"]
     parameters["i_sense"] = float(sense_current[at_zero])
+
+    # The model draws i_sense through r_sense itself, so that drop leaves the fitted offset.
+    parameters[f"offset{suffix}"] -= parameters["i_sense"] * parameters["r_sense"]
     parameters["v_pin"] = float(pin[at_zero]) + BIAS_A * PIN_OHM
     parameters["r_pin"] = PIN_OHM
 
@@ -197,6 +200,9 @@ def compare(folder, gain, parameters, responses):
     figures["circuit_gain_error_pct"] = two_point_gain(sense, out, gain)
     figures["model_gain_error_pct"] = two_point_gain(model_sense, model_out, gain)
     figures["gain_error_difference_pct"] = figures["model_gain_error_pct"] - figures["circuit_gain_error_pct"]
+    figures["circuit_out_zero_v"] = float(np.interp(0.0, sense, out))
+    figures["model_out_zero_v"] = float(np.interp(0.0, model_sense, model_out))
+    figures["out_zero_difference_mv"] = 1e3 * (figures["model_out_zero_v"] - figures["circuit_out_zero_v"])
 
     # supply rejection at 2 MHz, half of full scale
     freq, (vin, _, out) = read_wrdata(folder / "psrr_50.dat", 3, complex_values=True)

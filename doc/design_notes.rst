@@ -127,3 +127,21 @@ Layout builds that ran at once
 Pedestal and OUT at full scale over the corners
    Ik mirrors the fixed 10 uA bench current into the absolute rppd load, so OUT at full scale follows the rppd sheet resistance: 1.289 V at ss_hot and 1.279 V at ss_cold, x24, against the specification's highest output of 1.26 V. Ik was trimmed 0.5% low to centre the pedestal at 0.300 V at tt (1.259 V at full scale). No change inside the IP can hold an absolute pedestal from a fixed current. With the pin current set from a bandgap voltage over an rppd resistor the pedestal holds (``make pedestal``), and the row stays listed in signoff/pending with that analysis.
 
+
+Behavioural model
+-----------------
+
+The load node is not a plain RC
+   The first fit took the V-to-I loop as the pass current, L over the sense voltage divided by the load node's impedance from a test current into L. That impedance peaks by 0.7 dB near 50 MHz, because L couples back into the loop through the pass device's gate-drain capacitance, so the quotient carried a resonance near 130 MHz that no second-order section follows. The model's chain came out 5% slow (tt, x8). The V-to-I section now takes what an RC of the load node's low-frequency resistance and capacitance (below 5 MHz) leaves of L over the sense voltage, so the load node's coupling back into the loop is carried by the loop's section.
+
+Fits that depended on their band
+   An unweighted fit of each block up to 1, 2 or 3 times its own bandwidth put the model's bandwidth anywhere from 8% low to 21% high (tt, x8, 10 to 90%), because the part of the V-to-I response above 60 MHz, where the chain has little gain, pulled the poles. Each block is now fitted up to twice the chain's bandwidth with every frequency weighted by the square of the chain's normalized response, which keeps the error within 2% at tt for any band from 1.5 to 10 times.
+
+Unstable starts and collapsed poles at x24
+   The linearised (Sanathanan-Koerner) fit returned a negative t2^2 at tt, ss_cold and ss_hot in x24, where the V-to-I response is one pole and a right-half-plane zero. The fit now searches on log t1 and log t2^2, starts also from a single pole at the response's -3 dB frequency and keeps the better start, and holds the logs to +-60, so that a collapsed second pole cannot overflow.
+
+Interpolating the loop between sense levels
+   With fits at 10% and 90% only and a straight line between them in f0 and q, the 50% bandwidth was 18% high at ss_cold, x8, because q fell from 0.15 to 0.05 as the second pole ran away. Lines in t1, t2 and tz between fits at 0%, 10%, 50% and 90% follow the rise of the bandwidth from 0% to 10% of full scale, which two or three fits missed by 5 to 7%. A 70% run, which is not fitted, checks the lines in between.
+
+Supply path
+   A ripple path of p0 + p1 s referred to the sense input missed the transistors' rejection at 2 MHz by 7.5 dB (tt, x8), because the path rises through a pole near 0.8 MHz and then with the square of frequency above 10 MHz. The path is now (p0 + p1 s + p2 s^2 + p3 s^3) / (1 + s/wp), fitted on the log of the response from 10 kHz to 100 MHz.
