@@ -194,6 +194,12 @@ def compare(folder, gain, parameters, responses):
     figures["circuit_bw_mhz"] = min(figures[f"circuit_bw_{level}_mhz"] for level in LEVELS if level)
     figures["model_bw_mhz"] = min(figures[f"model_bw_{level}_mhz"] for level in LEVELS if level)
 
+    # quality factor of each fitted section, t2/t1, the largest over the fitted levels
+    suffix = "8" if gain < 16 else "24"
+    for block in (f"vi{suffix}", "buffer"):
+        name = "vi_q" if block.startswith("vi") else "buffer_q"
+        figures[name] = max(parameters[f"t2_{block}_{level}"] / parameters[f"t1_{block}_{level}"] for level in FITTED_LEVELS)
+
     # gain error by the gain bench's two-point fit
     _, (sense, out, *_) = read_wrdata(folder / "transfer_up.dat", 8)
     _, (model_sense, model_out) = read_wrdata(folder / "model_transfer.dat", 2)

@@ -125,7 +125,7 @@ Layout builds that ran at once
    Two planted layout faults built their GDS in parallel, and one build stopped in the kit's PCell library, which writes and removes a file of a fixed name in the temporary folder. The layout script now gives the library a temporary folder of its own under the build folder.
 
 Pedestal and OUT at full scale over the corners
-   Ik mirrors the fixed 10 uA bench current into the absolute rppd load, so OUT at full scale follows the rppd sheet resistance: 1.289 V at ss_hot and 1.279 V at ss_cold, x24, against the specification's highest output of 1.26 V. Ik was trimmed 0.5% low to centre the pedestal at 0.300 V at tt (1.259 V at full scale). No change inside the IP can hold an absolute pedestal from a fixed current. With the pin current set from a bandgap voltage over an rppd resistor the pedestal holds (``make pedestal``), and the row stays listed in signoff/pending with that analysis.
+   Ik mirrors the fixed 10 uA bench current into the absolute rppd load, so OUT at full scale follows the rppd sheet resistance: 1.289 V at ss_hot and 1.279 V at ss_cold, x24, against the specification's highest output of 1.26 V. The pedestal spreads by 57 mV (0.274 to 0.331 V) over the corners, while OUT at full scale within 1.26 V and a pedestal of at least 0.27 V leave a window of 30 mV, so no fixed Ik meets both. Three attempts are recorded. Ik trimmed 0.5% low centres the pedestal at 0.300 V at tt (1.259 V at full scale) and leaves 1.289 V at ss_hot, which is the committed cell (first attempt). Ik 9.1% lower (XMIK 45.2u) brings ss_hot to 1.257 V, but the pedestal falls to 0.247 V at ff_cold and 0.270 V at tt, and the mean offset at tt, x8, to -3.76 mV, so out_zero and the offset row would fail (second attempt, ``signoff sim signoff/pucsen.toml gain --corner ss_hot,ff_cold,tt --at nominal_gain=8,24 --samples 0`` on that copy). A pin current from a bandgap voltage over rppd holds the pedestal within 0.297 to 0.304 V and OUT at full scale within 1.256 to 1.263 V (third attempt, ``make pedestal``), which is the scheme that the datasheet gives the converter, but the sign-off's bench sinks a fixed 10 uA. The row stays listed in signoff/pending with 1.289 V as its figure under the sign-off's bias.
 
 
 Behavioural model

@@ -188,20 +188,18 @@ def fit_supply(freq, ripple_gain, gain, dynamics, f_max, scale_hz=1e7):
     matrix = np.concatenate([columns.real, columns.imag])
     vector = np.concatenate([target.real, target.imag])
     start = np.linalg.lstsq(matrix, vector, rcond=None)[0]
-    if start[4] <= 0:
-        start[4] = 1.0
 
+    # search with the pole as log(f_scale/fp), which keeps it in the left half plane
     def residual(point):
         numerator = point[0] + point[1] * x + point[2] * x ** 2 + point[3] * x ** 3
-        error = np.log(numerator / (1 + point[4] * x) / referred)
+        error = np.log(numerator / (1 + math.exp(min(max(point[4], -60), 60)) * x) / referred)
         return np.concatenate([error.real, error.imag])
 
-    point = _levenberg_marquardt(residual, start)
-    if point[4] <= 0:
-        raise FitError(f"the supply path's pole falls in the right half plane ({point[4]:.3g})")
+    starts = [np.array([*start[:4], math.log(pole)]) for pole in ({start[4], 1.0} if start[4] > 0 else {1.0})]
+    point = min((_levenberg_marquardt(residual, begin) for begin in starts), key=lambda end: np.sum(residual(end) ** 2))
     omega = 2 * math.pi * scale_hz
     p0, p1, p2, p3 = (point[k] / omega ** k for k in range(4))
-    return float(p0), float(p1), float(p2), float(p3), float(scale_hz / point[4])
+    return float(p0), float(p1), float(p2), float(p3), float(scale_hz / math.exp(min(max(point[4], -60), 60)))
 
 
 def supply_path(freq, p0, p1, p2, p3, fp):

@@ -119,3 +119,15 @@ def test_bench_fails_on_garbled_run_file(tmp_path):
     (tmp_path / "transfer_up.dat").write_text("1 2 3\nsimulation interrupted\n")
     with pytest.raises(MeasureError):
         bench.fit_circuit(tmp_path, 8, 3.3)
+
+
+def test_supply_path_without_a_pole():
+    print("a flat path with a rising part and no pole fits without failing")
+    chain = fit.second_order(FREQ, 5e-9, 1.5e-9, 0)
+    ripple = 8 * chain * (1e-3 + 2e-10 * 2j * math.pi * FREQ)
+    fitted = fit.fit_supply(FREQ, ripple, 8, chain, 100e6)
+    band = FREQ <= 100e6
+    path = fit.supply_path(FREQ[band], *fitted)
+    wanted = 1e-3 + 2e-10 * 2j * math.pi * FREQ[band]
+    assert np.max(np.abs(path / wanted - 1)) < 0.01
+    assert fitted[4] > 0
