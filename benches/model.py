@@ -23,7 +23,6 @@ RIPPLE_HZ = 2e6
 FIT_SPAN = 2.0
 LOAD_FIT_HZ = 5e6
 SUPPLY_FIT_HZ = 100e6
-BIAS_A = 10e-6
 PIN_OHM = 5e3
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                          r"Unable to open|Undefined parameter|no such vector|unrecognized parameter", re.M)
@@ -84,8 +83,8 @@ def fit_circuit(folder, gain, vdd):
     suffix = "8" if gain < 16 else "24"
 
     # transfer, sense path and currents
-    load_current, (sense, out, load, supply, sense_current, pin, node_a, switch_node) = read_wrdata(
-        folder / "transfer_up.dat", 8)
+    load_current, (sense, out, load, supply, sense_current, pin, node_a, switch_node, pin_current) = read_wrdata(
+        folder / "transfer_up.dat", 9)
     _, (sense_down, out_down) = read_wrdata(folder / "transfer_down.dat", 2)
     fitted_gain, curve, offset = fit_transfer(sense, out, gain)
     parameters[f"gain{suffix}"] = fitted_gain
@@ -136,12 +135,16 @@ def fit_circuit(folder, gain, vdd):
 
     # The model draws i_sense through r_sense itself, so that drop leaves the fitted offset.
     parameters[f"offset{suffix}"] -= parameters["i_sense"] * parameters["r_sense"]
-    parameters["v_pin"] = float(pin[at_zero]) + BIAS_A * PIN_OHM
+    # The bench's sink draws a little more or less than 10 uA at the pin's voltage. Taking
+    # that current as nominal keeps the model's pedestal from scaling by it a second time.
+    parameters["i_bias"] = float(pin_current[at_zero])
+    parameters["v_pin"] = float(pin[at_zero]) + parameters["i_bias"] * PIN_OHM
     parameters["r_pin"] = PIN_OHM
 
     # VIN current less the bias pin, the sense path and the pass current
     chip_current = -supply[at_zero] - load_current[at_zero]
-    parameters["i_quiescent"] = float(chip_current - sense_current[at_zero] - BIAS_A - load[at_zero] / parameters["r_load"])
+    parameters["i_quiescent"] = float(chip_current - sense_current[at_zero] - parameters["i_bias"]
+                                      - load[at_zero] / parameters["r_load"])
     parameters["vin_nominal"] = vdd
 
     # supply rejection at half of full scale, through the fitted chain
@@ -201,7 +204,7 @@ def compare(folder, gain, parameters, responses):
         figures[name] = max(parameters[f"t2_{block}_{level}"] / parameters[f"t1_{block}_{level}"] for level in FITTED_LEVELS)
 
     # gain error by the gain bench's two-point fit
-    _, (sense, out, *_) = read_wrdata(folder / "transfer_up.dat", 8)
+    _, (sense, out, *_) = read_wrdata(folder / "transfer_up.dat", 9)
     _, (model_sense, model_out) = read_wrdata(folder / "model_transfer.dat", 2)
     figures["circuit_gain_error_pct"] = two_point_gain(sense, out, gain)
     figures["model_gain_error_pct"] = two_point_gain(model_sense, model_out, gain)

@@ -21,7 +21,8 @@ iload sw 0 {load_current}
 * range pin, bias and output load
 vrange rangedrive 0 {range_level}
 rrange rangedrive range 1k
-xbias ibias bench_bias
+vpinmeter ibias sink 0
+xbias sink bench_bias
 xload out bench_load
 
 * device under test
@@ -52,7 +53,7 @@ set sweep_bottom = "$&bottom"
 * sweep from zero to three times full scale, then below zero
 dc iload 0 $sweep_top $sweep_step
 let sense = v(vin) - v(sw)
-wrdata transfer_up.dat sense v(out) v(xdut.xloops.l) i(vsupply) i(vswmeter) v(ibias) v(xdut.xloops.a) v(sw)
+wrdata transfer_up.dat sense v(out) v(xdut.xloops.l) i(vsupply) i(vswmeter) v(ibias) v(xdut.xloops.a) v(sw) i(vpinmeter)
 dc iload $sweep_bottom 0 $sweep_step
 let sense = v(vin) - v(sw)
 wrdata transfer_down.dat sense v(out)

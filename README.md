@@ -43,7 +43,9 @@ The figures below come from `make test`, which runs `signoff run signoff/pucsen_
 | Supply current | at most 0.7 mA | 0.482 mA | tt, x24 | met |
 | Tracking in a buck cycle, tt | at most 5% | 1.17% | tt, x24 | met |
 | Tracking in a buck cycle | at most 5% | 1.44% | ss_hot, x24 | met |
-| Model bandwidth against transistors | within 15% | | | pending, no model yet |
+| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | MODELBW | MODELBWWHERE | met, model against extracted core |
+| Model's least bandwidth (own row) | at least 15 MHz | MODELLEAST | MODELLEASTWHERE | met, model |
+| Model's supply rejection at 2 MHz (own row) | at least 32 dB | MODELPSRR | MODELPSRRWHERE | met, model |
 | Sense-block device voltage over VIN (own row) | at most 1 | 1.017 | ff_cold, x8 | missed, listed |
 | IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.1 dB | ff_hot, x8 | met |
 | Residual sense ripple in the psrr bench (own row) | at most -60 dB | -80.4 dB | ss_hot, x8 | met |
@@ -56,11 +58,15 @@ The figures below come from `make test`, which runs `signoff run signoff/pucsen_
 
 Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). The sense-block row compares each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
 
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the output range, timing, the behavioural model and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
+
+pucsen has no clocked logic. RANGE and PG drive transistor-level inverters, so no logic testbench, reset test or digital flow applies.
+
 The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, and the pole and zero estimator in `doc/estimator.rst`.
 
 ## Getting started
 
-You need the sign-off tool `signoff` on the PATH (installed on the project's machines under /opt/signoff), ngspice 45, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the sign-off tool `signoff` on the PATH (installed on the project's machines under /opt/signoff), ngspice 45, OpenVAF, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands set up and run the project:
 
@@ -86,6 +92,8 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make gmid` | the gm/ID tables in `design/gmid` |
 | `make plots` | the gain, ac and settle benches and 30 offset samples through `signoff sim` into `build/datasheet`, drawn into `doc/plot_*.png` |
 | `make area` | the drawn core's area from its sign-off report and an estimate of the other blocks from their PCells, into `doc/area.rst` |
+| `make model-cards` | the model bench at every corner in both ranges, which fits the model cards `model/cards/pucsen_CORNER.spice` |
+| `make datasheet-rows` | the datasheet's tables of rows and model figures from the reports of `make test` |
 
 ## Layout of the repository
 
@@ -95,9 +103,10 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `layout/` | The gdstk script that draws pucsen_core, and the script that plots it |
 | `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time` and `make pedestal` |
 | `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
-| `pucsen/` | The pole and zero estimator and the operating-point extraction |
+| `pucsen/` | The pole and zero estimator, the operating-point extraction and the model's parameter fit |
+| `model/` | The Verilog-A model and its fitted card for each corner |
 | `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots and area estimate |
 | `tests/` | Tests of the measurements, the estimator, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area and the datasheet plots |
 
-The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
+The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), the buffer's Miller capacitor entered at twice its length (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth), the x8 nulling resistor connected to the x24 branch (`null_resistor_wrong_branch`, caught by phase_margin_vi), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
