@@ -8,7 +8,8 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal clean
+.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal \
+        linearity psrr-spectrum clean
 
 all: main
 
@@ -24,6 +25,15 @@ on-time: lock packages layout
 # run the gain bench with both bias schemes at every corner into doc/pedestal.rst
 pedestal: lock packages layout
 	$(PYTHON) -m benches.pedestal
+
+# fit the model at every corner, then sweep it from 0 to full scale into doc/linearity.rst
+linearity: lock packages layout
+	$(PYTHON) -m benches.linearity
+
+# fit the model at every corner, then run its supply rejection from 10 kHz to 200 MHz into
+# doc/psrr_spectrum.rst and doc/plot_psrr.png
+psrr-spectrum: lock packages layout
+	$(PYTHON) -m benches.psrr_spectrum
 
 # install the Python packages when one is missing
 packages:

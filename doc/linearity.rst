@@ -1,0 +1,175 @@
+Linearity of the model
+======================
+
+This page is written by ``make linearity`` (``benches/linearity.py``), so change the script rather than the page.
+
+The Verilog-A model ``model/pucsen.va`` holds a square term in its DC transfer, so its nonlinearity is a single bow whose size the model bench fits to the transistors at each corner. This page runs the fitted model through its whole range and compares it with the transistor sweep from which it was fitted.
+
+``make linearity`` first runs the model bench at every corner in both ranges::
+
+    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/linearity --at nominal_gain=8,24
+
+Each run folder then holds the fitted card ``model_card.spice`` and the compiled ``pucsen.osdi``. In every folder ``benches/model/linearity.sp`` runs the model alone in the bench fixture and sweeps the load current so that the sense voltage goes from 0 to 100% of full scale in 1% steps. ngspice starts from the ``.spiceinit`` that signoff wrote for the model bench (``build/linearity/spice``).
+
+Linearity
+---------
+
+The gain error is the slope of the straight line through OUT at 10% and 90% of full scale, over the nominal gain, less one. The integral nonlinearity (INL) is the largest deviation of OUT from that line between 0 and 100% of full scale, signed, in % of the 0.96 V output swing and, divided by the nominal gain, as an input-referred voltage. The transistor INL is the same figure on the model bench's transistor sweep ``transfer_up.dat``, whose points are 2.5% of full scale apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Gain error (%)
+     - INL (% of swing)
+     - INL, input (mV)
+     - Transistor INL (% of swing)
+   * - tt
+     - x8
+     - -0.0508
+     - -0.0027
+     - -0.0032
+     - -0.0027
+   * - tt
+     - x24
+     - -0.0429
+     - -0.0026
+     - -0.0010
+     - -0.0027
+   * - ss_cold
+     - x8
+     - -0.0410
+     - -0.0010
+     - -0.0012
+     - 0.0011
+   * - ss_cold
+     - x24
+     - -0.0351
+     - -0.0011
+     - -0.0004
+     - 0.0011
+   * - ss_hot
+     - x8
+     - -0.0518
+     - -0.0034
+     - -0.0041
+     - 0.0062
+   * - ss_hot
+     - x24
+     - -0.0463
+     - -0.0035
+     - -0.0014
+     - 0.0063
+   * - ff_cold
+     - x8
+     - -0.0859
+     - -0.0072
+     - -0.0086
+     - -0.0080
+   * - ff_cold
+     - x24
+     - -0.0679
+     - -0.0068
+     - -0.0027
+     - -0.0077
+   * - ff_hot
+     - x8
+     - -0.0948
+     - -0.0068
+     - -0.0082
+     - -0.0078
+   * - ff_hot
+     - x24
+     - -0.0787
+     - -0.0070
+     - -0.0028
+     - -0.0081
+
+In the runs that completed, the model's gain error lies between -0.095 and -0.035%. Its largest INL is -0.0072% of the swing, against -0.0081% for the transistors.
+
+Model against transistors
+-------------------------
+
+The difference is model OUT less transistor OUT at the points of ``transfer_up.dat`` between 0 and 100% of full scale, the largest in magnitude and the one at zero sense. Two shifts at zero sense follow from the fitted card. The sense-switch drop is the nominal gain times ``i_sense`` times ``r_sense``, the bias current that the model draws through its own sense switch. The pin-current term is the model's pedestal times the pin current in the model run over ``i_bias``, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest difference (mV)
+     - Difference at zero (mV)
+     - Sense-switch drop (mV)
+     - Pin-current term (mV)
+   * - tt
+     - x8
+     - 4.42 at 17%
+     - 4.41
+     - 3.57
+     - 0.84
+   * - tt
+     - x24
+     - 11.43 at 25%
+     - 11.43
+     - 10.57
+     - 0.84
+   * - ss_cold
+     - x8
+     - 2.07 at 12%
+     - 2.06
+     - 4.27
+     - -2.17
+   * - ss_cold
+     - x24
+     - 10.42 at 17%
+     - 10.41
+     - 12.68
+     - -2.17
+   * - ss_hot
+     - x8
+     - 5.69 at 17%
+     - 5.64
+     - 5.70
+     - -0.02
+   * - ss_hot
+     - x24
+     - 16.90 at 100%
+     - 16.85
+     - 16.92
+     - -0.02
+   * - ff_cold
+     - x8
+     - 4.98 at 0%
+     - 4.98
+     - 2.43
+     - 2.52
+   * - ff_cold
+     - x24
+     - 9.78 at 0%
+     - 9.78
+     - 7.19
+     - 2.52
+   * - ff_hot
+     - x8
+     - 6.62 at 0%
+     - 6.62
+     - 3.36
+     - 3.21
+   * - ff_hot
+     - x24
+     - 13.26 at 0%
+     - 13.26
+     - 9.93
+     - 3.21
+
+The largest model-to-transistor difference is 16.90 mV at OUT. The two shifts add up to the difference at zero within 0.12 mV in every run that completed.
+
+The model therefore counts both shifts twice. The model bench fits the offset to the transistor sweep against the sense voltage at the pins, and that sweep already holds the sense-switch drop and the actual pin current. The model then adds both again. To remove the difference, the fit must take the sense voltage behind the switch (VIN less node A) and normalize ``i_bias`` to the pin current of the transistor run.
+
+ngspice ignores the card parameters ``out_high`` and ``out_low``, because ``model/pucsen.va`` has no parameter of that name, and the model runs with the defaults of its own parameters.
+
+Failures
+--------
+
+Every run completed.

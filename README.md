@@ -56,7 +56,7 @@ The figures below come from `make test`, which runs `signoff run signoff/pucsen_
 
 Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). The sense-block row compares each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
 
-The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, and the pole and zero estimator in `doc/estimator.rst`.
+The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
 
 ## Getting started
 
@@ -80,6 +80,8 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make core` | `signoff run signoff/pucsen_core.toml`: DRC, LVS and the core bench on the extracted netlist |
 | `make on-time` | the cycle bench at 60 to 120 ns on-times at tt and the slow corners, into `doc/on_time.rst` |
 | `make pedestal` | the gain bench with the fixed and the bandgap bias schemes, into `doc/pedestal.rst` |
+| `make linearity` | the model bench at every corner, then the fitted model from 0 to full scale, into `doc/linearity.rst` |
+| `make psrr-spectrum` | the model bench at every corner, then the fitted model's supply rejection from 10 kHz to 200 MHz, into `doc/psrr_spectrum.rst` |
 | `make crossings` | the benches and block testbenches at the crossings, into `build/crossings` |
 | `make estimate` | the estimator against ngspice at typical, and the compensation placement |
 | `make blocks` | the block testbenches in `benches/blocks` at typical |
@@ -91,11 +93,11 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
 | `layout/` | The gdstk script that draws pucsen_core, and the script that plots it |
-| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time` and `make pedestal` |
+| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time`, `make pedestal`, `make linearity` and `make psrr-spectrum` |
 | `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator and the operating-point extraction |
 | `design/` | gm/ID tables, the estimator's comparison and placement scripts, and the crossing runner |
 | `tests/` | Tests of the measurements and the estimator, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal and estimator |
+| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, and the model's linearity and supply rejection |
 
 The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
