@@ -8,7 +8,8 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: model-cards datasheet-rows all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal plots area clean
+.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal \
+        plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
 
@@ -36,6 +37,15 @@ area: packages build/signoff/pucsen_core/report.json
 # sign off the core again when its report is missing or older than its sources
 build/signoff/pucsen_core/report.json: layout/pucsen_core.py cells/pucsen_core.spice
 	$(MAKE) core
+
+# fit the model at every corner, then sweep it from 0 to full scale into doc/linearity.rst
+linearity: lock packages layout
+	$(PYTHON) -m benches.linearity
+
+# fit the model at every corner, then run its supply rejection from 10 kHz to 200 MHz into
+# doc/psrr_spectrum.rst and doc/plot_psrr.png
+psrr-spectrum: lock packages layout
+	$(PYTHON) -m benches.psrr_spectrum
 
 # install the Python packages when one is missing
 packages:

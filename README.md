@@ -62,7 +62,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating condition
 
 pucsen has no clocked logic. RANGE and PG drive transistor-level inverters, so no logic testbench, reset test or digital flow applies.
 
-The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, and the pole and zero estimator in `doc/estimator.rst`.
+The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
 
 ## Getting started
 
@@ -86,6 +86,8 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make core` | `signoff run signoff/pucsen_core.toml`: DRC, LVS and the core bench on the extracted netlist |
 | `make on-time` | the cycle bench at 60 to 120 ns on-times at tt and the slow corners, into `doc/on_time.rst` |
 | `make pedestal` | the gain bench with the fixed and the bandgap bias schemes, into `doc/pedestal.rst` |
+| `make linearity` | the model bench at every corner, then the fitted model from 0 to full scale, into `doc/linearity.rst` |
+| `make psrr-spectrum` | the model bench at every corner, then the fitted model's supply rejection from 10 kHz to 200 MHz, into `doc/psrr_spectrum.rst` |
 | `make crossings` | the benches and block testbenches at the crossings, into `build/crossings` |
 | `make estimate` | the estimator against ngspice at typical, and the compensation placement |
 | `make blocks` | the block testbenches in `benches/blocks` at typical |
@@ -101,12 +103,12 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
 | `layout/` | The gdstk script that draws pucsen_core, and the script that plots it |
-| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time` and `make pedestal` |
+| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time`, `make pedestal`, `make linearity` and `make psrr-spectrum` |
 | `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator, the operating-point extraction and the model's parameter fit |
 | `model/` | The Verilog-A model and its fitted card for each corner |
-| `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots and area estimate |
-| `tests/` | Tests of the measurements, the estimator, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| `doc/` | Design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area and the datasheet plots |
+| `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots, row tables and area estimate |
+| `tests/` | Tests of the measurements, the estimator, the model fit and card, the model sweeps, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
+| `doc/` | Datasheet, design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area, the model's linearity and supply rejection, and the datasheet plots |
 
 The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), the buffer's Miller capacitor entered at twice its length (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth), the x8 nulling resistor connected to the x24 branch (`null_resistor_wrong_branch`, caught by phase_margin_vi), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
