@@ -45,15 +45,15 @@ The gain error is the slope of the straight line through OUT at 10% and 90% of f
      - 0.0011
    * - ss_cold
      - x24
-     - -0.0351
-     - -0.0011
+     - -0.0350
+     - -0.0010
      - -0.0004
      - 0.0011
    * - ss_hot
      - x8
      - -0.0518
      - -0.0034
-     - -0.0041
+     - -0.0040
      - 0.0062
    * - ss_hot
      - x24
@@ -72,7 +72,7 @@ The gain error is the slope of the straight line through OUT at 10% and 90% of f
      - -0.0679
      - -0.0068
      - -0.0027
-     - -0.0077
+     - -0.0076
    * - ff_hot
      - x8
      - -0.0948
@@ -91,7 +91,7 @@ In the runs that completed, the model's gain error lies between -0.095 and -0.03
 Model against transistors
 -------------------------
 
-The difference is model OUT less transistor OUT at the points of ``transfer_up.dat`` between 0 and 100% of full scale, the largest in magnitude and the one at zero sense. Two shifts at zero sense follow from the fitted card. The sense-switch drop is the nominal gain times ``i_sense`` times ``r_sense``, the bias current that the model draws through its own sense switch. The pin-current term is the model's pedestal times the pin current in the model run over ``i_bias``, less one.
+The difference is model OUT less transistor OUT at the points of ``transfer_up.dat`` between 0 and 100% of full scale, the largest in magnitude and the one at zero sense.
 
 .. list-table::
    :header-rows: 1
@@ -100,74 +100,48 @@ The difference is model OUT less transistor OUT at the points of ``transfer_up.d
      - Range
      - Largest difference (mV)
      - Difference at zero (mV)
-     - Sense-switch drop (mV)
-     - Pin-current term (mV)
    * - tt
      - x8
-     - 4.42 at 17%
-     - 4.41
-     - 3.57
-     - 0.84
+     - -0.02 at 82%
+     - -0.00
    * - tt
      - x24
-     - 11.43 at 25%
-     - 11.43
-     - 10.57
-     - 0.84
+     - -0.01 at 72%
+     - -0.00
    * - ss_cold
      - x8
-     - 2.07 at 12%
-     - 2.06
-     - 4.27
-     - -2.17
+     - -0.02 at 92%
+     - -0.01
    * - ss_cold
      - x24
-     - 10.42 at 17%
-     - 10.41
-     - 12.68
-     - -2.17
+     - -0.01 at 72%
+     - -0.01
    * - ss_hot
      - x8
-     - 5.69 at 17%
-     - 5.64
-     - 5.70
-     - -0.02
+     - -0.04 at 0%
+     - -0.04
    * - ss_hot
      - x24
-     - 16.90 at 100%
-     - 16.85
-     - 16.92
-     - -0.02
+     - -0.03 at 0%
+     - -0.03
    * - ff_cold
      - x8
-     - 4.98 at 0%
-     - 4.98
-     - 2.43
-     - 2.52
+     - -0.04 at 87%
+     - 0.02
    * - ff_cold
      - x24
-     - 9.78 at 0%
-     - 9.78
-     - 7.19
-     - 2.52
+     - 0.02 at 0%
+     - 0.02
    * - ff_hot
      - x8
-     - 6.62 at 0%
-     - 6.62
-     - 3.36
-     - 3.21
+     - 0.02 at 0%
+     - 0.02
    * - ff_hot
      - x24
-     - 13.26 at 0%
-     - 13.26
-     - 9.93
-     - 3.21
+     - 0.02 at 0%
+     - 0.02
 
-The largest model-to-transistor difference is 16.90 mV at OUT. The two shifts add up to the difference at zero within 0.12 mV in every run that completed.
-
-The model therefore counts both shifts twice. The model bench fits the offset to the transistor sweep against the sense voltage at the pins, and that sweep already holds the sense-switch drop and the actual pin current. The model then adds both again. To remove the difference, the fit must take the sense voltage behind the switch (VIN less node A) and normalize ``i_bias`` to the pin current of the transistor run.
-
-ngspice ignores the card parameters ``out_high`` and ``out_low``, because ``model/pucsen.va`` has no parameter of that name, and the model runs with the defaults of its own parameters.
+The largest model-to-transistor difference is -0.04 mV at OUT.
 
 Failures
 --------

@@ -38,10 +38,10 @@ Results
      - 61.5
      - 53.8
      - 50.8
-     - 37.9
-     - 16.8
-     - 20.3
-     - 16.8
+     - 38.0
+     - 16.3
+     - 18.7
+     - 16.3
      - 100 MHz
    * - tt
      - x8
@@ -59,12 +59,12 @@ Results
      - x24
      - model
      - 69.3
-     - 69.2
+     - 69.3
      - 65.0
-     - 60.4
+     - 60.3
      - 45.0
      - 25.4
-     - 29.7
+     - 29.2
      - 25.3
      - 89.3 MHz
    * - tt
@@ -87,9 +87,9 @@ Results
      - 54.7
      - 50.4
      - 37.3
-     - 16.0
-     - 13.9
-     - 13.9
+     - 15.7
+     - 12.6
+     - 12.6
      - 200 MHz
    * - ss_cold
      - x8
@@ -107,13 +107,13 @@ Results
      - x24
      - model
      - 70.5
-     - 70.1
+     - 70.0
      - 61.2
      - 57.8
      - 46.7
-     - 24.6
-     - 23.4
-     - 23.4
+     - 24.3
+     - 22.0
+     - 22.0
      - 200 MHz
    * - ss_cold
      - x24
@@ -134,11 +134,11 @@ Results
      - 61.2
      - 53.7
      - 51.2
-     - 36.9
-     - 20.2
-     - 25.3
-     - 19.5
-     - 70.9 MHz
+     - 37.1
+     - 18.8
+     - 22.3
+     - 18.7
+     - 89.3 MHz
    * - ss_hot
      - x8
      - transistors
@@ -158,9 +158,9 @@ Results
      - 69.4
      - 62.9
      - 57.6
-     - 42.6
+     - 42.5
      - 26.4
-     - 27.7
+     - 28.6
      - 26.4
      - 89.3 MHz
    * - ss_hot
@@ -183,9 +183,9 @@ Results
      - 52.9
      - 50.6
      - 38.7
-     - 15.2
-     - 19.2
-     - 15.2
+     - 15.0
+     - 18.5
+     - 15.0
      - 100 MHz
    * - ff_cold
      - x8
@@ -207,9 +207,9 @@ Results
      - 61.1
      - 59.6
      - 49.0
-     - 22.1
-     - 21.5
-     - 21.1
+     - 21.9
+     - 20.8
+     - 20.6
      - 159 MHz
    * - ff_cold
      - x24
@@ -230,10 +230,10 @@ Results
      - 58.8
      - 52.8
      - 50.8
-     - 37.7
-     - 19.0
-     - 26.1
-     - 17.8
+     - 37.8
+     - 18.5
+     - 25.1
+     - 17.6
      - 70.9 MHz
    * - ff_hot
      - x8
@@ -251,12 +251,12 @@ Results
      - x24
      - model
      - 68.4
-     - 68.3
+     - 68.4
      - 64.3
-     - 59.7
+     - 59.6
      - 44.4
-     - 26.8
-     - 33.8
+     - 26.7
+     - 33.7
      - 25.9
      - 70.9 MHz
    * - ff_hot
@@ -272,9 +272,9 @@ Results
      - 25.5
      - 79.6 MHz
 
-The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.2 and +2.4 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -5.1 dB (10 kHz, ff_hot, x24). Above it the difference reaches -17.0 dB (200 MHz, ss_hot, x24).
+The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.2 and +2.4 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -5.1 dB (10 kHz, ff_hot, x24). Above it the difference reaches -16.0 dB (200 MHz, ss_hot, x24).
 
-Over the band the transistors reject least, 11.3 dB, at 178 MHz (ss_cold, x8), and the model 13.9 dB at 200 MHz (ss_cold, x8).
+Over the band the transistors reject least, 11.3 dB, at 178 MHz (ss_cold, x8), and the model 12.6 dB at 200 MHz (ss_cold, x8).
 
 .. figure:: plot_psrr.png
 

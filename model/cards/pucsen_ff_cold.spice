@@ -5,18 +5,19 @@
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=7.58913e-14
-+ curve24=0.0105609
-+ curve8=0.00372872
++ curve24=0.0105628
++ curve8=0.00372827
 + fp_psr24=561696
 + fp_psr8=578854
 + gain24=23.9738
 + gain8=7.98989
-+ i_quiescent=0.000305045
-+ i_sense=4.16123e-05
-+ offset24=-0.00138683
-+ offset8=-0.00360476
++ i_bias=1.00841e-05
++ i_quiescent=0.000304964
++ i_sense=4.16127e-05
++ offset24=-0.00138672
++ offset8=-0.00360443
 + out_high=3.16353
-+ out_low=0.0232155
++ out_low=0.0232156
 + psr0_24=0.000306779
 + psr0_8=0.00089475
 + psr1_24=2.78511e-10
@@ -65,5 +66,5 @@
 + tz_vi8_10=-7.67898e-10
 + tz_vi8_50=-6.85906e-10
 + tz_vi8_90=-6.39967e-10
-+ v_pin=1.03054
++ v_pin=1.03096
 + vin_nominal=3.6

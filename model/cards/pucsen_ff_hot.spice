@@ -6,17 +6,18 @@
 .model pucsen_model pucsen
 + c_load=7.67083e-14
 + curve24=0.0109833
-+ curve8=0.00355541
++ curve8=0.0035554
 + fp_psr24=1.27982e+08
 + fp_psr8=181963
 + gain24=23.9707
 + gain8=7.98917
-+ i_quiescent=0.000301953
-+ i_sense=4.17454e-05
-+ offset24=-0.00130941
-+ offset8=-0.00316514
++ i_bias=1.01071e-05
++ i_quiescent=0.000301849
++ i_sense=4.17459e-05
++ offset24=-0.0013093
++ offset8=-0.00316478
 + out_high=3.15251
-+ out_low=0.0469162
++ out_low=0.0469163
 + psr0_24=0.000379515
 + psr0_8=0.000623789
 + psr1_24=7.05799e-11
@@ -65,5 +66,5 @@
 + tz_vi8_10=-1.16479e-09
 + tz_vi8_50=-1.13605e-09
 + tz_vi8_90=-1.09965e-09
-+ v_pin=1.10427
++ v_pin=1.10481
 + vin_nominal=3.6

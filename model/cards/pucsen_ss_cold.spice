@@ -5,26 +5,27 @@
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=7.80467e-14
-+ curve24=0.00164966
-+ curve8=0.00051072
++ curve24=0.00163642
++ curve8=0.000512606
 + fp_psr24=1.43113e+06
 + fp_psr8=1.62165e+06
 + gain24=23.9902
-+ gain8=7.99643
-+ i_quiescent=0.000292899
-+ i_sense=4.07675e-05
-+ offset24=0.000370431
-+ offset8=0.00214322
++ gain8=7.99642
++ i_bias=9.92755e-06
++ i_quiescent=0.000292973
++ i_sense=4.07677e-05
++ offset24=0.000370499
++ offset8=0.00214347
 + out_high=2.99274
 + out_low=0.0275461
-+ psr0_24=0.00029926
++ psr0_24=0.000299259
 + psr0_8=0.000872588
 + psr1_24=1.61626e-10
 + psr1_8=2.42667e-10
 + psr2_24=1.88689e-18
 + psr2_8=-1.59052e-17
 + psr3_24=-9.52264e-26
-+ psr3_8=-1.92105e-25
++ psr3_8=-1.92106e-25
 + r_clamp=13.0907
 + r_load=10411.5
 + r_pin=5000
@@ -65,5 +66,5 @@
 + tz_vi8_10=-1.20559e-09
 + tz_vi8_50=-1.10533e-09
 + tz_vi8_90=-1.04222e-09
-+ v_pin=0.679823
++ v_pin=0.67946
 + vin_nominal=3

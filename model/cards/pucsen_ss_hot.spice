@@ -5,16 +5,17 @@
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=7.99132e-14
-+ curve24=0.00552262
-+ curve8=0.00175598
++ curve24=0.00552251
++ curve8=0.00175594
 + fp_psr24=1.57406e+08
 + fp_psr8=472556
 + gain24=23.9836
 + gain8=7.99429
-+ i_quiescent=0.000292756
-+ i_sense=4.11051e-05
-+ offset24=0.000529379
-+ offset8=0.00295288
++ i_bias=9.9994e-06
++ i_quiescent=0.000292758
++ i_sense=4.11054e-05
++ offset24=0.00052947
++ offset8=0.00295317
 + out_high=2.6212
 + out_low=0.0570965
 + psr0_24=0.000331855
@@ -65,5 +66,5 @@
 + tz_vi8_10=-1.29189e-09
 + tz_vi8_50=-1.32965e-09
 + tz_vi8_90=-1.32675e-09
-+ v_pin=0.759093
++ v_pin=0.75909
 + vin_nominal=3

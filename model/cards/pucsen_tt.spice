@@ -5,25 +5,26 @@
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=7.68973e-14
-+ curve24=0.00407416
-+ curve8=0.00139448
-+ fp_psr24=1.04079e+08
++ curve24=0.00407279
++ curve8=0.00139569
++ fp_psr24=1.0407e+08
 + fp_psr8=732962
 + gain24=23.986
 + gain8=7.9948
-+ i_quiescent=0.000298366
-+ i_sense=4.1284e-05
-+ offset24=-0.00045224
-+ offset8=-0.000519424
++ i_bias=1.0028e-05
++ i_quiescent=0.000298341
++ i_sense=4.12844e-05
++ offset24=-0.00045214
++ offset8=-0.000519115
 + out_high=2.89268
-+ out_low=0.0342079
-+ psr0_24=0.000341939
++ out_low=0.034208
++ psr0_24=0.000341938
 + psr0_8=0.000789304
-+ psr1_24=6.5403e-11
++ psr1_24=6.54034e-11
 + psr1_8=4.42274e-10
-+ psr2_24=-1.02401e-18
++ psr2_24=-1.02402e-18
 + psr2_8=-2.88758e-17
-+ psr3_24=6.00409e-29
++ psr3_24=5.9932e-29
 + psr3_8=-4.52787e-25
 + r_clamp=10.8145
 + r_load=9576.33
@@ -65,5 +66,5 @@
 + tz_vi8_10=-1.04002e-09
 + tz_vi8_50=-9.77602e-10
 + tz_vi8_90=-9.30933e-10
-+ v_pin=0.8799
++ v_pin=0.880039
 + vin_nominal=3.3
