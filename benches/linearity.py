@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from benches.measure import MeasureError, read_wrdata
-from benches.model_runs import GAINS, run_deck, run_model_bench
-from benches.sim import ROOT, RunError
+from benches.model_runs import GAINS, failed_runs, failure_lines, measure_runs, run_deck, run_model_bench
+from benches.sim import ROOT
 from pucsen.model_fit import SWING_V, two_point_gain
 
 OUT = ROOT / "build" / "linearity"
@@ -193,42 +193,23 @@ def write_doc(command, failure, results):
             "",
         ]
 
-    lines += ["Failures", "--------", ""]
-    if failure:
-        lines += [f"signoff sim failed: {failure}", ""]
-    if failed:
-        lines += [f"- {corner}, x{gain}: {reason}" for corner, gain, reason in failed] + [""]
-    if not failure and not failed:
-        lines += ["Every run completed.", ""]
+    lines += failure_lines(failure, failed)
     DOC.write_text("\n".join(lines))
 
 
-def main():
-    # run the model bench at every corner and range
-    command, failure, runs = run_model_bench(CORNERS, OUT)
+def describe(result, figures):
+    return (f"gain error {result['gain_error_pct']:.4f}%, INL {result['inl_pct']:.4f}% ({result['inl_mv']:.4f} mV), "
+            f"model less transistors {result['difference_mv']:.2f} mV")
 
-    # run the model sweep in each run folder
-    results = {}
-    for (corner, gain), run in runs.items():
-        if isinstance(run, str):
-            results[corner, gain] = run
-            continue
-        folder, _ = run
-        try:
-            results[corner, gain] = result = measure_run(folder, gain)
-        except (RunError, MeasureError, OSError, ValueError) as error:
-            results[corner, gain] = str(error)
-            print(f"linearity: {corner} x{gain}: failed: {results[corner, gain]}", flush=True)
-            continue
-        print(f"linearity: {corner} x{gain}: gain error {result['gain_error_pct']:.4f}%, "
-              f"INL {result['inl_pct']:.4f}% ({result['inl_mv']:.4f} mV), "
-              f"model less transistors {result['difference_mv']:.2f} mV", flush=True)
+
+def main():
+    # run the model bench at every corner and range, then the model sweep in each run folder
+    command, failure, runs = run_model_bench(CORNERS, OUT)
+    results = measure_runs("linearity", runs, measure_run, describe)
 
     # write the table
     write_doc(command, failure, results)
-    failures = [key for key, result in results.items() if isinstance(result, str)]
-    print(f"linearity: {len(results) - len(failures)} of {len(results)} runs measured, "
-          f"table in {DOC.relative_to(ROOT)}")
+    failures = failed_runs("linearity", results, f"table in {DOC.relative_to(ROOT)}")
     return 1 if failure or failures else 0
 
 

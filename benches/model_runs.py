@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import time
 
+from benches.measure import MeasureError
 from benches.model import SPICE_ERROR
 from benches.sim import ROOT, RunError, run_folder, signoff_sim
 
@@ -100,3 +101,40 @@ def run_deck(out, folder, deck):
         reason = found.group(0).strip() if found else f"exit status {done.returncode}"
         raise RunError(f"ngspice {deck}: {reason}; see {log.relative_to(ROOT)}")
     return sorted(set(IGNORED.findall(text)))
+
+
+def measure_runs(name, runs, measure, describe):
+    # measure each run folder that the model bench left, keeping a failure as its reason
+    results = {}
+    for (corner, gain), run in runs.items():
+        if isinstance(run, str):
+            results[corner, gain] = run
+            continue
+        folder, figures = run
+        try:
+            results[corner, gain] = result = measure(folder, gain)
+        except (RunError, MeasureError, OSError, ValueError) as error:
+            results[corner, gain] = str(error)
+            print(f"{name}: {corner} x{gain}: failed: {error}", flush=True)
+            continue
+        print(f"{name}: {corner} x{gain}: {describe(result, figures)}", flush=True)
+    return results
+
+
+def failed_runs(name, results, where):
+    failures = [key for key, result in results.items() if isinstance(result, str)]
+    print(f"{name}: {len(results) - len(failures)} of {len(results)} runs measured, {where}")
+    return failures
+
+
+def failure_lines(failure, failed, more=()):
+    # the Failures section of a generated page; a run that failed is named with its reason
+    lines = ["Failures", "--------", ""]
+    if failure:
+        lines += [f"signoff sim failed: {failure}", ""]
+    if failed:
+        lines += [f"- {corner}, x{gain}: {reason}" for corner, gain, reason in failed] + [""]
+    lines += [f"- {line}" for line in more] + ([""] if more else [])
+    if not failure and not failed and not more:
+        lines += ["Every run completed.", ""]
+    return lines

@@ -8,8 +8,8 @@ import numpy as np
 
 from benches.measure import MeasureError, read_wrdata
 from benches.model import SUPPLY_FIT_HZ
-from benches.model_runs import GAINS, run_deck, run_model_bench
-from benches.sim import ROOT, RunError
+from benches.model_runs import GAINS, failed_runs, failure_lines, measure_runs, run_deck, run_model_bench
+from benches.sim import ROOT
 
 OUT = ROOT / "build" / "psrr_spectrum"
 DOC = ROOT / "doc" / "psrr_spectrum.rst"
@@ -191,48 +191,29 @@ def write_doc(command, failure, results, plotted):
             "",
         ]
 
-    lines += ["Failures", "--------", ""]
-    if failure:
-        lines += [f"signoff sim failed: {failure}", ""]
-    if failed:
-        lines += [f"- {corner}, x{gain}: {reason}" for corner, gain, reason in failed] + [""]
-    if not plotted:
-        lines += ["- The plot is not drawn, because neither tt run completed.", ""]
-    if not failure and not failed and plotted:
-        lines += ["Every run completed.", ""]
+    unplotted = [] if plotted else ["The plot is not drawn, because neither tt run completed."]
+    lines += failure_lines(failure, failed, unplotted)
     DOC.write_text("\n".join(lines))
 
 
-def main():
-    # run the model bench at every corner and range
-    command, failure, runs = run_model_bench(CORNERS, OUT)
+def describe(result, figures):
+    model, circuit = result["model"], result["circuit"]
+    return (f"2 MHz model {model['points'][3]:.1f} dB, transistors {circuit['points'][3]:.1f} dB (model bench "
+            f"{figures.get('model_psrr_db', math.nan):.1f} and {figures.get('circuit_psrr_db', math.nan):.1f} dB); "
+            f"least {model['least'][0]:.1f} dB at {frequency(model['least'][1])} and {circuit['least'][0]:.1f} dB "
+            f"at {frequency(circuit['least'][1])}")
 
-    # run the model spectrum in each run folder
-    results = {}
-    for (corner, gain), run in runs.items():
-        if isinstance(run, str):
-            results[corner, gain] = run
-            continue
-        folder, figures = run
-        try:
-            results[corner, gain] = result = measure_run(folder, gain)
-        except (RunError, MeasureError, OSError) as error:
-            results[corner, gain] = str(error)
-            print(f"psrr-spectrum: {corner} x{gain}: failed: {error}", flush=True)
-            continue
-        model, circuit = result["model"], result["circuit"]
-        print(f"psrr-spectrum: {corner} x{gain}: 2 MHz model {model['points'][3]:.1f} dB, transistors "
-              f"{circuit['points'][3]:.1f} dB (model bench {figures.get('model_psrr_db', math.nan):.1f} and "
-              f"{figures.get('circuit_psrr_db', math.nan):.1f} dB); least {model['least'][0]:.1f} dB at "
-              f"{frequency(model['least'][1])} and {circuit['least'][0]:.1f} dB at {frequency(circuit['least'][1])}",
-              flush=True)
+
+def main():
+    # run the model bench at every corner and range, then the model spectrum in each run folder
+    command, failure, runs = run_model_bench(CORNERS, OUT)
+    results = measure_runs("psrr-spectrum", runs, measure_run, describe)
 
     # draw tt and write the table
     plotted = draw(results)
     write_doc(command, failure, results, plotted)
-    failures = [key for key, result in results.items() if isinstance(result, str)]
-    print(f"psrr-spectrum: {len(results) - len(failures)} of {len(results)} runs measured, "
-          f"table in {DOC.relative_to(ROOT)}" + (f", plot in {PLOT.relative_to(ROOT)}" if plotted else ""))
+    where = f"table in {DOC.relative_to(ROOT)}" + (f", plot in {PLOT.relative_to(ROOT)}" if plotted else "")
+    failures = failed_runs("psrr-spectrum", results, where)
     return 1 if failure or failures else 0
 
 

@@ -68,7 +68,7 @@ The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V
 Performance
 -----------
 
-The table holds every row of the sign-off with its worst figure over the five corners and both ranges, where it occurred, and what was simulated. pucsen_core (the input pair, the pass device, the resistor strings and the range switches) runs from its drawn layout, extracted with capacitance by the sign-off. The sense switch, the error amplifier's second stage, the buffer and the bias run as transistor-level schematics with estimated wire loads. The model row compares the Verilog-A model with the transistors. The figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), and the table is rebuilt from their reports by ``make datasheet-rows``.
+The table holds every row of the sign-off with its worst figure over the five corners and both ranges, where it occurred, and what was simulated. pucsen_core (the input pair, the pass device, the resistor strings and the range switches) runs from its drawn layout, extracted with capacitance by the sign-off. The sense switch, the error amplifier's second stage, the buffer and the bias run as transistor-level schematics with estimated wire loads. The three model rows judge the Verilog-A model, fitted at each corner to these transistors. The figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), and the table is rebuilt from their reports by ``make datasheet-rows``.
 
 .. include:: datasheet_rows.rst
 
@@ -103,7 +103,7 @@ Offset
    Input-referred offset of 30 mismatch samples at tt in both ranges.
 
 Supply rejection
-   VIN ripple is rejected by at least 49.7 dB at 2 MHz, referred to the sense input, with the sense voltage held (worst corner ff_hot, x8). The rejection falls with frequency above about 1 MHz.
+   VIN ripple is rejected by at least 49.7 dB at 2 MHz, referred to the sense input, with the sense voltage held (worst corner ff_hot, x8). The rejection falls with frequency above about 1 MHz, to 11.3 dB at 178 MHz at worst (ss_cold, x8, from the model bench's transistor run in ``make psrr-spectrum``).
 
 .. figure:: plot_psrr.png
 
@@ -181,7 +181,9 @@ The model bench (``signoff sim signoff/pucsen.toml model``) runs the transistor 
 
 .. include:: datasheet_model.rst
 
-The long records run through the model: the gain error and integral nonlinearity at 1% steps (``make linearity``, ``doc/linearity.rst``), and supply rejection from 10 kHz to 200 MHz (``make psrr-spectrum``, ``doc/psrr_spectrum.rst``).
+The model's bandwidth lies within 3.4% of the transistors' at every corner, in both ranges and at every level (worst ss_hot, x24), its gain error within 0.01% and OUT at zero sense within 0.05 mV.
+
+The long records run through the model. ``make linearity`` (``doc/linearity.rst``) sweeps the fitted model from 0 to full scale in 1% steps at every corner: its gain error lies between -0.095% and -0.035%, its integral nonlinearity within 0.0072% of the 0.96 V swing (the transistors' within 0.0081%), and its OUT within 0.04 mV of the transistors' sweep. ``make psrr-spectrum`` (``doc/psrr_spectrum.rst``) runs the fitted model's supply rejection from 10 kHz to 200 MHz: at 2 MHz it rejects 0.2 to 2.4 dB more than the transistors, up to 100 MHz it stays within 5.1 dB of them, and above 100 MHz, where the fit ends, it rejects up to 16 dB more (200 MHz, ss_hot, x24).
 
 The model does not carry the turn-on and turn-off transients of the sense switch, the range change, start-up, noise or mismatch. Use the offset parameters (``offset8``, ``offset24``) to place a sample of the offset spread.
 

@@ -7,17 +7,7 @@ import numpy as np
 import pytest
 
 from benches import main, measure, on_time, pedestal, sim
-
-
-def write_wrdata(path, scale, vectors, complex_values=False):
-    columns = []
-    for vector in vectors:
-        columns.append(scale)
-        if complex_values:
-            columns += [np.real(vector), np.imag(vector)]
-        else:
-            columns.append(vector)
-    np.savetxt(path, np.column_stack(columns))
+from wrdata import write_wrdata
 
 
 @pytest.mark.parametrize("gain", [8.0, 24.0])

@@ -10,17 +10,7 @@ import pytest
 from benches import linearity, model_runs, psrr_spectrum
 from benches.measure import MeasureError
 from benches.sim import RunError
-
-
-def write_wrdata(path, scale, vectors, complex_values=False):
-    columns = []
-    for vector in vectors:
-        columns.append(scale)
-        if complex_values:
-            columns += [np.real(vector), np.imag(vector)]
-        else:
-            columns.append(vector)
-    np.savetxt(path, np.column_stack(columns))
+from wrdata import write_wrdata
 
 
 def bowed(gain, bow_v, top=1.0, points=101):

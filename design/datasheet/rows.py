@@ -8,6 +8,9 @@ import pathlib
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from benches.rst import list_table  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PAGE = ROOT / "doc" / "datasheet_rows.rst"
 MODEL_PAGE = ROOT / "doc" / "datasheet_model.rst"
@@ -22,7 +25,7 @@ SOURCE = {
     "pucsen": "extracted pucsen_core, other blocks schematic",
     "pucsen_core": "extracted pucsen_core",
 }
-MODEL_SOURCE = "model against transistors"
+MODEL_SOURCE = "model, fitted to the transistors at the corner"
 
 
 class RowsError(Exception):
@@ -58,7 +61,7 @@ def read_status(name):
         raise RowsError(f"{path} is missing; run make test first")
     report = json.loads(path.read_text())
     items = report["checks"]["spec"]["items"]
-    return report["verdict"], {item["name"]: item["status"] for item in items}
+    return report["verdict"], {item["name"]: "open" if item.get("pending") else item["status"] for item in items}
 
 
 def worst(row, points):
@@ -84,9 +87,12 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def status_text(row, status):
-    words = {"pass": "met", "fail": "missed", "open": "missed, listed"}.get(status, status)
-    return words + (" (stretch)" if row.get("stretch") else "")
+def status_text(row, status, value):
+    # stretch rows are printed by the sign-off but are no items of it, so judge them here
+    if row.get("stretch"):
+        inside = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+        return ("met" if inside else "missed") + " (stretch)"
+    return {"pass": "met", "fail": "missed", "open": "missed, listed in signoff/pending"}.get(status, status)
 
 
 def table_lines():
@@ -102,7 +108,7 @@ def table_lines():
             value, where = worst(row, values[row_name])
             source = MODEL_SOURCE if row["figure"].startswith("model.") else SOURCE[name]
             lines.append((row.get("about", row_name), limit_text(row), f"{value:.4g}", where, source,
-                          status_text(row, status.get(row_name, "not run"))))
+                          status_text(row, status.get(row_name, "not run"), value)))
     return lines
 
 
@@ -111,25 +117,14 @@ def write_page(lines):
         ".. This table is written by make datasheet-rows (design/datasheet/rows.py) from the",
         "   reports of make test, so change the script or rerun it rather than editing the table.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        "     - Worst",
-        "     - Where",
-        "     - Source",
-        "     - Status",
     ]
-    for line in lines:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {field}" for field in line[1:]]
+    out += list_table(("Row", "Limit", "Worst", "Where", "Source", "Status"), lines)
     PAGE.write_text("\n".join(out) + "\n")
     print(f"rows: wrote {PAGE.relative_to(ROOT)}")
 
 
 def model_figures(corner, gain):
-    log = MODEL_RUNS / f"{corner}_nominal_gain_{gain}.0" / "command.log"
+    log = MODEL_RUNS / f"{corner}_nominal_gain_{gain}" / "command.log"
     if not log.is_file():
         raise RowsError(f"{log} is missing; run make test first")
     figures = {}
@@ -143,33 +138,24 @@ def model_figures(corner, gain):
 def write_model_page():
     wanted = ("circuit_bw_mhz", "model_bw_mhz", "bw_error_pct", "circuit_gain_error_pct", "model_gain_error_pct",
               "out_zero_difference_mv", "circuit_psrr_db", "model_psrr_db")
-    out = [
-        ".. This table is written by make datasheet-rows (design/datasheet/rows.py) from the model",
-        "   bench's runs in make test, so change the script or rerun it rather than editing the table.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Range",
-        "     - Bandwidth, transistors (MHz)",
-        "     - Bandwidth, model (MHz)",
-        "     - Worst bandwidth error (%)",
-        "     - Gain error, transistors (%)",
-        "     - Gain error, model (%)",
-        "     - OUT at zero, model less transistors (mV)",
-        "     - Rejection at 2 MHz, transistors (dB)",
-        "     - Rejection at 2 MHz, model (dB)",
-    ]
+    rows = []
     for corner in CORNERS:
         for gain in (8, 24):
             figures = model_figures(corner, gain)
             missing = [name for name in wanted if name not in figures]
             if missing:
                 raise RowsError(f"the model run at {corner}, x{gain} printed no {', '.join(missing)}")
-            out.append(f"   * - {corner}")
-            out.append(f"     - x{gain}")
-            out += [f"     - {figures[name]:.2f}" for name in wanted]
+            rows.append((corner, f"x{gain}", *(f"{figures[name]:.3f}" if "gain_error" in name else f"{figures[name]:.2f}"
+                                                for name in wanted)))
+    out = [
+        ".. This table is written by make datasheet-rows (design/datasheet/rows.py) from the model",
+        "   bench's runs in make test, so change the script or rerun it rather than editing the table.",
+        "",
+    ]
+    out += list_table(("Corner", "Range", "Bandwidth, transistors (MHz)", "Bandwidth, model (MHz)",
+                       "Worst bandwidth error (%)", "Gain error, transistors (%)", "Gain error, model (%)",
+                       "OUT at zero, model less transistors (mV)", "Rejection at 2 MHz, transistors (dB)",
+                       "Rejection at 2 MHz, model (dB)"), rows)
     MODEL_PAGE.write_text("\n".join(out) + "\n")
     print(f"rows: wrote {MODEL_PAGE.relative_to(ROOT)}")
 

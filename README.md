@@ -43,9 +43,9 @@ The figures below come from `make test`, which runs `signoff run signoff/pucsen_
 | Supply current | at most 0.7 mA | 0.482 mA | tt, x24 | met |
 | Tracking in a buck cycle, tt | at most 5% | 1.17% | tt, x24 | met |
 | Tracking in a buck cycle | at most 5% | 1.44% | ss_hot, x24 | met |
-| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | MODELBW | MODELBWWHERE | met, model against extracted core |
-| Model's least bandwidth (own row) | at least 15 MHz | MODELLEAST | MODELLEASTWHERE | met, model |
-| Model's supply rejection at 2 MHz (own row) | at least 32 dB | MODELPSRR | MODELPSRRWHERE | met, model |
+| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | 3.39% | ss_hot, x24 | met, model against extracted core |
+| Model's least bandwidth (own row) | at least 15 MHz | 17.3 MHz | ss_hot, x24 | met, model |
+| Model's supply rejection at 2 MHz (own row) | at least 32 dB | 50.4 dB | ss_cold, x8 | met, model |
 | Sense-block device voltage over VIN (own row) | at most 1 | 1.017 | ff_cold, x8 | missed, listed |
 | IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.1 dB | ff_hot, x8 | met |
 | Residual sense ripple in the psrr bench (own row) | at most -60 dB | -80.4 dB | ss_hot, x8 | met |
