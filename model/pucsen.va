@@ -167,7 +167,10 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
         drive = V(X) + tz_vi * V(XD) / t_ref;
 
         // pass current into the load node, never negative
-        lifted = out_knee * ln(1 + exp(drive / out_knee));
+        if (drive / out_knee > 40)
+            lifted = drive;
+        else
+            lifted = out_knee * ln(1 + exp(drive / out_knee));
         I(L, GND) <+ (V(L, GND) - lifted) / r_load + c_load * ddt(V(L, GND));
 
         // buffer: b + t1 b' + t2^2 b'' = L, follow = b + tz b', with BD = t_ref b'

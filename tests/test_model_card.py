@@ -12,6 +12,7 @@ from pucsen.model_fit import bandwidth_hz
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "model_card.sp"
+CYCLE = ROOT / "tests" / "cases" / "model_cycle.sp"
 
 
 @pytest.fixture(scope="module")
@@ -21,13 +22,14 @@ def run(tmp_path_factory):
     compiled = subprocess.run(["openvaf", str(ROOT / "model" / "pucsen.va"), "-o", str(folder / "pucsen.osdi")],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    deck = DECK.read_text().replace("../../model/cards/", f"{ROOT}/model/cards/")
-    (folder / "model_card.sp").write_text(deck)
-    print("running the model with the typical card")
-    done = subprocess.run(["ngspice", "-b", "model_card.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "unrecognized parameter" not in log and "Error" not in log, log
+    for source in (DECK, CYCLE):
+        deck = source.read_text().replace("../../model/cards/", f"{ROOT}/model/cards/")
+        (folder / source.name).write_text(deck)
+        print(f"running {source.name} with the typical card")
+        done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        assert done.returncode == 0, log
+        assert "unrecognized parameter" not in log and "Error" not in log, log
     return folder
 
 
@@ -46,6 +48,16 @@ def test_bandwidth_at_half_scale(run):
     freq, (out,) = read_wrdata(run / "ac_8.dat", 1, complex_values=True)
     assert abs(out[0]) == pytest.approx(8.0, rel=0.01)
     assert 28e6 < bandwidth_hz(freq, out) < 36e6
+
+
+def test_switching_cycle(run):
+    print("OUT at 0.78 V late in each on-time and back at the pedestal late in each off-time")
+    t, (out, pg) = read_wrdata(run / "cycle.dat", 2)
+    for start in (100e-9, 600e-9, 1100e-9):
+        late_on = (t > start + 150e-9) & (t < start + 195e-9)
+        late_off = (t > start + 400e-9) & (t < start + 495e-9)
+        assert np.all(np.abs(out[late_on] - (0.30 + 8 * 0.06)) < 0.015)
+        assert np.all(np.abs(out[late_off] - 0.30) < 0.01)
 
 
 def test_missing_card_fails(tmp_path):
