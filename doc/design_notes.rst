@@ -145,3 +145,6 @@ Interpolating the loop between sense levels
 
 Supply path
    A ripple path of p0 + p1 s referred to the sense input missed the transistors' rejection at 2 MHz by 7.5 dB (tt, x8), because the path rises through a pole near 0.8 MHz and then with the square of frequency above 10 MHz. The path is now (p0 + p1 s + p2 s^2 + p3 s^3) / (1 + s/wp), fitted on the log of the response from 10 kHz to 100 MHz.
+
+OUT at zero counted twice
+   The first long record (``make linearity``) found the model's OUT 2 to 17 mV above the transistors' over the whole range, worst at ss_hot, x24. The offset was fitted against the sense voltage at the pins, which already holds the bias current's drop across the sense switch, and the model then drew that current through its own switch again (3.6 mV at tt, x8, 10.8 mV at x24). The pedestal was also scaled by the bench sink's pin current over a nominal 10 uA, while that sink draws 9.93 to 10.11 uA. The fit now takes the switch drop out of the offset and sets the model's nominal pin current to the metered one, and OUT at zero agrees within 0.05 mV. The same record showed that ngspice ignored two card parameters whose names the model did not have, so the model bench now fails on any unrecognized parameter.
