@@ -75,28 +75,28 @@ The table holds every row of the sign-off with its worst figure over the five co
 Two rows are missed and stand in ``signoff/pending``. OUT at full scale reaches 1.289 V at ss_hot under a fixed 10 uA bias current (see Output range and pedestal). The largest voltage across a sense-block device exceeds the momentary VIN by up to 1.7% at ff_cold, because the package dips VIN by 0.25 V at the turn-on edge while the sense switch's gate lags it.
 
 Gain error over the sense range
-   The secant gain error (OUT(VIN - SW) - OUT(0)) / (G (VIN - SW)) - 1 stays within -0.14% from 5% to 110% of full scale at tt, ss_hot and ff_cold.
+   The secant gain error (OUT(VIN - SW) - OUT(0)) / (G (VIN - SW)) - 1 stays within -0.14% from 5% to 110% of full scale at tt, ss_hot and ff_cold (``make plots``, gain bench).
 
 .. figure:: plot_gain_error.png
 
    Gain error over the sense range, both ranges, at tt, ss_hot and ff_cold. The footnote names the run.
 
 Frequency response
-   The bandwidth is least at 0% and 10% of full scale, where the pass device carries only the pedestal current, and rises by about 15% towards full scale.
+   The bandwidth is least at 0% and 10% of full scale, where the pass device carries little more than the pedestal current, and rises by about 15 to 25% towards full scale (``make plots``, ac bench at tt: 28.5 to 33.7 MHz at x8, 24.5 to 30.1 MHz at x24).
 
 .. figure:: plot_ac.png
 
    Closed-loop response from the sense voltage to OUT at tt, 10%, 50% and 90% of full scale.
 
 Step response
-   A full-scale step of the load current with the switch on settles to 1% within 21 to 38 ns at tt and within 51.2 ns at worst (ss_hot, x24, falling step).
+   A full-scale step of the load current with the switch on settles to 1% within 21 to 38 ns at tt (``make plots``, settle bench) and within 51.2 ns at worst (ss_hot, x24, falling step, ``make test``).
 
 .. figure:: plot_step.png
 
    OUT after a full-scale step of the load current up and back down, tt.
 
 Offset
-   The input-referred offset of the 30 mismatch samples at tt is 0.34 mV mean and 2.86 mV three sigma at x8, and 0.25 mV and 2.89 mV at x24. The worst of mean plus three sigma, 3.21 mV, meets the 4 mV stretch goal. The offset is untrimmed.
+   The input-referred offset of the 30 mismatch samples at tt (``make plots``, gain bench with 30 samples) is 0.34 mV mean and 2.86 mV three sigma at x8, and 0.25 mV and 2.89 mV at x24. The worst of mean plus three sigma, 3.21 mV, meets the 4 mV stretch goal. The offset is untrimmed.
 
 .. figure:: plot_offset.png
 
