@@ -4,6 +4,7 @@
 import sys
 
 from benches import measure
+from benches.rst import list_table
 from benches.sim import ROOT, RunError, run_folder, signoff_sim
 
 OUT = ROOT / "build" / "on_time"
@@ -81,25 +82,12 @@ def write_doc(command, results):
         "Results",
         "-------",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Range",
-        "     - Asked on-time (ns)",
-        "     - Measured on-time (ns)",
-        "     - end_error_pct (%)",
-        "     - track_error_pct (%)",
     ]
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Range",
-              "     - Least on-time (ns)"]
-    for (corner, gain), value in least.items():
-        lines += [f"   * - {corner}", f"     - x{gain}",
-                  f"     - {value if value is not None else 'none of the swept on-times'}"]
-    lines.append("")
+    lines += list_table(("Corner", "Range", "Asked on-time (ns)", "Measured on-time (ns)", "end_error_pct (%)",
+                         "track_error_pct (%)"), rows)
+    lines += list_table(("Corner", "Range", "Least on-time (ns)"),
+                        [(corner, f"x{gain}", value if value is not None else "none of the swept on-times")
+                         for (corner, gain), value in least.items()])
     if overall is None:
         lines.append(f"At least one corner and range misses the {LIMIT_PCT:g}% limit at every "
                      f"swept on-time up to {ON_TIMES_NS[-1]} ns.")

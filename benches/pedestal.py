@@ -4,6 +4,7 @@
 import csv
 import sys
 
+from benches.rst import list_table
 from benches.sim import ROOT, RunError, signoff_sim
 
 OUT = ROOT / "build" / "pedestal"
@@ -56,16 +57,11 @@ def write_doc(command, values):
         "The gain bench has both bias schemes, selected by the deck parameter ``bias_scheme``. "
         "Each sinks the pin current through an sg13_hv NMOS mirror with 1 pF at the pin.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - ``bias_scheme``",
-        "     - Pin current",
-        "   * - 0 (sign-off)",
-        "     - 10 uA, fixed",
-        "   * - 1",
-        "     - 1.2 V over four Rload units in series, divided by 75 (10 uA at 400 ohm a unit)",
-        "",
+    ]
+    lines += list_table(("``bias_scheme``", "Pin current"),
+                        [("0 (sign-off)", "10 uA, fixed"),
+                         ("1", "1.2 V over four Rload units in series, divided by 75 (10 uA at 400 ohm a unit)")])
+    lines += [
         "You rebuild the table with ``make pedestal``, which calls::",
         "",
         f"    {command}",
@@ -74,27 +70,19 @@ def write_doc(command, values):
         "gain bench on the extracted pucsen_core and the schematics of the other blocks. The "
         "specification's highest output is 1.26 V.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Range",
-        "     - Pedestal, fixed (V)",
-        "     - Pedestal, bandgap (V)",
-        "     - Full scale, fixed (V)",
-        "     - Full scale, bandgap (V)",
     ]
+    rows = []
     for corner in CORNERS:
         for gain in GAINS:
-            cells = [values[corner, gain, scheme, name] for name in ("pedestal", "full")
-                     for scheme in SCHEMES]
-            lines += [f"   * - {corner}", f"     - x{gain}"] + [f"     - {cell:.3f}" for cell in cells]
+            cells = [values[corner, gain, scheme, name] for name in ("pedestal", "full") for scheme in SCHEMES]
+            rows.append((corner, f"x{gain}", *(f"{cell:.3f}" for cell in cells)))
+    lines += list_table(("Corner", "Range", "Pedestal, fixed (V)", "Pedestal, bandgap (V)", "Full scale, fixed (V)",
+                         "Full scale, bandgap (V)"), rows)
     spread = {scheme: [values[corner, gain, scheme, "pedestal"] for corner in CORNERS for gain in GAINS]
               for scheme in SCHEMES}
     highest = {scheme: max(values[corner, gain, scheme, "full"] for corner in CORNERS for gain in GAINS)
                for scheme in SCHEMES}
     lines += [
-        "",
         f"With the fixed current the pedestal spans {min(spread[0]):.3f} to {max(spread[0]):.3f} V "
         f"and OUT reaches {highest[0]:.3f} V at full scale. With the bandgap current it spans "
         f"{min(spread[1]):.3f} to {max(spread[1]):.3f} V and OUT reaches {highest[1]:.3f} V.",
