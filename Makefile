@@ -57,9 +57,13 @@ sim: lock layout
 
 test: layout unit core signoff
 
-# draw the core; every sign-off of pucsen reads this GDS
+# draw every block; every sign-off of pucsen reads these GDS files
+BLOCK_LAYOUTS := $(wildcard layout/pucsen_*.py)
 layout: packages
-	$(PYTHON) layout/pucsen_core.py build/gds/pucsen_core.gds
+	@for script in $(BLOCK_LAYOUTS); do \
+	  name=$$(basename $$script .py); \
+	  $(PYTHON) $$script build/gds/$$name.gds || exit 1; \
+	done
 
 # sign off the drawn core alone: DRC, LVS and its bench on the extracted netlist
 core: layout
