@@ -10,6 +10,7 @@
 .param start_sense = 10m
 .param output_voltage = 1.2
 .param on_time_ns = 0
+.param discontinuous = 0
 
 * supply and high-side switch, gate driver on the die-side VIN, 2 MHz
 vsupply supply 0 {vdd}
@@ -29,6 +30,8 @@ vrailref railref 0 {output_voltage}
 rrailref railref 0 1meg
 vontime ontarget 0 {on_time_ns}
 rontime ontarget 0 1meg
+vmode mode 0 {discontinuous}
+rmode mode 0 1meg
 .model power_diode d(is=1e-11 n=1.2 rs=0.1 cjo=40p)
 
 * range pin, bias and output load
@@ -67,21 +70,31 @@ let target = v(ontarget) * 1e-9
 if target > 0
   let rail = target / 500n * (v(vin) - drop + 0.7) - 0.7
 end
-alterparam output_voltage = $&rail
 let duty = (rail + 0.7) / (v(vin) - drop + 0.7)
 let on = duty * 500n
 let henry = (v(vin) - drop - rail) * on / (0.3 * average)
+
+* discontinuous conduction: the inductor starts each on-time from zero and peaks at 90% of
+* full scale; with a 1.8 V output it reaches zero about 130 ns into the off-time, and SW then
+* rings up to the power switch's body diode above VIN
+if v(mode) > 0.5
+  let rail = 1.8
+  let on = 220n
+  let henry = (v(vin) - 0.5 * peak * ron - rail) * on / peak
+  let sense = 0
+end
+alterparam output_voltage = $&rail
 alterparam start_sense = $&sense
 alterparam on_time = $&on
 alterparam inductance = $&henry
 reset
 
 * run three cycles
-save v(vin) v(sw) v(pg) v(out) v(xdut.xloops.a) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
+save v(vin) v(sw) v(pg) v(out) v(xdut.xloops.a) v(xdut.xloops.xsense.series_gate) v(xdut.xloops.xsense.series_low) v(xdut.xloops.xsense.up_source) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
 tran 100p 1.5u
 let sense = v(vin) - v(sw)
 wrdata cycle.dat sense v(out) v(xdut.xloops.a) v(pg) v(vin)
 set filetype = ascii
-write cycle_sense.raw v(vin) v(sw) v(pg) v(xdut.xloops.a) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
+write cycle_sense.raw v(vin) v(sw) v(pg) v(xdut.xloops.a) v(xdut.xloops.xsense.series_gate) v(xdut.xloops.xsense.series_low) v(xdut.xloops.xsense.up_source) v(xdut.xloops.xsense.sense_mid) v(xdut.xloops.xsense.clamp_mid) v(xdut.xloops.xsense.sense_drive) v(xdut.xloops.xsense.sense_gate) v(xdut.xloops.xsense.clamp_gate) v(xdut.xloops.xsense.hold_delay) v(xdut.xloops.xsense.hold_drive)
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * Sense path
 * Tie the series well to the inner node, so the well stays reverse-biased when SW rings below ground.
-XSENSE_SERIES SW GND sense_mid sense_mid sg13_hv_pmos w=1000u l=0.45u ng=100 $ 1000 um at L 0.45u gives 5.3 ohm at Vsg 3.3 V, half of the 12 ohm path budget
+XSENSE_SERIES SW series_gate sense_mid sense_mid sg13_hv_pmos w=1000u l=0.45u ng=100 $ 1000 um at L 0.45u gives 5.3 ohm at Vsg 3.3 V, half of the 12 ohm path budget
 XSENSE_SWITCH A sense_gate sense_mid VIN sg13_hv_pmos w=1000u l=0.45u ng=100 $ same 1000 um, 5.3 ohm, so (Ib + Ik) Ron stays near 0.45 mV
 
 * Clamp path
@@ -35,6 +35,22 @@ XSENSE_HOLD_P sense_gate hold_drive VIN VIN sg13_hv_pmos w=300u l=0.45u ng=30 $ 
 * Tie hold_drive to VIN with 0.3 pF, so the break edge on the 300u drain cannot kick it above VIN.
 XHOLD_BYPASS hold_drive VIN cap_cmim w=14u l=14u $ four times the gate-drain capacitance of the hold device
 
+* Series gate driver
+* Ground the series gate while the clamp is open, and hold it at two NMOS gate-source drops
+* while the clamp is closed, so SW one diode below ground and SW one diode above VIN in a
+* discontinuous ring both stay within VIN of it. Take the drive from the clamp gate, which
+* falls late on a rising PG: the gate must stay grounded until SW has fallen, or the 1000 um
+* channel couples the fall into it and pulls it below ground.
+* Feed the pull-up from one NMOS drop below VIN, not from VIN, because the SW ring drags the
+* gate below ground through the channel and a device from VIN would then see more than VIN.
+XSERIES_UP_SOURCE VIN VIN up_source GND sg13_hv_nmos w=2u l=0.5u ng=1 $ source follower from VIN, sources the gate current and never drives up_source above VIN - Vtn
+XSERIES_UP series_gate clamp_gate up_source up_source sg13_hv_pmos w=1u l=2u ng=1 $ about 50 uA into the clamp, lifts the 2.5 pF gate in about 80 ns, small gate so the clamp gate edge barely kicks up_source
+* Hold up_source against the rising clamp gate, which the follower cannot pull down.
+XUP_HOLD up_source GND cap_cmim w=8.2u l=8.2u $ 0.1 pF, ten times the pull-up's gate overlap and junction
+XSERIES_DOWN series_gate clamp_gate GND GND sg13_hv_nmos w=200u l=0.45u ng=20 $ 5 ohm, holds the gate near ground against the channel charge of the 1000 um device while SW falls at 2 V/ns
+XSERIES_CLAMP_HIGH series_gate series_gate series_low GND sg13_hv_nmos w=10u l=0.5u ng=1 $ 1.3 to 1.9 V over the corners at 50 uA, with body effect
+XSERIES_CLAMP_LOW series_low series_low GND GND sg13_hv_nmos w=10u l=0.5u ng=1 $ second drop of the clamp
+
 * Clamp driver
 * Use one inverter that trips high, so the clamp opens early on a falling PG and closes late on a rising one.
 * Open the clamp in about 1 ns, because a faster edge lifts clamp_mid above VIN through the gate charge.
@@ -53,5 +69,7 @@ XC_SENSE_GATE sense_gate GND cparasitic c=15f
 XC_HOLD_DELAY hold_delay GND cparasitic c=3f
 XC_HOLD_DRIVE hold_drive GND cparasitic c=5f
 XC_CLAMP_GATE clamp_gate GND cparasitic c=15f
+XC_SERIES_GATE series_gate GND cparasitic c=10f
+XC_UP_SOURCE up_source GND cparasitic c=2f
 
 .ends pucsen_sense
