@@ -13,6 +13,13 @@ WIRE_HZ = 1e9
 # poles in the rebuilt loop gain, the count whose margins came closest to the loop benches
 MARGIN_POLES = 4
 SPARE_SHARE = 1e-6
+# transistor capacitances by kind, and those that can bridge an amplifier
+DEVICE_KINDS = {"cgs", "cgd", "cgb", "cdb", "csb"}
+CROSS_KINDS = {"cgs", "cgd"}
+# a nulling branch's pole within this ratio of its zero is a doublet
+BRANCH_PAIR = 2.0
+# a cross capacitance that couples two kept nodes, as a share of the dominant node's own
+COUPLING_SHARE = 1e-3
 
 
 class OperatingPointError(Exception):
@@ -99,14 +106,21 @@ class SmallSignalCircuit:
                         g[out, control] += sign_out * sign_in * value
         return g
 
-    def capacitance_matrix(self):
+    def capacitance_matrix(self, kinds=None):
+        # kinds: the capacitor name endings to take, for example the gate capacitances alone
         c = np.zeros((len(self.nodes), len(self.nodes)))
-        for _, a, b, value in self.capacitances:
-            stamp(c, self.node(a), self.node(b), value)
+        for name, a, b, value in self.capacitances:
+            if kinds is None or name.rsplit(".", 1)[-1] in kinds or "." not in name or is_drawn(name):
+                stamp(c, self.node(a), self.node(b), value)
         return c
 
     def name_of(self, index):
         return next(name for name, number in self.nodes.items() if number == index)
+
+
+def is_drawn(name):
+    # a capacitor of its own (a kit cap_cmim), not one of a transistor's parts
+    return name.rsplit(".", 1)[-1] not in DEVICE_KINDS
 
 
 def stamp(matrix, a, b, value):
@@ -147,14 +161,15 @@ def dominant_term_roots(coefficients):
 
 # Recursive transformation
 
-def shunt_circuit(g, c, shunted, kept):
+def shunt_circuit(g, c, shunted, kept, divided_by=None):
     # Past its pole a shunted node is held by its capacitors alone, so its conductances are
     # dropped and its voltage is the capacitive divider of the kept nodes. Substituting that
     # divider merges the capacitances and turns every current into the node's neighbours into
     # a conductance on the kept nodes (the capacitively divided gm).
     if not shunted:
         return g.copy(), c.copy()
-    divider = -np.linalg.solve(c[np.ix_(shunted, shunted)], c[np.ix_(shunted, kept)])
+    whole = c if divided_by is None else divided_by
+    divider = -np.linalg.solve(whole[np.ix_(shunted, shunted)], whole[np.ix_(shunted, kept)])
     g_kept = g[np.ix_(kept, kept)] + g[np.ix_(kept, shunted)] @ divider
     c_kept = c[np.ix_(kept, kept)] + c[np.ix_(kept, shunted)] @ divider
     return g_kept, c_kept
@@ -202,8 +217,11 @@ def wired_nodes(circuit, g, c):
 def shunt_steps(circuit, count=3):
     """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
     g, c, names = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
+    cross = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix(CROSS_KINDS))[1]
+    branches = series_branch_nodes(g)
+    zeros = branch_zeros(g, c, branches)
     shunted, steps = [], []
-    while len(steps) < count and len(shunted) < g.shape[0]:
+    while sum(1 for s in steps if s["zero_hz"] is None) < count and len(shunted) < g.shape[0]:
         kept = [k for k in range(g.shape[0]) if k not in shunted]
         g_kept, c_kept = shunt_circuit(g, c, shunted, kept)
         taus, resistances = node_time_constants(g_kept, c_kept)
@@ -215,17 +233,78 @@ def shunt_steps(circuit, count=3):
         # (open-circuit time constants, the same a1 as the dominant terms of Section 7.2).
         # Each later pole is the largest time constant of its own shunt circuit (Section 2.4).
         total = taus.sum() if not shunted else taus[dominant]
-        steps.append({"node": names[kept[dominant]], "pole_hz": 1.0 / (2 * math.pi * total),
-                      "ohms": resistances[dominant], "farads": taus[dominant] / resistances[dominant]})
+        partner = None if not shunted else coupled_partner(g_kept, shunt_circuit(g, cross, shunted, kept, c)[1],
+                                                           c_kept, taus, dominant,
+                                                           [kept[k] in branches for k in range(len(kept))])
+        if partner is not None:
+            # two nodes coupled across an amplifier and less than a decade apart share their
+            # time constants (Section 6.1): p1 = 1 / (2 pi (tau_a + tau_b)), p2 = p1 tau_a / tau_b
+            first = 1.0 / (2 * math.pi * (taus[dominant] + taus[partner]))
+            for k, other, pole in ((dominant, partner, first), (partner, dominant, first * taus[dominant] / taus[partner])):
+                steps.append(step(names[kept[k]], pole, resistances[k], taus[k], None, names[kept[other]]))
+            shunted += [kept[dominant], kept[partner]]
+            continue
+
+        # A nulling branch's node comes with the branch's own zero, and the pair is a doublet.
+        pole = 1.0 / (2 * math.pi * total)
+        zero = zeros.get(kept[dominant])
+        paired = zero if zero is not None and max(pole, zero) / min(pole, zero) <= BRANCH_PAIR else None
+        steps.append(step(names[kept[dominant]], pole, resistances[dominant], taus[dominant], paired, None))
 
         # shunt the dominant resistance away and keep its capacitors
         shunted.append(kept[dominant])
     return steps
 
 
+def step(node, pole, ohms, tau, zero, coupled):
+    return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled}
+
+
+def series_branch_nodes(g, share=1e-6):
+    # a node held by one resistor alone and controlling nothing: the middle of a nulling branch
+    nodes = set()
+    for k in range(g.shape[0]):
+        row = [j for j in range(g.shape[0]) if j != k and abs(g[k, j]) > share * abs(g[k, k])]
+        column = [j for j in range(g.shape[0]) if j != k and abs(g[j, k]) > share * abs(g[k, k])]
+        if len(row) == 1 and row == column and math.isclose(g[k, row[0]], g[row[0], k], rel_tol=1e-9):
+            nodes.add(k)
+    return nodes
+
+
+def branch_zeros(g, c, branches):
+    # A branch node's own corner, its series resistor with every capacitance on it, is the
+    # zero that the branch puts in the impedance of the node that it hangs on.
+    found = {}
+    for k in branches:
+        neighbour = next(j for j in range(g.shape[0]) if j != k and g[k, j] != 0)
+        found[k] = rc_pole_hz(-1.0 / g[k, neighbour], c[k, k])
+    return found
+
+
+def coupled_partner(g, cross, c, taus, dominant, is_branch):
+    # The kept node with the largest time constant within a decade of the dominant one that a
+    # cross-amplifier capacitance couples to it across a transconductance. Only gate and
+    # drawn capacitors count, because a common-gate stage decouples its ends (Section 6.2).
+    best = None
+    for k in range(len(taus)):
+        if k == dominant or is_branch[k] or is_branch[dominant] or taus[k] <= 0:
+            continue
+        crossing = abs(cross[dominant, k]) > COUPLING_SHARE * c[dominant, dominant]
+        amplified = not math.isclose(g[dominant, k], g[k, dominant], rel_tol=1e-6, abs_tol=1e-15)
+        if crossing and amplified and taus[dominant] / taus[k] < 10:
+            if best is None or taus[k] > taus[best]:
+                best = k
+    return best
+
+
 def estimate_poles(circuit, count=3):
-    steps = shunt_steps(circuit, count)
+    steps = [s for s in shunt_steps(circuit, count) if s["zero_hz"] is None][:count]
     return [s["pole_hz"] for s in steps], [s["node"] for s in steps]
+
+
+def paired_zeros(circuit, count=3):
+    # zeros that a nulling branch's pole cancels, in hertz
+    return [s["zero_hz"] for s in shunt_steps(circuit, count) if s["zero_hz"] is not None]
 
 
 def estimate_zeros(circuit):
@@ -435,7 +514,9 @@ def predicted_margin(circuit, count=MARGIN_POLES):
     if gain <= 1:
         raise OperatingPointError(f"DC loop gain {gain:.3g} is not above 1")
     poles, _ = estimate_poles(circuit, count=count)
-    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(poles)]
+    paired = paired_zeros(circuit, count=count)
+    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(poles)
+             and not any(math.isclose(abs(value), z, rel_tol=1e-9) for z in paired)]
 
     def loop_gain(freq):
         s = 1j * freq

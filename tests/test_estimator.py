@@ -89,9 +89,7 @@ def test_coupled_poles_in_both_orders():
 
 
 SMALL_CIRCUITS = [
-    pytest.param(common_source_cascade, id="common_source_cascade", marks=pytest.mark.xfail(
-        strict=False, reason="listed miss: second pole 119 MHz against 50.6 MHz exact (+136%); g1 and d2 "
-                             "stay coupled through the shunted d1, and the larger is taken alone")),
+    pytest.param(common_source_cascade, id="common_source_cascade"),
     pytest.param(lambda: miller_two_stage(1e-12, rz=2e3), id="miller_nulling_resistor"),
     pytest.param(two_miller_branches, id="two_miller_branches"),
 ]

@@ -66,9 +66,13 @@ def main(argv=None):
             raise SystemExit("compare: operating point failed")
         circuit = estimator.read_operating_point(op_file)
         estimator.ground_quiet_nodes(circuit)
-        steps = estimator.shunt_steps(circuit, count=estimator.MARGIN_POLES)
+        every = estimator.shunt_steps(circuit, count=estimator.MARGIN_POLES)
+        steps = [s for s in every if s["zero_hz"] is None]
         crossover, margin = estimator.predicted_margin(circuit)
-        print("  shunt circuits: " + ", ".join(f"{s['pole_hz']:.3g} Hz at {s['node']}" for s in steps), flush=True)
+        print("  shunt circuits: " + ", ".join(
+            f"{s['pole_hz']:.3g} Hz at {s['node']}" + (f" (paired with its zero at {s['zero_hz']:.3g} Hz)"
+                                                       if s["zero_hz"] else "")
+            + (f" (coupled with {s['coupled']})" if s["coupled"] else "") for s in every), flush=True)
         print("  zeros: " + (", ".join(f"{z:.3g} Hz ({name})" for name, z in estimator.loop_zeros(circuit)) or "none"),
               flush=True)
 
