@@ -170,7 +170,7 @@ Extracted core in the main sign-off
      - 49.7 dB
      - 46.9 dB
 
-The extracted core raises the V-to-I loop's crossover at ss_cold, x24, full scale, from 75 to 95 MHz, and costs 7 degrees there. Part of that comes from the transistor models rather than the wiring. The extracted transistors carry ``pre_layout=0``, with which the kit's model drops its gate fringe capacitance (cfrw) and shortens the gate overlap, on the assumption that the extraction adds them back, and the capacitance-only extraction adds only part of them. The extracted figures therefore lean optimistic on bandwidth and pessimistic on phase margin. Both rows hold with the extracted core at every corner (``make test``).
+The extracted core raises the V-to-I loop's crossover at ss_cold, x24, full scale, from 75 to 95 MHz, and costs 7 degrees there. The extracted transistors carry ``pre_layout=0``, with which the kit's model drops its gate fringe capacitance (cfrw) and shortens the gate overlap, on the assumption that the extraction adds them back. The effect on bandwidth is small and goes the other way from what that suggests. The same extracted core netlist with ``pre_layout=1``, which restores the model's own estimate, gives 17.14 MHz against 16.93 MHz as extracted (``bw_mhz``, +1.2%) and 15.92 MHz against 15.75 MHz at 0% of full scale (``bw_0_mhz``, +1.1%), in the ac bench at ss_hot, x24. The run took ``signoff extract signoff/pucsen_core.toml pucsen_core``, copied the netlist with ``pre_layout=1``, and ran ``signoff sim CONFIG ac --corner ss_hot --at nominal_gain=24`` on a copy of signoff/pucsen.toml whose pucsen_core entry names each netlist with ``extracted``. Both rows hold with the extracted core at every corner (``make test``).
 
 Planted layout faults
 ---------------------
