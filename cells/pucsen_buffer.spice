@@ -3,7 +3,7 @@
 .subckt pucsen_buffer VIN INP FEEDBACK OUT VBP GND
 
 * tail source
-XTAIL tail VBP VIN VIN sg13_hv_pmos w=16u l=1u ng=4 $ 4 VBP units, 40 uA for slew into the Miller capacitor
+XTAIL tail VBP VIN VIN sg13_hv_pmos w=16u l=1u ng=4 $ four times the W/L of the 12u/3u VBP diode, slew into the Miller capacitor; with the shorter length tail and load draw 177 uA at tt, not 150
 
 * input pair
 * Tie the pair's well to its sources. With the well at VIN, ripple at 2 MHz reaches OUT
@@ -19,22 +19,11 @@ XMIRROR first diode GND GND sg13_hv_nmos w=40u l=1.5u ng=4 $ matched to XDIODE
 * Size the driver for the mirror's Vgs, not its current density, because the lengths
 * differ. Node first then sits within 50 mV of the diode at every corner.
 XDRIVER OUT first GND GND sg13_hv_nmos w=120u l=0.5u ng=12 $ gm/ID 16, 110 uA, short L for a small gate load on node first
-XLOAD OUT VBP VIN VIN sg13_hv_pmos w=44u l=1u ng=11 $ 11 VBP units, 110 uA, sets gm of the driver
+XLOAD OUT VBP VIN VIN sg13_hv_pmos w=44u l=1u ng=11 $ eleven times the W/L of the VBP diode, sets gm of the driver
 
 * miller compensation
 XNULL first miller GND rppd w=1u l=8u b=0 $ 2.1 kohm, zero in the left half plane near the second pole, for 60 degrees with the smaller Miller capacitor
 * Keep the bottom plate on OUT, where its parasitic adds to the load.
 XCOMP miller OUT cap_cmim w=20u l=20u $ 0.61 pF, 62 degrees at ff_hot with the 40u/1u pair, chain bandwidth near 17 MHz at ss_hot
-
-* wire loads
-XCVIN VIN GND cparasitic c=10f
-XCINP INP GND cparasitic c=5f
-XCOUT OUT GND cparasitic c=10f
-XCFEEDBACK FEEDBACK GND cparasitic c=3f
-XCVBP VBP GND cparasitic c=5f
-XCTAIL tail GND cparasitic c=5f
-XCFIRST first GND cparasitic c=5f
-XCDIODE diode GND cparasitic c=3f
-XCMILLER miller GND cparasitic c=3f
 
 .ends pucsen_buffer

@@ -1,6 +1,6 @@
-# pucsen_core layout picture
+# Block layout picture
 #
-# Made by: python3 layout/plot.py build/gds/pucsen_core.gds doc/pucsen_core_layout.png
+# Made by: make layout-plots, which runs python3 layout/plot.py build/gds/BLOCK.gds doc/BLOCK_layout.png
 
 import sys
 
@@ -46,7 +46,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"pucsen_core, {right - left:.1f} x {top_y - bottom:.1f} um")
+    axes.set_title(f"{top.name}, {right - left:.1f} x {top_y - bottom:.1f} um")
     axes.legend(loc="upper right", fontsize=6, ncol=2, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
