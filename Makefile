@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core layout gmid estimate blocks crossings lock packages sim on-time pedestal \
+.PHONY: all main test unit signoff core drawn layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal \
         plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
@@ -55,7 +55,7 @@ packages:
 sim: lock layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at nominal_gain=$(GAIN)
 
-test: layout unit core signoff
+test: layout unit drawn signoff
 
 # draw every block; every sign-off of pucsen reads these GDS files
 BLOCK_LAYOUTS := $(wildcard layout/pucsen_*.py)
@@ -65,9 +65,23 @@ layout: packages
 	  $(PYTHON) $$script build/gds/$$name.gds || exit 1; \
 	done
 
-# sign off the drawn core alone: DRC, LVS and its bench on the extracted netlist
+# sign off each drawn block alone: DRC, LVS and its bench on the extracted netlist
+BLOCK_CONFIGS := $(filter-out signoff/pucsen.toml signoff/pucsen.limits.toml,$(wildcard signoff/pucsen_*.toml))
+drawn: layout
+	@status=0; for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# sign off the core alone
 core: layout
 	signoff run signoff/pucsen_core.toml
+
+# draw each block's layout into doc/BLOCK_layout.png
+layout-plots: layout
+	@for script in $(BLOCK_LAYOUTS); do \
+	  name=$$(basename $$script .py); \
+	  $(PYTHON) layout/plot.py build/gds/$$name.gds doc/$${name}_layout.png || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests
