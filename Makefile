@@ -30,13 +30,9 @@ pedestal: lock packages layout
 plots: lock packages layout
 	$(PYTHON) design/datasheet/plots.py
 
-# estimate the blocks that are not drawn from their PCells and add the drawn core, into doc/area.rst
-area: packages build/signoff/pucsen_core/report.json
+# take each drawn block's area from its sign-off report, and estimate any other block from its PCells
+area: packages drawn
 	$(PYTHON) design/datasheet/area.py
-
-# sign off the core again when its report is missing or older than its sources
-build/signoff/pucsen_core/report.json: layout/pucsen_core.py cells/pucsen_core.spice
-	$(MAKE) core
 
 # fit the model at every corner, then sweep it from 0 to full scale into doc/linearity.rst
 linearity: lock packages layout

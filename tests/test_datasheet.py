@@ -270,28 +270,31 @@ def test_pcell_footprints_from_the_kit(tmp_path, monkeypatch):
         footprints.size_um("nopcell", {"w": "1u"})
 
 
-def write_report(path, schematic, value=6360.2):
+def write_report(path, schematic, block="pucsen_core", value=6360.2):
     path.write_text(json.dumps({
         "verdict": "PASS",
-        "figures": {"pucsen_core.area_um2": value},
-        "inputs": {"cells/pucsen_core.spice": hashlib.sha256(schematic.read_bytes()).hexdigest()},
+        "figures": {f"{block}.area_um2": value},
+        "inputs": {f"cells/{block}.spice": hashlib.sha256(schematic.read_bytes()).hexdigest()},
     }))
 
 
 def test_drawn_area_from_the_report(tmp_path):
-    schematic = tmp_path / "pucsen_core.spice"
-    schematic.write_text("* core\n")
-    report = tmp_path / "report.json"
-    write_report(report, schematic)
-    assert area.drawn_area(report, schematic) == (6360.2, "PASS")
-    schematic.write_text("* core, changed\n")
+    print("area: one block's report against its schematic")
+    (tmp_path / "cells").mkdir()
+    schematic = tmp_path / "cells" / "pucsen_buffer.spice"
+    schematic.write_text("* buffer\n")
+    report = tmp_path / "build" / "signoff" / "pucsen_buffer" / "report.json"
+    report.parent.mkdir(parents=True)
+    write_report(report, schematic, "pucsen_buffer")
+    assert area.drawn_area("pucsen_buffer", tmp_path) == (6360.2, "PASS")
+    schematic.write_text("* buffer, changed\n")
     with pytest.raises(area.AreaError, match="another"):
-        area.drawn_area(report, schematic)
+        area.drawn_area("pucsen_buffer", tmp_path)
     report.write_text('{"figures": {}}')
     with pytest.raises(area.AreaError, match="has no"):
-        area.drawn_area(report, schematic)
+        area.drawn_area("pucsen_buffer", tmp_path)
     report.write_text("not json")
     with pytest.raises(area.AreaError, match="has no"):
-        area.drawn_area(report, schematic)
-    with pytest.raises(area.AreaError, match="make core"):
-        area.drawn_area(tmp_path / "none.json", schematic)
+        area.drawn_area("pucsen_buffer", tmp_path)
+    with pytest.raises(area.AreaError, match="make drawn"):
+        area.drawn_area("pucsen_bias", tmp_path)

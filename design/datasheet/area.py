@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Area of pucsen, drawn core and estimated blocks"""
+"""Area of pucsen from the drawn blocks"""
 
 import hashlib
 import json
@@ -10,15 +10,12 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-REPORT = ROOT / "build" / "signoff" / "pucsen_core" / "report.json"
-GDS = "build/gds/pucsen_core.gds"
-SCHEMATIC = "cells/pucsen_core.spice"
-FIGURE = "pucsen_core.area_um2"
 DOC = ROOT / "doc" / "area.rst"
 WORK = ROOT / "build" / "area"
-CORE = "pucsen_core"
-BLOCKS = ("pucsen_sense", "pucsen_ea", "pucsen_buffer", "pucsen_bias")
+BLOCKS = ("pucsen_sense", "pucsen_core", "pucsen_ea", "pucsen_buffer", "pucsen_bias")
 ROUTING_FACTOR = 2.0
+# channels and spacing between the drawn blocks, as a share of their sum
+WIRING_SHARE = 0.15
 
 # kit models and the PCells that draw them, with the parameters the PCell takes
 PCELLS = {
@@ -119,24 +116,32 @@ def block_area(devices, footprints):
     return rows, sum(row["area"] for row in rows)
 
 
-def drawn_area(report=REPORT, schematic=ROOT / SCHEMATIC):
+def is_drawn(block):
+    return (ROOT / "signoff" / f"{block}.toml").is_file()
+
+
+def drawn_area(block, root=ROOT):
     # The GDS carries a write time, so its hash changes with every make layout. The report is
-    # matched to the core's schematic instead, whose hash it also records.
-    report, schematic = pathlib.Path(report), pathlib.Path(schematic)
+    # matched to the block's schematic instead, whose hash it also records.
+    root = pathlib.Path(root)
+    report = root / "build" / "signoff" / block / "report.json"
+    schematic_name = f"cells/{block}.spice"
+    figure = f"{block}.area_um2"
     if not report.is_file():
-        raise AreaError(f"{report} is missing, run make core")
+        raise AreaError(f"{report} is missing, run make drawn")
     try:
         data = json.loads(report.read_text())
-        area = float(data["figures"][FIGURE])
-        recorded = data["inputs"][SCHEMATIC]
+        area = float(data["figures"][figure])
+        recorded = data["inputs"][schematic_name]
     except (ValueError, KeyError, TypeError):
-        raise AreaError(f"{report.name} has no {FIGURE} or no record of {SCHEMATIC}")
+        raise AreaError(f"{report.name} of {block} has no {figure} or no record of {schematic_name}")
+    schematic = root / schematic_name
     if not schematic.is_file():
         raise AreaError(f"{schematic} is missing")
     if hashlib.sha256(schematic.read_bytes()).hexdigest() != recorded:
-        raise AreaError(f"{report} was made for another {SCHEMATIC}, run make core")
+        raise AreaError(f"{report} was made for another {schematic_name}, run make drawn")
     if not area > 0:
-        raise AreaError(f"{FIGURE} is {area}")
+        raise AreaError(f"{figure} is {area}")
     return area, data.get("verdict", "")
 
 
@@ -144,27 +149,33 @@ def parameter_text(params):
     return " ".join(f"{name}={value}" for name, value in params.items())
 
 
-def write_doc(core_area, verdict, blocks, check):
-    estimated = sum(block["estimate"] for block in blocks)
-    largest = max((dict(row, block=block["name"]) for block in blocks for row in block["rows"]),
-                  key=lambda row: row["area"])
-    total = core_area + estimated
+def write_doc(blocks):
+    drawn = [block for block in blocks if block["drawn"]]
+    estimated = [block for block in blocks if not block["drawn"]]
+    block_sum = sum(block["area"] for block in blocks)
+    wiring = WIRING_SHARE * block_sum
+    total = block_sum + wiring
     lines = [
         "Area",
         "====",
         "",
         "This page is written by ``make area`` (``design/datasheet/area.py``), so change the script rather than the page.",
         "",
-        "pucsen is five blocks, and only pucsen_core is drawn. Its area is the figure "
-        f"``{FIGURE}`` of the sign-off report ``build/signoff/pucsen_core/report.json``, "
-        f"which ``make core`` writes from ``{GDS}``. The areas of pucsen_sense, pucsen_ea, "
-        "pucsen_buffer and pucsen_bias are estimates, because those blocks have no layout yet.",
+        "The area of a drawn block is the figure ``BLOCK.area_um2`` of its sign-off report "
+        "``build/signoff/BLOCK/report.json``, which ``make drawn`` writes from ``build/gds/BLOCK.gds``. "
+        "The report must have been made for the schematic in ``cells/`` as it stands.",
+    ]
+    if estimated:
+        lines += [
+            "",
+            "A block without a layout is estimated. Each device of its schematic is drawn alone as the kit's "
+            "PCell with the schematic's sizes, and the bounding boxes are summed and multiplied by "
+            f"{ROUTING_FACTOR:.1f} for placement and routing.",
+        ]
+    lines += [
         "",
-        "An estimate draws each device of the block's schematic in ``cells/`` alone as the kit's PCell "
-        "(pmosHV, nmosHV, rppd, rhigh or cmim from SG13_dev) with the schematic's sizes, and takes the "
-        "bounding box of that PCell as the device's footprint. The footprints of a block are summed and "
-        f"multiplied by {ROUTING_FACTOR:.1f} for placement and routing. The wire loads (cparasitic) "
-        "stand for wiring and are not devices, so they are left out.",
+        "The device area of every block is measured in the same way from its schematic, so the last column "
+        "shows how much room the drawing takes beyond its devices.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -174,94 +185,66 @@ def write_doc(core_area, verdict, blocks, check):
         "     - Devices",
         "     - Device area (um2)",
         "     - Area (um2)",
-        f"   * - {CORE}",
-        "     - drawn layout",
-        f"     - {check['count']}",
-        f"     - {check['devices']:.0f}",
-        f"     - {core_area:.0f}",
+        "     - Area over device area",
     ]
     for block in blocks:
+        source = f"drawn, sign-off {block['verdict'] or 'verdict not recorded'}" if block["drawn"] \
+            else f"estimate, {ROUTING_FACTOR:.1f} x device area"
         lines += [
             f"   * - {block['name']}",
-            f"     - estimate, {ROUTING_FACTOR:.1f} x device area",
+            f"     - {source}",
             f"     - {len(block['rows'])}",
             f"     - {block['devices']:.0f}",
-            f"     - {block['estimate']:.0f}",
+            f"     - {block['area']:.0f}",
+            f"     - {block['area'] / block['devices']:.2f}",
         ]
     lines += [
+        "   * - Wiring between blocks",
+        f"     - allowance, {100 * WIRING_SHARE:.0f}% of the blocks",
+        "     -",
+        "     -",
+        f"     - {wiring:.0f}",
+        "     -",
         "   * - Total",
         "     -",
-        f"     - {check['count'] + sum(len(block['rows']) for block in blocks)}",
-        f"     - {check['devices'] + sum(block['devices'] for block in blocks):.0f}",
+        f"     - {sum(len(block['rows']) for block in blocks)}",
+        f"     - {sum(block['devices'] for block in blocks):.0f}",
         f"     - {total:.0f}",
+        "     -",
         "",
-        f"The total of {total:.0f} um2 ({total / 1e6:.3f} mm2) holds {core_area:.0f} um2 from the drawn "
-        f"layout (sign-off verdict {verdict or 'not recorded'}) and {estimated:.0f} um2 of estimates, "
-        f"so {100 * estimated / total:.0f}% of it is estimated. The device area of pucsen_core is its "
-        "schematic's PCells measured in the same way. The drawn core takes "
-        f"{core_area / check['devices']:.2f} times that area, more than the {ROUTING_FACTOR:.1f} of "
-        "the estimates.",
+        f"The total of {total:.0f} um2 ({total / 1e6:.3f} mm2) holds {sum(b['area'] for b in drawn):.0f} um2 "
+        f"of drawn blocks, {sum(b['area'] for b in estimated):.0f} um2 of estimated blocks and {wiring:.0f} um2 "
+        "for the wiring between blocks. The wiring between blocks is not drawn, so its share is an allowance "
+        "for the channels that carry A, BP, D1, D2, Y, L, OUT and the bias lines between the blocks.",
         "",
-        f"The largest device is {largest['name']} in {largest['block']} ({largest['kind']}, "
-        f"{parameter_text(largest['params'])}), with {largest['area']:.0f} um2 or "
-        f"{100 * largest['area'] / sum(block['devices'] for block in blocks):.0f}% of the device area "
-        "of the estimated blocks.",
+        "You rebuild the page with ``make area``, which signs off every drawn block first.",
         "",
-        "You rebuild the page with ``make area``. It runs ``make core`` first when the report is missing or older than ``layout/pucsen_core.py`` or ``cells/pucsen_core.spice``.",
-        "",
-        "Devices of the estimated blocks",
-        "-------------------------------",
-        "",
-        "Each footprint is the bounding box of one PCell, width by height.",
     ]
-    for block in blocks:
-        lines += [
-            "",
-            f".. list-table:: {block['name']}",
-            "   :header-rows: 1",
-            "",
-            "   * - Device",
-            "     - PCell",
-            "     - Parameters",
-            "     - Footprint (um)",
-            "     - Area (um2)",
-        ]
-        for row in block["rows"]:
-            copies = f"{row['copies']} x " if row["copies"] != 1 else ""
-            lines += [
-                f"   * - {row['name']}",
-                f"     - {row['kind']}",
-                f"     - {parameter_text(row['params'])}",
-                f"     - {copies}{row['width']:.2f} x {row['height']:.2f}",
-                f"     - {row['area']:.0f}",
-            ]
-    lines.append("")
     DOC.write_text("\n".join(lines))
-    return total, estimated
+    return total, wiring
 
 
 def main():
     try:
-        core_area, verdict = drawn_area()
-        print(f"area: {CORE}: {core_area:.0f} um2 from the drawn layout", flush=True)
         footprints = Footprints(WORK)
         blocks = []
         for name in BLOCKS:
             rows, devices = block_area(block_devices(ROOT / "cells" / f"{name}.spice"), footprints)
-            estimate = ROUTING_FACTOR * devices
-            print(f"area: {name}: {len(rows)} devices, {devices:.0f} um2 of PCells, "
-                  f"{estimate:.0f} um2 estimated", flush=True)
-            blocks.append({"name": name, "rows": rows, "devices": devices, "estimate": estimate})
-        core_rows, core_devices = block_area(block_devices(ROOT / "cells" / f"{CORE}.spice"), footprints)
-        check = {"count": len(core_rows), "devices": core_devices}
-        print(f"area: {CORE}: {len(core_rows)} devices, {core_devices:.0f} um2 of PCells, drawn "
-              f"{core_area / core_devices:.2f} times larger", flush=True)
+            if is_drawn(name):
+                area, verdict = drawn_area(name)
+                print(f"area: {name}: {area:.0f} um2 drawn, {devices:.0f} um2 of PCells", flush=True)
+            else:
+                area, verdict = ROUTING_FACTOR * devices, ""
+                print(f"area: {name}: {len(rows)} devices, {devices:.0f} um2 of PCells, "
+                      f"{area:.0f} um2 estimated", flush=True)
+            blocks.append({"name": name, "rows": rows, "devices": devices, "area": area,
+                           "drawn": is_drawn(name), "verdict": verdict})
     except AreaError as error:
         print(f"area: {error}")
         return 1
 
-    total, estimated = write_doc(core_area, verdict, blocks, check)
-    print(f"area: total {total:.0f} um2, {estimated:.0f} um2 of it estimated", flush=True)
+    total, wiring = write_doc(blocks)
+    print(f"area: total {total:.0f} um2, {wiring:.0f} um2 of it for wiring between blocks", flush=True)
     print(f"area: page in {DOC.relative_to(ROOT)}")
     return 0
 
