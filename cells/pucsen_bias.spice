@@ -18,6 +18,7 @@ XMIRROR_DIODE VBP VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ 36 um2, so the IBN 
 * VBP hold
 * Tie VBP to VIN with a real capacitor, because its wire and junction loads to ground let the package ringing at a load step
 * through to IBN, and the long reference stack then recovers over about 50 ns.
+* Route VBP over a VIN shield (the mirror's well), so most of its wire load returns to VIN and not to ground.
 XVBP_HOLD VBP VIN cap_cmim w=18u l=18u $ 0.5 pF, ten times VBP's load to ground
 
 * IBN source
@@ -27,15 +28,5 @@ XIBN_UNIT IBN VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ matches the diode, 10 u
 * IBG source
 * Feed the gain stage's load from a line of its own, so the swing on Y does not kick the precision sinks.
 XIBG_UNIT IBG VBP VIN VIN sg13_hv_pmos w=12u l=3u ng=2 $ copy of the IBN unit, 10 uA
-
-* Wire loads
-* Route VBP over a VIN shield, so most of its wire load returns to VIN and not to ground.
-XC_VIN VIN GND cparasitic c=10f
-XC_IBIAS IBIAS GND cparasitic c=20f
-XC_VBP VBP GND cparasitic c=20f
-XC_VBP_SHIELD VBP VIN cparasitic c=30f
-XC_IBN IBN GND cparasitic c=30f
-XC_IBG IBG GND cparasitic c=30f
-XC_CASCODE_GATE cascode_gate GND cparasitic c=5f
 
 .ends pucsen_bias
