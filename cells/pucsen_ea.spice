@@ -33,9 +33,9 @@ XMREF_GAIN_CASCODE IBG IBG IBG_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, s
 * Miller compensation
 * Add the second branch in x8, where the loop factor is about three times higher.
 * Give each branch its own nulling resistor, because both zeros sit near 80 MHz to cancel the Y pole, which the gain stage's gate load on D1 keeps low.
-XRNULL24 Y MILLER24 GND rppd w=1u l=120u b=0 $ 31 kohm, zero near 80 MHz against the Y pole
+XRNULL24 Y MILLER24 GND rppd w=1u l=29.05u b=3 $ 31 kohm, zero near 80 MHz against the Y pole; bent in four segments for the floorplan, 120u effective
 XCMILLER24 MILLER24 D1 cap_cmim w=7.25u l=7.25u $ 80 fF, 60 degrees at the highest x24 loop factor at ss_cold
-XRNULL8 Y MILLER8 GND rppd w=1u l=70u b=0 $ 18 kohm, same zero as the x24 branch
+XRNULL8 Y MILLER8 GND rppd w=1u l=16.55u b=3 $ 18 kohm, same zero as the x24 branch; bent in four segments, 70u effective
 XCMILLER8 MILLER8 MILLER_SWITCH cap_cmim w=8.5u l=8.5u $ 110 fF more in x8
 XSWMILLER MILLER_SWITCH RANGE D1 VIN sg13_hv_pmos w=8u l=0.5u ng=1 $ 1.2 kohm at tt, small beside the nulling resistor, and little channel charge
 * Cancel the switch's gate charge on D1 with a half-size device on RANGEB, because D1 is the high-impedance node.
@@ -46,25 +46,5 @@ XMILLER_HOLD MILLER_SWITCH RANGEB D1_COPY VIN sg13_hv_pmos w=0.5u l=4u ng=1 $ ab
 XD1_COPY D1_COPY D1_COPY VIN VIN sg13_hv_pmos w=6u l=0.5u ng=1 $ one eighth of XMGAIN at one eighth of its current, so D1_COPY sits at D1's level
 XD1_COPY_SINK D1_COPY_LOW IBG_LOW GND GND sg13_hv_nmos w=16u l=4u ng=8 $ 8 units, 10 uA
 XD1_COPY_CASCODE D1_COPY IBG D1_COPY_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ matches the load cascode
-
-* Wire loads
-XC_D1 D1 GND cparasitic c=5f
-XC_D2 D2 GND cparasitic c=5f
-XC_BP BP GND cparasitic c=5f
-XC_Y Y GND cparasitic c=8f
-XC_IBN IBN GND cparasitic c=5f
-XC_IBN_LOW IBN_LOW GND cparasitic c=8f
-XC_IBG IBG GND cparasitic c=5f
-XC_IBG_LOW IBG_LOW GND cparasitic c=5f
-XC_RANGEB RANGEB GND cparasitic c=2f
-XC_SINK1_LOW SINK1_LOW GND cparasitic c=2f
-XC_SINK2_LOW SINK2_LOW GND cparasitic c=2f
-XC_IK_LOW IK_LOW GND cparasitic c=3f
-XC_LOAD_LOW LOAD_LOW GND cparasitic c=3f
-XC_MILLER24 MILLER24 GND cparasitic c=3f
-XC_MILLER8 MILLER8 GND cparasitic c=3f
-XC_MILLER_SWITCH MILLER_SWITCH GND cparasitic c=3f
-XC_D1_COPY D1_COPY GND cparasitic c=2f
-XC_RANGE RANGE GND cparasitic c=2f
 
 .ends pucsen_ea
