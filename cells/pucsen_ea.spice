@@ -33,7 +33,7 @@ XMREF_GAIN_CASCODE IBG IBG IBG_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, s
 * Miller compensation
 * Add the second branch in x8, where the loop factor is about three times higher.
 * Give each branch its own nulling resistor, because both zeros sit near 80 MHz to cancel the Y pole, which the gain stage's gate load on D1 keeps low.
-XRNULL24 Y MILLER24 GND rppd w=1u l=29.05u b=3 $ 31 kohm, zero near 80 MHz against the Y pole; bent in four segments for the floorplan, 120u effective
+XRNULL24 Y MILLER24 GND rppd w=1u l=24u b=3 $ 26 kohm; 31 kohm left 48 degrees at ss_cold, x24, full scale, once the extracted gain stage lost its model overlap, and the lower value keeps the Miller branch active past 60 MHz; bent in four segments, 99.8u effective
 XCMILLER24 MILLER24 D1 cap_cmim w=7.25u l=7.25u $ 80 fF, 60 degrees at the highest x24 loop factor at ss_cold
 XRNULL8 Y MILLER8 GND rppd w=1u l=16.55u b=3 $ 18 kohm, same zero as the x24 branch; bent in four segments, 70u effective
 XCMILLER8 MILLER8 MILLER_SWITCH cap_cmim w=8.5u l=8.5u $ 110 fF more in x8
