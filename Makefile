@@ -8,14 +8,14 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core drawn layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal \
+.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal \
         plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
 
 # run the main bench, the whole circuit in a buck cycle, at typical in both ranges, and draw
 # OUT into build/main/cycle.png; exits 0 when the function row is met in both ranges
-main: lock packages layout
+main: lock packages extract
 	$(PYTHON) -m benches.main
 
 # sweep the on-time of the cycle bench at tt and the slow corners into doc/on_time.rst
@@ -48,7 +48,7 @@ packages:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # run one bench at one corner while designing: make sim BENCH=ac CORNER=ss_hot GAIN=24
-sim: lock layout
+sim: lock extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at nominal_gain=$(GAIN)
 
 test: layout unit drawn signoff
@@ -59,6 +59,16 @@ layout: packages
 	@for script in $(BLOCK_LAYOUTS); do \
 	  name=$$(basename $$script .py); \
 	  $(PYTHON) $$script build/gds/$$name.gds || exit 1; \
+	done
+
+# extract every drawn block through signoff and merge its parallel fingers into one device a
+# schematic instance; the main configuration simulates the merged netlists, which run several
+# times faster than one device a finger and carry the same nets, sizes and capacitors
+extract: layout
+	@for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff extract $$config $$name || exit 1; \
+	  $(PYTHON) -m pucsen.netlist build/extracted/$$name.spice build/extracted/$${name}_merged.spice || exit 1; \
 	done
 
 # sign off each drawn block alone: DRC, LVS and its bench on the extracted netlist
@@ -82,7 +92,7 @@ layout-plots: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock layout
+signoff: lock extract
 	signoff run $(CONFIG)
 
 # the limits are locked; the project keeps an equal copy

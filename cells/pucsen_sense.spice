@@ -57,19 +57,4 @@ XSERIES_CLAMP_LOW series_low series_low GND GND sg13_hv_nmos w=10u l=0.5u ng=1 $
 XCLAMP_DRIVE_P clamp_gate PG VIN VIN sg13_hv_pmos w=30u l=0.45u ng=3 $ 6 mA pull-up, 30:1 with the pull-down for a 2.2 V trip point
 XCLAMP_DRIVE_N clamp_gate PG GND GND sg13_hv_nmos w=1u l=0.45u ng=1 $ 0.55 mA pull-down closes the clamp over about 6 ns
 
-* Wire loads
-XC_VIN VIN GND cparasitic c=20f
-XC_SW SW GND cparasitic c=20f
-XC_A A GND cparasitic c=20f
-XC_PG PG GND cparasitic c=5f
-XC_SENSE_MID sense_mid GND cparasitic c=10f
-XC_CLAMP_MID clamp_mid GND cparasitic c=10f
-XC_SENSE_DRIVE sense_drive GND cparasitic c=5f
-XC_SENSE_GATE sense_gate GND cparasitic c=15f
-XC_HOLD_DELAY hold_delay GND cparasitic c=3f
-XC_HOLD_DRIVE hold_drive GND cparasitic c=5f
-XC_CLAMP_GATE clamp_gate GND cparasitic c=15f
-XC_SERIES_GATE series_gate GND cparasitic c=10f
-XC_UP_SOURCE up_source GND cparasitic c=2f
-
 .ends pucsen_sense
