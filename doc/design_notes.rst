@@ -131,6 +131,39 @@ Pedestal and OUT at full scale over the corners
    Ik mirrors the fixed 10 uA bench current into the absolute rppd load, so OUT at full scale follows the rppd sheet resistance: 1.289 V at ss_hot and 1.279 V at ss_cold, x24, against the specification's highest output of 1.26 V. The pedestal spreads by 57 mV (0.274 to 0.331 V) over the corners, while OUT at full scale within 1.26 V and a pedestal of at least 0.27 V leave a window of 30 mV, so no fixed Ik meets both. Three attempts are recorded. Ik trimmed 0.5% low centres the pedestal at 0.300 V at tt (1.259 V at full scale) and leaves 1.289 V at ss_hot, which is the committed cell (first attempt). Ik 9.1% lower (XMIK 45.2u) brings ss_hot to 1.257 V, but the pedestal falls to 0.247 V at ff_cold and 0.270 V at tt, and the mean offset at tt, x8, to -3.76 mV, so out_zero and the offset row would fail (second attempt, ``signoff sim signoff/pucsen.toml gain --corner ss_hot,ff_cold,tt --at nominal_gain=8,24 --samples 0`` on that copy). A pin current from a bandgap voltage over rppd holds the pedestal within 0.297 to 0.304 V and OUT at full scale within 1.256 to 1.263 V (third attempt, ``make pedestal``), which is the scheme that the datasheet gives the converter, but the sign-off's bench sinks a fixed 10 uA. The row stays listed in signoff/pending with 1.289 V as its figure under the sign-off's bias.
 
 
+Drawn blocks
+------------
+
+Margin of 48 degrees once the error amplifier was extracted
+   With pucsen_ea drawn, loop_vi read 48.6 degrees at ss_cold, x24, full scale, against 63.5 degrees with its schematic. The extracted transistors carry ``pre_layout=0``, which drops the model's gate overlap, and the extraction does not add back the gate-drain overlap of the gain stage XMGAIN. That capacitance acted as a second Miller path without a nulling resistor. Setting ``pre_layout=1`` on XMGAIN alone in a copy of the extracted netlist gave 65.0 degrees. A larger x24 Miller capacitor did not help (97 fF: 49.6 degrees, and bw_0_mhz at ss_hot, x24 fell from 15.98 to 13.45 MHz). A 31 kohm nulling resistor kept the branch's impedance high past 60 MHz, so the branch stopped splitting the poles near crossover. The x24 nulling resistor is now 26 kohm, which gives 78.2 degrees at ss_cold, x24 and 16.5 MHz at 0% of full scale at ss_hot, x24, with every block extracted.
+
+Cycle runs of five minutes with the sense block extracted
+   Magic extracts each finger of a multi-finger PCell as a device of its own, so the drawn sense block came out as 498 devices in place of 20, and one cycle run took about five minutes against 40 s. The main configuration now simulates every block from Magic's netlist with its parallel fingers merged (``make extract``, ``pucsen/netlist.py``), which keeps every net, size, diffusion area and capacitor, and signoff still matches it against the schematic. A cycle run then takes about 25 s.
+
+Planted faults on blocks that became drawn
+   The narrow clamp, the buffer's Miller length and the x8 nulling resistor on the wrong node were patches of the schematics alone, and once the blocks run from their extracted layouts the patches could no longer move a row. Each circuit fault now patches the schematic and the layout script's table alike. The x8 nulling resistor on the x24 node cannot be written that way, because the drawn x8 capacitor then has no resistor head to reach, so a missing Ik unit takes its place (caught by out_zero at ff_cold, 0.263 V). The clamp switch drawn at a tenth of its width cannot be written either, because both paths are one PCell drawn twice, so the clamp gate wired to PG takes its place (function_tt 306%). The buffer's Miller capacitor is entered at l=36u, because the layout script cannot place it at l=40u (model_least_bandwidth 13.5 MHz against 18.1 MHz).
+
+Open LVS net on the Miller hold device
+   The shared Mos class keeps only source and drain stripes taller than 0.5 um, so the 0.5 um wide XMILLER_HOLD of pucsen_ea got no contacts and LVS found it open. The error amplifier's script takes that device's stripes from the PCell's Metal1.
+
+Contact errors where tie strips met the ring
+   The horizontal substrate ties inside pucsen_ea overlapped the tie ring's side contacts (CntB.a, Cnt.b). The strips now stop at the ring's inner edges.
+
+Sinks on one side of the centre
+   The first array plan put every XMSINK1 unit left of the centre and every XMSINK2 unit right of it. The sinks now take the slots nearest the centre in alternation, so both share one centroid.
+
+Switch row drawn over the series row
+   The sense block's switch row was placed from its diffusion edge where the Mos class takes the gate edge of a device facing down, so the switches overlapped the series devices. DRC reported about 6000 errors and LVS found VIN shorted to SW, A and GND. The switches are now placed by their gate edge.
+
+A ground track with no stubs
+   A GND track in the sense block's bottom channel had no stub and shrank to a 0.3 um square of Metal2, under the minimum area (M2.d), while the ring's via landed on nothing (M2.c1). GND left that channel's list.
+
+On-resistance row that the schematic misses
+   A limit of 12 ohm on the sense path's on-resistance fails on the schematic at the slow corners (13.4 ohm at ss_cold, 18.0 ohm at ss_hot), so the sense block's own row bounds the mismatch between the sense and clamp paths instead (2.7 to 5.6% over the corners, limit 8%). The offset that the larger on-resistance adds is inside the offset rows.
+
+Block areas above the first floorplans
+   The buffer's first floorplan put the Miller capacitor below the output stage (3881 um2); it now sits beside the pair's well (2657 um2). The bias block's hold capacitor first sat beside the mirror (6213 um2); it now sits on the filter capacitor (5300 um2).
+
 Behavioural model
 -----------------
 

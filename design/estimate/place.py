@@ -16,7 +16,7 @@ RESISTOR_SCALES = [0.5, 1.0, 1.5]
 
 # branch, committed values, loop, gain, levels (the lowest loop factor first), capacitor, resistor
 BRANCHES = [
-    ("x24 Miller branch", "80 fF, 31 kohm", "vi", 24.0, [10, 100], "xdut.xea.xcmiller24", "xdut.xea.xrnull24"),
+    ("x24 Miller branch", "80 fF, 26 kohm", "vi", 24.0, [10, 100], "xdut.xea.xcmiller24", "xdut.xea.xrnull24"),
     ("x8 Miller branch", "110 fF, 18 kohm", "vi", 8.0, [10, 100], "xdut.xea.xcmiller8", "xdut.xea.xrnull8"),
     ("buffer compensation", "0.61 pF, 2.1 kohm", "buffer", 8.0, [0, 100], "xdut.xbuffer.xcomp", None),
 ]
