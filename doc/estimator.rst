@@ -5,10 +5,12 @@ The estimator in ``pucsen/estimator.py`` finds the poles of both loops by recurs
 
 The first pole comes from that sum, which is the open-circuit time-constant estimate and the dominant-terms root of Section 7.2. The node with the largest time constant is then shunted. Its resistance is removed and its capacitors are kept, so its voltage becomes the capacitive divider of the remaining nodes. Substituting the divider merges the capacitances and turns every current that the node controls into a conductance on its neighbours, which gives the capacitively divided gm of Sections 4.3 and 5.3 in place of the 1/gm that a short would give. The next pole is the largest time constant of the new shunt circuit, and the recursion goes on (Section 2.4).
 
-Two further rules apply.
+Four further rules apply.
 
 - A conductance that carries at least 99% of the conductance at both of its nodes, and whose corner with their capacitances lies above 1 GHz, is a wire, so its two nodes are merged. The x8 Miller switch (1.2 kohm between D1 and MILLER_SWITCH) is such a wire. Shunting one of its nodes alone would cut the switch along with the node's resistance.
-- The coupled-pole sum of Section 6.1 is not applied inside the recursion. After the first shunt, the nodes coupled to the dominant one are the nulling-resistor branches and the load node, and the loop gain cancels their poles with zeros. Adding their time constants moved the second poles of both loops further from ngspice. ``coupled_poles_hz`` remains available as the rule of Section 6.1.
+- After the first shunt, two kept nodes that a cross-amplifier capacitance couples across a transconductance, and whose time constants lie within a decade, are coupled poles (Section 6.1). Their time constants add for the lower pole, p1 = 1 / (2 pi (tau_a + tau_b)), and the higher one is p1 tau_a / tau_b. Only gate capacitances and drawn capacitors count as cross-amplifier capacitances, because a common-gate stage decouples its ends (Section 6.2), and a coupling may run through a node already shunted.
+- The middle node of a nulling branch (a node held by one resistor and controlling nothing) is paired with the branch's own zero, its resistor with every capacitance on the node. Where the two lie within a factor of 2, they form a doublet, so neither counts among the poles nor in the predicted margin. The next shunt circuit gives the next pole.
+- ``coupled_poles_hz`` is the rule of Section 6.1 on two given corners.
 
 Cross capacitances feed forward and give the zeros (Section 4.3), moved by a nulling resistor in series with them. A series node may hold other capacitances (wire loads, a switch's junctions and gate) as long as they add up to less than the branch capacitor. The predicted crossover and margin come from a loop gain rebuilt from the DC loop gain, the first four estimated poles and the zeros below them. Four is the count whose margins came closest to the loop benches.
 
@@ -50,7 +52,7 @@ Test circuits
      - Second pole, estimate / exact
    * - Two common-source stages in cascade, Cgd on each (10 kohm source, 1 mS, 50 kohm, 100 fF and 20 fF)
      - 2.01 MHz / 2.10 MHz (-4.4%)
-     - 119 MHz / 50.6 MHz (+136%, listed miss)
+     - 62.9 MHz / 50.6 MHz (+24.3%)
    * - Miller two-stage, 1 pF with a 2 kohm nulling resistor
      - 1572 Hz / 1572 Hz (0.0%)
      - 146 MHz / 161 MHz (-9.1%)
@@ -58,7 +60,7 @@ Test circuits
      - 1572 Hz / 1572 Hz (0.0%)
      - 153 MHz / 148 MHz (+3.3%)
 
-The cascade misses its second pole. After D1 is shunted, the first gate and the second drain sit at 1.2 ns and 1.3 ns, coupled through the divider at D1, and the estimator takes the larger alone. Their sum would give 63 MHz. The case stays in the suite as an expected failure that does not stop CI. The suite also checks a lone RC shunt, the dominant-terms roots of s^4 + 57 s^3 + 361 s^2 + 555 s + 250 (-0.45, -1.5, -6.3 and -57 rad/s against -1, -1, -5 and -50), the coupled-pole rule in both orders, the rational fit, and that a garbled or missing operating-point file fails.
+After D1 is shunted, the first gate and the second drain sit at 1.2 ns and 1.3 ns, coupled through the divider at D1 by the two gate-drain capacitances, so the coupled-pole rule adds them and the second pole lands within 25%. With the larger taken alone it read 119 MHz (+136%). The suite also checks a lone RC shunt, the dominant-terms roots of s^4 + 57 s^3 + 361 s^2 + 555 s + 250 (-0.45, -1.5, -6.3 and -57 rad/s against -1, -1, -5 and -50), the coupled-pole rule in both orders, the rational fit, and that a garbled or missing operating-point file fails.
 
 Comparison with ngspice
 -----------------------
@@ -78,34 +80,33 @@ The table comes from ``make estimate`` on the cells as committed, at tt. The loo
      - Second pole of the operating point
      - Crossover and margin, estimate / ngspice
    * - V-to-I, x8, full scale (highest loop factor)
-     - 14.0 Hz / 15.5 Hz (-9.6%)
-     - 88.0 MHz at MILLER24 / 188 MHz (140 to 188 MHz), -53.3%, missed
-     - 185 MHz
-     - 59.4 MHz, 84.8 deg / 63.3 MHz, 77.3 deg
+     - 14.0 Hz / 15.5 Hz (-9.5%)
+     - 104 MHz at L / 200 MHz (190 to 222 MHz), -47.8%, missed
+     - 206 MHz
+     - 71.4 MHz, 112.8 deg / 59.8 MHz, 78.0 deg
    * - V-to-I, x24, 10% (lowest loop factor)
      - 30.1 Hz / 33.7 Hz (-10.7%)
-     - 61.9 MHz at MILLER8 / 135 MHz (82.0 to 135 MHz), -54.1%, missed
-     - 129 MHz
-     - 27.8 MHz, 65.2 deg / 33.6 MHz, 86.0 deg
+     - 105 MHz at L / 117 MHz (117 to 117 MHz), -9.9%
+     - 162 MHz
+     - 29.8 MHz, 84.3 deg / 30.0 MHz, 83.1 deg
    * - Buffer, OUT at 0%
      - 18.3 kHz / 16.9 kHz (+7.9%)
-     - 114 MHz at DIODE / 106 MHz (106 to 338 MHz), +7.8%
-     - 347 MHz
-     - 46.3 MHz, 60.9 deg / 44.8 MHz, 66.7 deg
+     - 115 MHz at DIODE / 109 MHz (109 to 353 MHz), +5.4%
+     - 354 MHz
+     - 42.2 MHz, 32.6 deg / 44.8 MHz, 66.9 deg
    * - Buffer, OUT at 100%
-     - 10.5 kHz / 9.72 kHz (+8.1%)
-     - 114 MHz at DIODE / 126 MHz (102 to 314 MHz), -9.1%
-     - 351 MHz
-     - 47.1 MHz, 60.6 deg / 44.8 MHz, 66.6 deg
+     - 10.5 kHz / 9.73 kHz (+8.1%)
+     - 115 MHz at DIODE / 104 MHz (104 to 135 MHz), +10.3%
+     - 359 MHz
+     - 42.8 MHz, 31.7 deg / 47.5 MHz, 66.8 deg
 
-Six of the eight poles land within 25%, and every first pole within 10.7%. Every ngspice fit also shows pole and zero doublets between 1 and 20 MHz (listed in the CSV file), which the operating point does not show. Their source has not been traced.
+The table comes from ``make estimate`` with every block's schematic, after the x24 nulling resistor went from 31 to 26 kohm. Seven of the eight poles land within 25%, and every first pole within 10.7%. The nulling branch of the active x24 Miller capacitor (MILLER24 in x8) and the held x8 branch in x24 (MILLER8) are paired with their zeros, at 111 MHz against 71 MHz and at 64 MHz against 77 MHz, so the second pole of each V-to-I case is now the load node L.
 
-Two second poles miss.
+One second pole misses.
 
-- V-to-I, x8, full scale: -53.3%. The estimator's second pole is the x24 nulling-resistor branch (MILLER24, between XRNULL24 and XCMILLER24), whose pole the loop gain cancels with the branch's own zero. The extracted operating point has its second pole at 185 MHz, within 2% of ngspice, so the miss lies in the estimator and not in the extraction. The estimator does not pair its own poles with its zeros.
-- V-to-I, x24, 10%: -54.1%. In x24 the x8 branch is held at D1_COPY through a 0.3 Mohm device, so its series node MILLER8 forms a pole with XRNULL8 and XCMILLER8 that the loop again cancels with that branch's zero. The operating point's own second pole is 129 MHz, within 5% of ngspice.
+- V-to-I, x8, full scale: -47.8%. L carries the 9.6 kohm load, so its time constant is the largest left, but the loop reaches L only through the pass device's output conductance. Its pole therefore sits in the loop gain with a nearby zero that the estimator does not find, and ngspice's second pole (200 MHz) lies near the gain stage's output Y, which the estimator places at 180 MHz, coupled with B through the pass device's gate-source capacitance. The operating point's own second pole is 206 MHz, within 3% of ngspice, so the miss lies in the estimator.
 
-In the buffer the operating point's second pole reads near 350 MHz, because its fit pairs a lower pole with a nearby zero as a doublet. The extracted operating point still leaves 1 to 7 degrees more margin than ngspice (82.8, 87.5, 73.4 and 73.3 degrees in the order of the table). The cause has not been traced, and the file holds neither the transcapacitances nor the gate resistance of PSP.
+The coupled-pole rule costs the buffer's predicted margin. The pair's common source (tail) and OUT are coupled through the feedback device's gate-source capacitance and lie within a decade, so they become two poles at 109 and 148 MHz, and the rebuilt loop gain reads 32 degrees where ngspice reads 67. The poles themselves land within 10.3%. Before the rule the prediction read 61 degrees. The extracted operating point leaves 5 to 7 degrees more margin than ngspice (85.4, 84.9, 73.7 and 73.7 degrees in the order of the table). The cause has not been traced, and the file holds neither the transcapacitances nor the gate resistance of PSP.
 
 Placement
 ---------
@@ -120,25 +121,20 @@ Placement
      - Committed, lowest / highest loop factor
      - Estimator's pick
      - Pick, lowest / highest loop factor
-   * - x24 Miller branch (80 fF, 31 kohm)
+   * - x24 Miller branch (80 fF, 26 kohm)
      - x24, 10% and 100%
-     - 27.8 MHz, 65.2 deg / 37.3 MHz, 56.8 deg
-     - 1 C, 1.5 R (80 fF, 46 kohm)
-     - 30.0 MHz, 69.9 deg / 41.8 MHz, 60.6 deg
+     - 29.8 MHz, 84.3 deg / 41.9 MHz, 76.6 deg
+     - 0.75 C, 1 R (60 fF, 26 kohm)
+     - 36.7 MHz, 76.0 deg / 50.1 MHz, 65.1 deg
    * - x8 Miller branch (110 fF, 18 kohm)
      - x8, 10% and 100%
-     - 39.7 MHz, 88.9 deg / 59.4 MHz, 84.8 deg
+     - 42.3 MHz, 106.8 deg / 71.4 MHz, 112.8 deg
      - 0.5 C, 1.5 R (55 fF, 27 kohm)
-     - 53.2 MHz, 79.7 deg / 76.0 MHz, 71.7 deg
+     - 57.2 MHz, 100.7 deg / 91.6 MHz, 102.6 deg
    * - Buffer compensation (0.61 pF, 2.1 kohm)
      - OUT at 0% and 100%
-     - 46.3 MHz, 60.9 deg / 47.1 MHz, 60.6 deg
-     - 1 C (0.61 pF)
-     - 46.3 MHz, 60.9 deg / 47.1 MHz, 60.6 deg
+     - 42.2 MHz, 32.6 deg / 42.8 MHz, 31.7 deg
+     - 1.5 C (0.92 pF)
+     - 32.0 MHz, 61.6 deg / 32.5 MHz, 61.2 deg
 
-The estimator picks the committed buffer compensation. For the two Miller branches it picks other values than the committed cell, and neither pick is a sound basis for a change yet.
-
-- At x24, 10%, the estimator reads 65.2 degrees where the loop bench reads 86.0, so it asks for a larger nulling resistor than the loop needs.
-- At x8 it reads the committed branch at 84.8 degrees and would halve the capacitor, but its second pole there is the misplaced MILLER24 pole above, so the prediction at the highest loop factor is not trusted.
-
-Both Miller branches were therefore placed from ``loop_vi`` runs at the corners, where the least margin is 63.1 degrees (ss_cold, x24, full scale, with the extracted core, from ``signoff run signoff/pucsen.toml``). Before you change either branch, run its pick in ``loop_vi`` at the corners.
+None of the picks is a sound basis for a change. The x8 pick rests on predicted margins that read up to 35 degrees above ngspice, the x24 pick would give up margin that the extracted loop needs at ss_cold (where the committed branch gives LEAST_VI_MARGIN), and the buffer pick rests on the coupled pair of tail and OUT, which reads 34 degrees under ngspice. The branches were placed from ``loop_vi`` runs at the corners with every block extracted (``make test``). Before you change one, run its pick in ``loop_vi`` at the corners.
