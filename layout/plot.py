@@ -21,6 +21,10 @@ LAYERS = [
     ((8, 0), "Metal1", "#1e88e5", 0.45),
     ((10, 0), "Metal2", "#8e24aa", 0.45),
     ((30, 0), "Metal3", "#fb8c00", 0.6),
+    ((50, 0), "Metal4", "#00897b", 0.45),
+    ((67, 0), "Metal5", "#6d4c41", 0.35),
+    ((36, 0), "MIM", "#90a4ae", 0.6),
+    ((126, 0), "TopMetal1", "#fdd835", 0.35),
 ]
 
 
@@ -32,7 +36,10 @@ def main():
     top = library.top_level()[0]
     polygons = top.get_polygons()
 
-    figure, axes = plt.subplots(figsize=(6.4, 7.2), dpi=110)
+    # size the figure to the block's outline
+    (left, bottom), (right, top_y) = top.bounding_box()
+    aspect = (top_y - bottom + 4) / (right - left + 4)
+    figure, axes = plt.subplots(figsize=(7.2, min(9.0, max(3.2, 7.2 * aspect + 1.2))), dpi=110)
     for (layer, datatype), name, colour, alpha in LAYERS:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=alpha, label=name))
@@ -40,7 +47,6 @@ def main():
         if label.texttype == 2:
             axes.annotate(label.text, label.origin, fontsize=5, ha="right", va="bottom", rotation=90)
 
-    (left, bottom), (right, top_y) = top.bounding_box()
     axes.set_xlim(left - 2, right + 2)
     axes.set_ylim(bottom - 2, top_y + 2)
     axes.set_aspect("equal")
