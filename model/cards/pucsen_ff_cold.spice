@@ -4,67 +4,67 @@
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
-+ c_load=7.58913e-14
-+ curve24=0.0105628
-+ curve8=0.00372827
-+ fp_psr24=561696
-+ fp_psr8=578854
-+ gain24=23.9738
-+ gain8=7.98989
++ c_load=6.66248e-14
++ curve24=0.0105589
++ curve8=0.00372715
++ fp_psr24=1.04697e+06
++ fp_psr8=879382
++ gain24=23.974
++ gain8=7.98996
 + i_bias=1.00841e-05
-+ i_quiescent=0.000304964
-+ i_sense=4.16127e-05
-+ offset24=-0.00138672
-+ offset8=-0.00360443
-+ out_high=3.16353
-+ out_low=0.0232156
-+ psr0_24=0.000306779
-+ psr0_8=0.00089475
-+ psr1_24=2.78511e-10
-+ psr1_8=5.97912e-10
-+ psr2_24=4.97409e-18
-+ psr2_8=-3.63187e-17
-+ psr3_24=-1.81083e-25
-+ psr3_8=-4.34113e-25
++ i_quiescent=0.000304904
++ i_sense=4.16095e-05
++ offset24=-0.00140311
++ offset8=-0.00362288
++ out_high=3.16338
++ out_low=0.0232157
++ psr0_24=0.000315294
++ psr0_8=0.000915763
++ psr1_24=1.73124e-10
++ psr1_8=4.43722e-10
++ psr2_24=-4.0066e-18
++ psr2_8=-2.70515e-17
++ psr3_24=-1.13625e-25
++ psr3_8=-3.1981e-25
 + r_clamp=7.29716
-+ r_load=8676.67
++ r_load=8681.22
 + r_pin=5000
 + r_sense=7.29716
-+ t1_buffer_0=2.36858e-09
-+ t1_buffer_10=2.35479e-09
-+ t1_buffer_50=2.33274e-09
-+ t1_buffer_90=2.32653e-09
-+ t1_vi24_0=4.6274e-09
-+ t1_vi24_10=4.20028e-09
-+ t1_vi24_50=3.52963e-09
-+ t1_vi24_90=3.27533e-09
-+ t1_vi8_0=4.50984e-09
-+ t1_vi8_10=4.16642e-09
-+ t1_vi8_50=3.59857e-09
-+ t1_vi8_90=3.38354e-09
-+ t2_buffer_0=1.27736e-09
-+ t2_buffer_10=1.26707e-09
-+ t2_buffer_50=1.25975e-09
-+ t2_buffer_90=1.25308e-09
-+ t2_vi24_0=6.42956e-10
-+ t2_vi24_10=5.87854e-10
-+ t2_vi24_50=8.23709e-10
-+ t2_vi24_90=8.733e-10
-+ t2_vi8_0=2.09953e-09
-+ t2_vi8_10=2.00994e-09
-+ t2_vi8_50=1.87401e-09
-+ t2_vi8_90=1.82245e-09
-+ tz_buffer_0=-4.15847e-11
-+ tz_buffer_10=-4.11213e-11
-+ tz_buffer_50=-4.46206e-11
-+ tz_buffer_90=-4.26538e-11
-+ tz_vi24_0=-1.37311e-09
-+ tz_vi24_10=-1.35072e-09
-+ tz_vi24_50=-1.22884e-09
-+ tz_vi24_90=-1.16741e-09
-+ tz_vi8_0=-8.00211e-10
-+ tz_vi8_10=-7.67898e-10
-+ tz_vi8_50=-6.85906e-10
-+ tz_vi8_90=-6.39967e-10
++ t1_buffer_0=2.41056e-09
++ t1_buffer_10=2.39703e-09
++ t1_buffer_50=2.3748e-09
++ t1_buffer_90=2.36937e-09
++ t1_vi24_0=4.78795e-09
++ t1_vi24_10=4.36019e-09
++ t1_vi24_50=3.66656e-09
++ t1_vi24_90=3.40544e-09
++ t1_vi8_0=4.55812e-09
++ t1_vi8_10=4.20639e-09
++ t1_vi8_50=3.61487e-09
++ t1_vi8_90=3.38578e-09
++ t2_buffer_0=1.32282e-09
++ t2_buffer_10=1.3125e-09
++ t2_buffer_50=1.30381e-09
++ t2_buffer_90=1.29689e-09
++ t2_vi24_0=1.69474e-09
++ t2_vi24_10=1.57044e-09
++ t2_vi24_50=1.46704e-09
++ t2_vi24_90=1.42751e-09
++ t2_vi8_0=2.21656e-09
++ t2_vi8_10=2.1108e-09
++ t2_vi8_50=1.94594e-09
++ t2_vi8_90=1.88363e-09
++ tz_buffer_0=5.81881e-12
++ tz_buffer_10=6.51875e-12
++ tz_buffer_50=2.10058e-12
++ tz_buffer_90=3.81832e-12
++ tz_vi24_0=-1.15089e-09
++ tz_vi24_10=-1.14416e-09
++ tz_vi24_50=-1.07229e-09
++ tz_vi24_90=-1.02631e-09
++ tz_vi8_0=-8.37361e-10
++ tz_vi8_10=-8.16692e-10
++ tz_vi8_50=-7.63456e-10
++ tz_vi8_90=-7.33308e-10
 + v_pin=1.03096
 + vin_nominal=3.6

@@ -4,67 +4,67 @@
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
-+ c_load=7.99132e-14
-+ curve24=0.00552251
-+ curve8=0.00175594
-+ fp_psr24=1.57406e+08
-+ fp_psr8=472556
-+ gain24=23.9836
-+ gain8=7.99429
++ c_load=7.21955e-14
++ curve24=0.00554402
++ curve8=0.00175874
++ fp_psr24=734739
++ fp_psr8=690195
++ gain24=23.9838
++ gain8=7.99439
 + i_bias=9.9994e-06
-+ i_quiescent=0.000292758
-+ i_sense=4.11054e-05
-+ offset24=0.00052947
-+ offset8=0.00295317
++ i_quiescent=0.000292708
++ i_sense=4.1103e-05
++ offset24=0.000511256
++ offset8=0.00293318
 + out_high=2.6212
-+ out_low=0.0570965
-+ psr0_24=0.000331855
-+ psr0_8=0.000774845
-+ psr1_24=9.62659e-11
-+ psr1_8=6.45572e-10
-+ psr2_24=-1.44226e-18
-+ psr2_8=-3.72982e-17
-+ psr3_24=1.22202e-27
-+ psr3_8=-9.9337e-25
++ out_low=0.0570969
++ psr0_24=0.000264778
++ psr0_8=0.000783573
++ psr1_24=2.15679e-10
++ psr1_8=4.79791e-10
++ psr2_24=-1.52267e-18
++ psr2_8=-3.33281e-17
++ psr3_24=-3.22582e-25
++ psr3_8=-7.52822e-25
 + r_clamp=17.3379
-+ r_load=10572
++ r_load=10576.6
 + r_pin=5000
 + r_sense=17.3379
-+ t1_buffer_0=4.43533e-09
-+ t1_buffer_10=4.37878e-09
-+ t1_buffer_50=4.33006e-09
-+ t1_buffer_90=4.32586e-09
-+ t1_vi24_0=9.26656e-09
-+ t1_vi24_10=8.49862e-09
-+ t1_vi24_50=7.10995e-09
-+ t1_vi24_90=6.53861e-09
-+ t1_vi8_0=8.50806e-09
-+ t1_vi8_10=7.7909e-09
-+ t1_vi8_50=6.49588e-09
-+ t1_vi8_90=5.96957e-09
-+ t2_buffer_0=2.18559e-09
-+ t2_buffer_10=2.16134e-09
-+ t2_buffer_50=2.14342e-09
-+ t2_buffer_90=2.13898e-09
-+ t2_vi24_0=4.74089e-22
-+ t2_vi24_10=4.40833e-22
-+ t2_vi24_50=1.72014e-17
-+ t2_vi24_90=3.58858e-22
-+ t2_vi8_0=2.96884e-09
-+ t2_vi8_10=2.63139e-09
-+ t2_vi8_50=2.01715e-09
-+ t2_vi8_90=1.74118e-09
-+ tz_buffer_0=-2.29285e-11
-+ tz_buffer_10=-1.81099e-11
-+ tz_buffer_50=-1.70329e-11
-+ tz_buffer_90=-1.14673e-11
-+ tz_vi24_0=-1.7972e-09
-+ tz_vi24_10=-1.73488e-09
-+ tz_vi24_50=-1.59887e-09
-+ tz_vi24_90=-1.53449e-09
-+ tz_vi8_0=-1.2532e-09
-+ tz_vi8_10=-1.29189e-09
-+ tz_vi8_50=-1.32965e-09
-+ tz_vi8_90=-1.32675e-09
++ t1_buffer_0=4.48347e-09
++ t1_buffer_10=4.42779e-09
++ t1_buffer_50=4.38216e-09
++ t1_buffer_90=4.37844e-09
++ t1_vi24_0=9.57708e-09
++ t1_vi24_10=8.67794e-09
++ t1_vi24_50=7.04619e-09
++ t1_vi24_90=6.39442e-09
++ t1_vi8_0=8.59817e-09
++ t1_vi8_10=7.88885e-09
++ t1_vi8_50=6.60339e-09
++ t1_vi8_90=6.07899e-09
++ t2_buffer_0=2.26784e-09
++ t2_buffer_10=2.24457e-09
++ t2_buffer_50=2.22811e-09
++ t2_buffer_90=2.22257e-09
++ t2_vi24_0=2.93807e-09
++ t2_vi24_10=2.4412e-09
++ t2_vi24_50=1.43533e-09
++ t2_vi24_90=9.62171e-10
++ t2_vi8_0=3.29306e-09
++ t2_vi8_10=2.96274e-09
++ t2_vi8_50=2.34503e-09
++ t2_vi8_90=2.08758e-09
++ tz_buffer_0=2.95617e-11
++ tz_buffer_10=3.56917e-11
++ tz_buffer_50=3.97304e-11
++ tz_buffer_90=4.48842e-11
++ tz_vi24_0=-1.41213e-09
++ tz_vi24_10=-1.52585e-09
++ tz_vi24_50=-1.70856e-09
++ tz_vi24_90=-1.75162e-09
++ tz_vi8_0=-1.25205e-09
++ tz_vi8_10=-1.28589e-09
++ tz_vi8_50=-1.31959e-09
++ tz_vi8_90=-1.31519e-09
 + v_pin=0.75909
 + vin_nominal=3
