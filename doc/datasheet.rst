@@ -32,7 +32,7 @@ Pins
      - Low (GND) selects 8 V/V, high (VIN) selects 24 V/V. VIN-level CMOS from the controller's level shifter.
    * - IBIAS
      - bias
-     - Sink 10 uA from this pin with a transistor current sink. The pin sits at 0.62 V or more at every corner.
+     - Sink 10 uA from this pin with a transistor current sink. The pin sits at 0.62 V or more at every corner (0.628 V at ss_cold).
    * - OUT
      - output
      - 0.30 V + G (VIN - SW), into at most 1 pF and the next stage's gate.
@@ -68,42 +68,42 @@ The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V
 Performance
 -----------
 
-The table holds every row of the sign-off with its worst figure over the five corners and both ranges, where it occurred, and what was simulated. pucsen_core (the input pair, the pass device, the resistor strings and the range switches) runs from its drawn layout, extracted with capacitance by the sign-off. The sense switch, the error amplifier's second stage, the buffer and the bias run as transistor-level schematics with estimated wire loads. The three model rows judge the Verilog-A model, fitted at each corner to these transistors. The figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), and the table is rebuilt from their reports by ``make datasheet-rows``.
+The table holds every row of the sign-off with its worst figure over the five corners and both ranges, where it occurred, and what was simulated. Every block runs from its drawn layout, extracted with capacitance by the sign-off (Magic), with the parallel fingers of each device merged (``make extract``), and the wiring between the blocks carries estimated loads. The three model rows judge the Verilog-A model, fitted at each corner to these transistors. The figures come from ``make test`` (``signoff run`` on each block's configuration and on ``signoff/pucsen.toml``), and the table is rebuilt from their reports by ``make datasheet-rows``.
 
 .. include:: datasheet_rows.rst
 
-Two rows are missed and stand in ``signoff/pending``. OUT at full scale reaches 1.289 V at ss_hot under a fixed 10 uA bias current (see Output range and pedestal). The largest voltage across a sense-block device exceeds the momentary VIN by up to 1.7% at ff_cold, because the package dips VIN by 0.25 V at the turn-on edge while the sense switch's gate lags it.
+Three rows are missed and stand in ``signoff/pending``. OUT at full scale reaches 1.289 V at ss_hot under a fixed 10 uA bias current, which three recorded attempts show out of reach of a fixed pin current (see Output range and pedestal). The largest voltage across a sense-block device exceeds the momentary VIN by up to 1.6% (1.9% in discontinuous conduction) at ss_cold, because the package dips VIN by 0.25 V at the turn-on edge while PG and the driver nodes lag it.
 
 Gain error over the sense range
-   The secant gain error (OUT(VIN - SW) - OUT(0)) / (G (VIN - SW)) - 1 stays within -0.14% from 5% to 110% of full scale at tt, ss_hot and ff_cold (``make plots``, gain bench).
+   The secant gain error (OUT(VIN - SW) - OUT(0)) / (G (VIN - SW)) - 1 stays within -0.14% from 5% to 107.5% of full scale at tt, ss_hot and ff_cold (``make plots``, gain bench).
 
 .. figure:: plot_gain_error.png
 
    Gain error over the sense range, both ranges, at tt, ss_hot and ff_cold. The footnote names the run.
 
 Frequency response
-   The bandwidth is least at 0% and 10% of full scale, where the pass device carries little more than the pedestal current, and rises by about 15 to 25% towards full scale (``make plots``, ac bench at tt: 28.5 to 33.7 MHz at x8, 24.5 to 30.1 MHz at x24).
+   The bandwidth is least at 0% and 10% of full scale, where the pass device carries little more than the pedestal current, and rises by about 15 to 25% towards full scale (``make plots``, ac bench at tt: 29.0 to 34.2 MHz at x8, 25.9 to 31.7 MHz at x24).
 
 .. figure:: plot_ac.png
 
    Closed-loop response from the sense voltage to OUT at tt, 10%, 50% and 90% of full scale.
 
 Step response
-   A full-scale step of the load current with the switch on settles to 1% within 21 to 38 ns at tt (``make plots``, settle bench) and within 51.2 ns at worst (ss_hot, x24, falling step, ``make test``).
+   A full-scale step of the load current with the switch on settles to 1% within 21 to 36 ns at tt (``make plots``, settle bench) and within 54.2 ns at worst (ff_hot, x24, ``make test``).
 
 .. figure:: plot_step.png
 
    OUT after a full-scale step of the load current up and back down, tt.
 
 Offset
-   The input-referred offset of the 30 mismatch samples at tt (``make plots``, gain bench with 30 samples) is 0.34 mV mean and 2.86 mV three sigma at x8, and 0.25 mV and 2.89 mV at x24. The worst of mean plus three sigma, 3.21 mV, meets the 4 mV stretch goal. The offset is untrimmed.
+   The input-referred offset of the 30 mismatch samples at tt (``make plots``, gain bench with 30 samples) is 0.25 mV mean and 3.12 mV three sigma at x8, and 0.13 mV and 2.37 mV at x24. The worst of mean plus three sigma, 3.37 mV, meets the 4 mV stretch goal. The offset is untrimmed.
 
 .. figure:: plot_offset.png
 
    Input-referred offset of 30 mismatch samples at tt in both ranges.
 
 Supply rejection
-   VIN ripple is rejected by at least 49.7 dB at 2 MHz, referred to the sense input, with the sense voltage held (worst corner ff_hot, x8). The rejection falls with frequency above about 1 MHz, to 11.3 dB at 178 MHz at worst (ss_cold, x8, from the model bench's transistor run in ``make psrr-spectrum``).
+   VIN ripple is rejected by at least 49.2 dB at 2 MHz, referred to the sense input, with the sense voltage held (worst corner ff_hot, x8). The rejection falls with frequency above about 1 MHz, to 10.8 dB at 178 MHz at worst (ss_cold, x8, from the model bench's transistor run in ``make psrr-spectrum``).
 
 .. figure:: plot_psrr.png
 
@@ -121,16 +121,16 @@ The pedestal is Ik times Rload, where Ik mirrors the IBIAS pin current about 3.1
      - Pedestal (V)
      - OUT at full scale (V)
    * - tt
-     - 0.300 to 0.301
+     - 0.300
      - 1.259
    * - ss_cold
-     - 0.322 to 0.323
+     - 0.322
      - 1.281
    * - ss_hot
      - 0.330 to 0.331
      - 1.289
    * - ff_cold
-     - 0.274 to 0.275
+     - 0.274
      - 1.233
    * - ff_hot
      - 0.278 to 0.279
@@ -150,16 +150,18 @@ Timing
      - Figure
      - Source
    * - Settling to 1% after a full-scale step, switch on
-     - 51.2 ns worst (ss_hot, x24)
+     - 54.2 ns worst (ff_hot, x24)
      - settle bench, every corner
    * - Least on-time for 5% tracking at the end of the on-time
      - 80 ns
      - ``make on-time`` (``doc/on_time.rst``), tt, ss_cold and ss_hot
    * - Settling after a RANGE change, in an off-time or an on-time
-     - 36.9 ns worst (ss_hot, x8)
+     - 36.7 ns worst (ss_hot, x24)
      - range bench, every corner
 
-Change RANGE at any time. OUT returns to its 1% band within 36.9 ns of the change, so a change in the off-time is settled by the next turn-on.
+Change RANGE at any time. OUT returns to its 1% band within 36.7 ns of the change, so a change in the off-time is settled by the next turn-on.
+
+In discontinuous conduction the inductor current ramps from zero at each turn-on, and SW rings after it returns to zero, up to one diode above VIN (4.14 V at ff_cold). The sense block holds every device that sees SW within VIN. OUT lags the steeper ramp by its response time, so the tracking error from 100 ns after turn-on reads 3.2 to 5.7% of the swing (worst ss_hot, x24) in the cycle bench with ``--at discontinuous=1`` (1.8 V output, peak at 90% of full scale in a 220 ns on-time), against 1.4% at worst in continuous conduction. Allow for that lag in the current limit when the converter runs in discontinuous conduction at the slow corners.
 
 Behavioural model
 -----------------
@@ -181,9 +183,9 @@ The model bench (``signoff sim signoff/pucsen.toml model``) runs the transistor 
 
 .. include:: datasheet_model.rst
 
-The model's bandwidth lies within 3.4% of the transistors' at every corner, in both ranges and at every level (worst ss_hot, x24), its gain error within 0.01% and OUT at zero sense within 0.05 mV.
+The model's bandwidth lies within 3.1% of the transistors' at every corner, in both ranges and at every level (worst ss_hot, x24), its gain error within 0.01% and OUT at zero sense within 0.05 mV.
 
-The long records run through the model. ``make linearity`` (``doc/linearity.rst``) sweeps the fitted model from 0 to full scale in 1% steps at every corner: its gain error lies between -0.095% and -0.035%, its integral nonlinearity within 0.0072% of the 0.96 V swing (the transistors' within 0.0081%), and its OUT within 0.04 mV of the transistors' sweep. ``make psrr-spectrum`` (``doc/psrr_spectrum.rst``) runs the fitted model's supply rejection from 10 kHz to 200 MHz: at 2 MHz it rejects 0.2 to 2.4 dB more than the transistors, up to 100 MHz it stays within 5.1 dB of them, and above 100 MHz, where the fit ends, it rejects up to 16 dB more (200 MHz, ss_hot, x24).
+The long records run through the model. ``make linearity`` (``doc/linearity.rst``) sweeps the fitted model from 0 to full scale in 1% steps at every corner: its gain error lies between -0.094% and -0.034%, its integral nonlinearity within 0.0072% of the 0.96 V swing (the transistors' within 0.0081%), and its OUT within 0.04 mV of the transistors' sweep. ``make psrr-spectrum`` (``doc/psrr_spectrum.rst``) runs the fitted model's supply rejection from 10 kHz to 200 MHz: at 2 MHz it lies within -0.2 to +0.8 dB of the transistors, up to 100 MHz within 1.4 dB of them, and above 100 MHz, where the fit ends, it rejects up to 17.0 dB less (200 MHz, ss_hot, x24). Both records were made with every block extracted.
 
 The model does not carry the turn-on and turn-off transients of the sense switch, the range change, start-up, noise or mismatch. Use the offset parameters (``offset8``, ``offset24``) to place a sample of the offset spread.
 
@@ -195,30 +197,41 @@ Area
 
    * - Block
      - Area (um2)
-     - Source
+   * - pucsen_sense
+     - 20591
    * - pucsen_core
      - 6360
-     - drawn, from the sign-off report
-   * - pucsen_sense
-     - 21171
-     - estimate
    * - pucsen_ea
-     - 8322
-     - estimate
+     - 14729
    * - pucsen_buffer
-     - 2112
-     - estimate
+     - 2657
    * - pucsen_bias
-     - 5624
-     - estimate
+     - 5300
+   * - Wiring between blocks (allowance, 15%)
+     - 7445
    * - Total
-     - 43590
-     - 15% drawn, 85% estimated
+     - 57082
 
-The estimate takes each device's PCell footprint from the kit and doubles the sum for placement and routing (``make area``, ``doc/area.rst``). The drawn core comes out at 4.94 times its device footprints, because of its dummies and common-centroid wiring, so the estimate of the undrawn blocks is likely low. The 8.4 pF hold capacitor of pucsen_sense is the largest device (5806 um2).
+Every block's area is the figure of its own sign-off report (``make area``, ``doc/area.rst``). The wiring between the blocks is not drawn, and the allowance of 15% of the blocks stands for its channels. The 8.4 pF hold capacitor of pucsen_sense (75 um square) is the largest device.
+
+.. figure:: pucsen_sense_layout.png
+
+   pucsen_sense: the sense and clamp paths as one drawing placed twice, the drivers below and the hold capacitor on A to the right.
 
 .. figure:: pucsen_core_layout.png
 
-   The drawn pucsen_core: the input pair interdigitated with dummies, the pass device, and the Rin, Rin' and Rload units in one array with dummy ends.
+   pucsen_core: the input pair interdigitated with dummies, the pass device, and the Rin, Rin' and Rload units in one array with dummy ends.
+
+.. figure:: pucsen_ea_layout.png
+
+   pucsen_ea: the Ib sinks, Ik units and reference stack in one common-centroid array, the gain stage and the Miller branches.
+
+.. figure:: pucsen_buffer_layout.png
+
+   pucsen_buffer: pair and mirror in common centroid, the Miller capacitor beside the pair's well.
+
+.. figure:: pucsen_bias_layout.png
+
+   pucsen_bias: the interdigitated mirror, the bent divider and the two capacitors.
 
 The IP has no clocked logic. The range pin and PG drive transistor-level inverters, so no logic testbench, reset test or digital flow applies.

@@ -16,102 +16,102 @@
      - Rejection at 2 MHz, model (dB)
    * - tt
      - x8
-     - 28.49
-     - 28.53
-     - 0.45
-     - -0.049
-     - -0.051
+     - 28.95
+     - 28.91
+     - -0.58
+     - -0.048
+     - -0.050
      - -0.00
-     - 50.26
-     - 50.83
+     - 49.93
+     - 49.99
    * - tt
      - x24
-     - 24.52
-     - 24.90
-     - 1.78
-     - -0.042
-     - -0.043
-     - -0.00
-     - 57.94
-     - 60.33
-   * - ss_cold
-     - x8
-     - 27.74
-     - 28.00
-     - 1.50
-     - -0.039
+     - 25.86
+     - 26.15
+     - 1.37
      - -0.041
+     - -0.042
+     - -0.00
+     - 58.41
+     - 58.51
+   * - ss_cold
+     - x8
+     - 28.18
+     - 28.40
+     - 1.34
+     - -0.038
+     - -0.040
      - -0.01
-     - 49.75
-     - 50.38
+     - 49.57
+     - 49.91
    * - ss_cold
      - x24
-     - 24.97
-     - 25.44
-     - 2.48
+     - 26.17
+     - 26.64
+     - 2.44
      - -0.034
-     - -0.035
+     - -0.034
      - -0.01
-     - 57.03
-     - 57.79
+     - 57.66
+     - 57.93
    * - ss_hot
      - x8
-     - 19.80
-     - 20.05
-     - 2.39
-     - -0.050
-     - -0.052
+     - 20.17
+     - 20.40
+     - 2.17
+     - -0.049
+     - -0.051
      - -0.04
-     - 50.12
-     - 51.17
+     - 49.66
+     - 50.08
    * - ss_hot
      - x24
-     - 16.89
-     - 17.25
-     - 3.39
-     - -0.046
-     - -0.046
+     - 17.76
+     - 18.08
+     - 3.09
+     - -0.045
+     - -0.045
      - -0.04
-     - 57.36
-     - 57.55
+     - 58.31
+     - 58.69
    * - ff_cold
      - x8
-     - 40.32
-     - 39.58
-     - -1.86
-     - -0.083
-     - -0.086
+     - 40.86
+     - 40.11
+     - -1.84
+     - -0.082
+     - -0.085
      - 0.02
-     - 50.27
-     - 50.58
+     - 49.96
+     - 49.77
    * - ff_cold
      - x24
-     - 35.25
-     - 35.39
-     - 3.10
-     - -0.068
-     - -0.068
+     - 37.26
+     - 36.91
+     - 1.86
+     - -0.067
+     - -0.067
      - 0.02
-     - 58.48
-     - 59.58
+     - 58.58
+     - 58.46
    * - ff_hot
      - x8
-     - 27.38
-     - 26.82
-     - -2.05
+     - 27.88
+     - 27.23
+     - -2.34
+     - -0.093
      - -0.094
-     - -0.095
      - 0.02
-     - 50.00
-     - 50.84
+     - 49.45
+     - 50.04
    * - ff_hot
      - x24
-     - 22.25
-     - 21.99
-     - 1.62
-     - -0.079
-     - -0.079
+     - 23.60
+     - 23.24
+     - -1.55
+     - -0.078
+     - -0.077
      - 0.02
-     - 59.07
-     - 59.64
+     - 59.21
+     - 59.99
 

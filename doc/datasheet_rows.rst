@@ -12,146 +12,176 @@
      - Status
    * - Gain error against 8 and 24 V/V, two-point fit at 10% and 90% of full scale
      - -3 to 3 %
-     - -0.0939
+     - -0.09274
      - ff_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - -3 dB bandwidth, sense voltage to OUT, least over 10%, 50% and 90% of full scale
      - at least 15 MHz
-     - 16.89
+     - 17.76
      - ss_hot nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Time to stay within 1% of the final output after a full-scale sense step, power switch on
      - at most 100 ns
-     - 51.23
-     - ss_hot nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - 54.21
+     - ff_hot nominal_gain=24
+     - every block extracted
      - met
    * - Phase margin of the voltage-to-current loop (error amplifier and pass device), least over sense levels
      - at least 55 deg
-     - 63.12
-     - ss_cold nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - 70.68
+     - ff_cold nominal_gain=8
+     - every block extracted
      - met
    * - Phase margin of the unity-gain output buffer into 1 pF and the next stage, least over output levels
      - at least 55 deg
-     - 61.71
+     - 62.11
      - ff_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Input-referred offset, mean -/+ 3 sigma of 30 mismatch samples
      - -6 to 6 mV
-     - 3.206
+     - 3.366
      - tt nominal_gain=8, 3sigma of 30 samples
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Input-referred offset, stretch goal
      - -4 to 4 mV
-     - 3.206
+     - 3.366
      - tt nominal_gain=8, 3sigma of 30 samples
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met (stretch)
    * - Input-referred rejection of VIN ripple at 2 MHz, sense voltage held
      - at least 32 dB
-     - 49.68
+     - 49.15
      - ff_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Input-referred rejection of VIN ripple at 2 MHz, stretch goal
      - at least 40 dB
-     - 49.68
+     - 49.15
      - ff_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met (stretch)
    * - Current from VIN (VIN and SW pins) at full-scale sense
      - at most 0.7 mA
-     - 0.4823
+     - 0.4821
      - tt nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Largest on-time tracking error of OUT against the pedestal plus G times the sense voltage, share of full-scale swing, typical corner
      - at most 5 %
-     - 1.175
-     - tt nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - 1.116
+     - tt nominal_gain=8
+     - every block extracted
      - met
    * - Largest on-time tracking error of OUT against the pedestal plus G times the sense voltage, share of full-scale swing
      - at most 5 %
-     - 1.44
-     - ss_hot nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - 1.357
+     - ss_hot nominal_gain=8
+     - every block extracted
      - met
    * - Bandwidth of the Verilog-A model against the transistors, model parameters from block runs at the same corner
      - -15 to 15 %
-     - 3.391
+     - 3.088
      - ss_hot nominal_gain=24
      - model, fitted to the transistors at the corner
      - met
    * - Largest voltage across any two terminals of a pucsen_sense device in the buck cycle, over VIN at the same instant
      - at most 1
-     - 1.017
-     - ff_cold nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - 1.016
+     - ss_cold nominal_gain=24
+     - every block extracted
+     - missed, listed in signoff/pending
+   * - Largest voltage across any two terminals of a pucsen_sense device over VIN at the same instant, discontinuous conduction with a 1.8 V output
+     - at most 1
+     - 1.019
+     - ss_cold discontinuous=1 nominal_gain=8
+     - every block extracted
      - missed, listed in signoff/pending
    * - Rejection of VIN ripple at the IBIAS pin at 2 MHz, worst sense level, bench sink of an NMOS mirror from 10 uA and 1 pF
      - at least 20 dB
-     - 29.14
+     - 29.25
      - ff_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Residual VIN ripple on the sense voltage in the psrr bench at 2 MHz, over VIN ripple, worst sense level
      - at most -60 dB
-     - -80.41
+     - -82.53
      - ss_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - -3 dB bandwidth, sense voltage to OUT, at 0% of full scale
      - at least 15 MHz
-     - 15.71
+     - 16.5
      - ss_hot nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - Least IBIAS pin voltage over the gain sweep, sunk by an sg13_hv NMOS mirror from 10 uA
      - at least 0.5 V
      - 0.6283
      - ss_cold nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - OUT at zero sense voltage (the pedestal), switch on
      - 0.27 to 0.36 V
-     - 0.2738
+     - 0.2737
      - ff_cold nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - met
    * - OUT at full-scale sense voltage, switch on
      - at most 1.26 V
      - 1.289
      - ss_hot nominal_gain=24
-     - extracted pucsen_core, other blocks schematic
+     - every block extracted
      - missed, listed in signoff/pending
    * - Time for OUT to return to its band after a RANGE change in an off-time and in an on-time of a buck cycle, the worse of the two
      - at most 100 ns
-     - 36.87
-     - ss_hot nominal_gain=8
-     - extracted pucsen_core, other blocks schematic
+     - 36.71
+     - ss_hot nominal_gain=24
+     - every block extracted
      - met
    * - Least -3 dB bandwidth of the Verilog-A model over 10%, 50% and 90% of full scale, parameters from block runs at the corner
      - at least 15 MHz
-     - 17.25
+     - 18.08
      - ss_hot nominal_gain=24
      - model, fitted to the transistors at the corner
      - met
    * - Input-referred rejection of VIN ripple at 2 MHz by the Verilog-A model, half of full scale
      - at least 32 dB
-     - 50.38
-     - ss_cold nominal_gain=8
+     - 49.77
+     - ff_cold nominal_gain=8
      - model, fitted to the transistors at the corner
+     - met
+   * - On-resistance of the sense path (SW to A) against the clamp path (VIN to A), each with Ib + Ik flowing
+     - -8 to 8 %
+     - 5.56
+     - ss_hot
+     - extracted pucsen_sense
      - met
    * - Gain error of the V-to-I loop alone, two-point fit at 10% and 90% of full scale
      - -3 to 3 %
      - -0.08591
      - ff_hot nominal_gain=8
      - extracted pucsen_core
+     - met
+   * - Pedestal sink current Ik over the mean of the two pair sinks Ib, in the closed V-to-I loop at half of the x8 full scale
+     - 3.05 to 3.17
+     - 3.113
+     - ff_hot
+     - extracted pucsen_ea
+     - met
+   * - Unity-gain -3 dB bandwidth into 1 pF and the next stage's gate, least of OUT at 0.3, 0.78 and 1.26 V
+     - at least 40 MHz
+     - 45.61
+     - ss_hot
+     - extracted pucsen_buffer
+     - met
+   * - Larger deviation of IBN and IBG from 10 uA, bench sink of an NMOS mirror from 10 uA, cascoded diode loads
+     - -3 to 3 %
+     - 1.452
+     - ff_hot
+     - extracted pucsen_bias
      - met
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed (R1 to R11 and C1), and the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. Figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), and the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. Figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named.
 
 Review of the plan
 ------------------
@@ -143,3 +143,43 @@ Review of the first transistor-level cut
      - minor
      - make draws the core, runs the cycle bench in both ranges, plots OUT against 0.30 V + G (VIN - SW) into build/main/cycle.png, and exits 0 when function_tt is met, naming the listed rows that missed.
      - make on a clean clone: exit 0, function_tt 1.15% (x8) and 1.17% (x24), sense_device_voltage named as listed.
+
+Review of the built specification
+---------------------------------
+
+Figures in this table come from ``make test`` with all five blocks drawn and extracted, unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - M1
+     - The estimator's cascade test missed its second pole by +136%, and the V-to-I second poles by -53% and -54%, because coupled nodes were taken alone and nulling-branch poles were counted without their zeros.
+     - moderate
+     - The coupled-pole rule of Section 6.1 applies inside the recursion to nodes coupled across a transconductance by a gate or drawn capacitance within a decade. A nulling branch's node is paired with its own zero and drops out as a doublet.
+     - ``python3 -m pytest tests/test_estimator.py``: the cascade's second pole is 62.9 MHz against 50.6 MHz exact (+24.3%) and passes. ``make estimate``: 7 of 8 poles within 25%; the V-to-I second poles read -47.8% (x8, full scale, listed miss) and -9.9% (x24, 10%) (doc/estimator.rst).
+   * - M2
+     - doc/layout.rst claimed that extracted figures lean optimistic on bandwidth because of ``pre_layout=0``.
+     - minor
+     - The claim is replaced with the measured figure and its command.
+     - ac at ss_hot, x24 on the extracted core netlist with ``pre_layout=1``: 17.14 MHz against 16.93 MHz as extracted (+1.2%), 15.92 against 15.75 MHz at 0% (doc/layout.rst).
+   * - M3
+     - out_full stood in signoff/pending with three attempts but without out_of_reach.
+     - minor
+     - The own row carries out_of_reach with the three attempts' records (doc/attempts), stays in signoff/pending and is printed as unmet.
+     - signoff run signoff/pucsen.toml: out_full 1.2887 V at ss_hot, x24, missed, out of reach, listed.
+   * - M4
+     - The least bandwidth was 15.7 MHz with only the core drawn, and drawing the rest adds capacitance to D1, Y, L and the buffer's nodes.
+     - moderate
+     - Each block was drawn with its node capacitance against the old estimates (doc/layout.rst). The extracted error amplifier lost its gain stage's model overlap and left 48.6 degrees at ss_cold, x24, so the x24 nulling resistor went from 31 to 26 kohm, which raised both margin and bandwidth.
+     - Every block extracted: bandwidth 17.8 MHz and bandwidth_at_zero 16.5 MHz (ss_hot, x24), V-to-I margin 70.7 degrees (ff_cold, x8; 78.2 at ss_cold, x24), buffer margin 62.1 degrees (ff_hot, x8).
+   * - M5
+     - In discontinuous conduction SW rings one diode above VIN (4.05 V at ff_cold), and the series PMOS with its gate at ground saw it from gate to drain, 12% above VIN.
+     - serious
+     - The series gate is grounded only while the clamp is open and rests at two NMOS gate-source drops in the off-time, from a pull-up fed by a follower one threshold under VIN (doc/design_notes.rst, Series device gate in a discontinuous ring). The cycle bench has a discontinuous case (``--at discontinuous=1``, 1.8 V output), judged by the own row sense_device_voltage_discontinuous.
+     - cycle with discontinuous=1 at every corner, both ranges: SW peaks at 4.14 V (ff_cold), every device that sees SW stays within VIN, and the row reads 1.0103 to 1.0192, the worst being PG and driver nodes above the momentary VIN (the case of L7), listed. Tracking in that case reads 3.2 to 5.7% (worst ss_hot, x24), because the inductor ramps from zero to 90% of full scale at about three times the slope of the continuous case and OUT lags the ramp by its response time. No row judges it, and the datasheet states it.

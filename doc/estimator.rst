@@ -137,4 +137,4 @@ Placement
      - 1.5 C (0.92 pF)
      - 32.0 MHz, 61.6 deg / 32.5 MHz, 61.2 deg
 
-None of the picks is a sound basis for a change. The x8 pick rests on predicted margins that read up to 35 degrees above ngspice, the x24 pick would give up margin that the extracted loop needs at ss_cold (where the committed branch gives LEAST_VI_MARGIN), and the buffer pick rests on the coupled pair of tail and OUT, which reads 34 degrees under ngspice. The branches were placed from ``loop_vi`` runs at the corners with every block extracted (``make test``). Before you change one, run its pick in ``loop_vi`` at the corners.
+None of the picks is a sound basis for a change. The x8 pick rests on predicted margins that read up to 35 degrees above ngspice, the x24 pick would give up margin that the extracted loop needs at ss_cold (where the committed branch gives 78.2 degrees at x24, full scale), and the buffer pick rests on the coupled pair of tail and OUT, which reads 34 degrees under ngspice. The branches were placed from ``loop_vi`` runs at the corners with every block extracted (``make test``). Before you change one, run its pick in ``loop_vi`` at the corners.

@@ -27,66 +27,66 @@ The gain error is the slope of the straight line through OUT at 10% and 90% of f
      - Transistor INL (% of swing)
    * - tt
      - x8
-     - -0.0508
+     - -0.0498
      - -0.0027
      - -0.0032
      - -0.0027
    * - tt
      - x24
-     - -0.0429
+     - -0.0417
      - -0.0026
      - -0.0010
      - -0.0027
    * - ss_cold
      - x8
-     - -0.0410
+     - -0.0400
      - -0.0010
      - -0.0012
      - 0.0011
    * - ss_cold
      - x24
-     - -0.0350
-     - -0.0010
+     - -0.0342
+     - -0.0011
      - -0.0004
-     - 0.0011
+     - 0.0012
    * - ss_hot
      - x8
-     - -0.0518
+     - -0.0505
      - -0.0034
-     - -0.0040
-     - 0.0062
+     - -0.0041
+     - 0.0063
    * - ss_hot
      - x24
-     - -0.0463
+     - -0.0451
      - -0.0035
      - -0.0014
      - 0.0063
    * - ff_cold
      - x8
-     - -0.0859
+     - -0.0851
      - -0.0072
      - -0.0086
      - -0.0080
    * - ff_cold
      - x24
-     - -0.0679
+     - -0.0673
      - -0.0068
      - -0.0027
      - -0.0076
    * - ff_hot
      - x8
-     - -0.0948
+     - -0.0937
      - -0.0068
      - -0.0082
-     - -0.0078
+     - -0.0079
    * - ff_hot
      - x24
-     - -0.0787
+     - -0.0771
      - -0.0070
      - -0.0028
      - -0.0081
 
-In the runs that completed, the model's gain error lies between -0.095 and -0.035%. Its largest INL is -0.0072% of the swing, against -0.0081% for the transistors.
+In the runs that completed, the model's gain error lies between -0.094 and -0.034%. Its largest INL is -0.0072% of the swing, against -0.0081% for the transistors.
 
 Model against transistors
 -------------------------
@@ -106,15 +106,15 @@ The difference is model OUT less transistor OUT at the points of ``transfer_up.d
      - -0.00
    * - tt
      - x24
-     - -0.01 at 72%
+     - -0.01 at 75%
      - -0.00
    * - ss_cold
      - x8
-     - -0.02 at 92%
+     - -0.02 at 90%
      - -0.01
    * - ss_cold
      - x24
-     - -0.01 at 72%
+     - -0.01 at 77%
      - -0.01
    * - ss_hot
      - x8

@@ -34,247 +34,247 @@ Results
    * - tt
      - x8
      - model
-     - 62.1
-     - 61.5
-     - 53.8
-     - 50.8
-     - 38.0
-     - 16.3
-     - 18.7
-     - 16.3
+     - 62.0
+     - 61.6
+     - 53.6
+     - 50.0
+     - 36.8
+     - 15.5
+     - 18.5
+     - 15.5
      - 100 MHz
    * - tt
      - x8
      - transistors
-     - 63.3
-     - 60.2
-     - 54.6
-     - 50.3
-     - 38.6
-     - 16.5
-     - 19.6
-     - 16.4
+     - 63.4
+     - 60.4
+     - 54.5
+     - 49.9
+     - 36.7
+     - 15.7
+     - 19.5
+     - 15.6
      - 142 MHz
    * - tt
      - x24
      - model
-     - 69.3
-     - 69.3
-     - 65.0
-     - 60.3
-     - 45.0
-     - 25.4
-     - 29.2
-     - 25.3
-     - 89.3 MHz
+     - 71.4
+     - 70.8
+     - 61.5
+     - 58.5
+     - 46.0
+     - 22.2
+     - 22.2
+     - 21.7
+     - 142 MHz
    * - tt
      - x24
      - transistors
-     - 72.4
-     - 69.0
-     - 61.2
-     - 57.9
-     - 46.6
-     - 23.2
-     - 34.8
-     - 22.6
-     - 126 MHz
+     - 72.7
+     - 69.4
+     - 62.2
+     - 58.4
+     - 46.1
+     - 22.4
+     - 34.1
+     - 22.2
+     - 112 MHz
    * - ss_cold
      - x8
      - model
-     - 61.2
-     - 61.0
-     - 54.7
-     - 50.4
-     - 37.3
-     - 15.7
-     - 12.6
-     - 12.6
+     - 61.3
+     - 61.1
+     - 54.6
+     - 49.9
+     - 36.4
+     - 14.7
+     - 11.6
+     - 11.6
      - 200 MHz
    * - ss_cold
      - x8
      - transistors
-     - 60.6
-     - 61.3
-     - 54.7
-     - 49.8
-     - 38.4
-     - 15.9
-     - 11.5
-     - 11.3
+     - 60.7
+     - 61.5
+     - 54.5
+     - 49.6
+     - 36.8
+     - 15.1
+     - 11.7
+     - 10.8
      - 178 MHz
    * - ss_cold
      - x24
      - model
-     - 70.5
-     - 70.0
-     - 61.2
-     - 57.8
-     - 46.7
-     - 24.3
-     - 22.0
-     - 22.0
+     - 70.7
+     - 70.4
+     - 62.2
+     - 57.9
+     - 45.7
+     - 22.7
+     - 19.5
+     - 19.5
      - 200 MHz
    * - ss_cold
      - x24
      - transistors
-     - 69.9
-     - 70.4
-     - 60.8
-     - 57.0
-     - 47.2
-     - 22.0
-     - 29.7
-     - 18.4
+     - 70.1
+     - 70.8
+     - 61.9
+     - 57.7
+     - 46.3
+     - 21.3
+     - 29.0
+     - 18.7
      - 142 MHz
    * - ss_hot
      - x8
      - model
-     - 62.2
-     - 61.2
-     - 53.7
-     - 51.2
-     - 37.1
-     - 18.8
-     - 22.3
-     - 18.7
-     - 89.3 MHz
+     - 62.1
+     - 61.5
+     - 53.3
+     - 50.1
+     - 35.8
+     - 18.4
+     - 22.7
+     - 18.0
+     - 79.6 MHz
    * - ss_hot
      - x8
      - transistors
-     - 63.3
-     - 60.0
+     - 63.4
+     - 60.2
      - 53.9
-     - 50.1
-     - 37.4
-     - 19.7
+     - 49.7
+     - 35.7
+     - 19.1
      - 29.9
-     - 19.4
+     - 18.8
      - 70.9 MHz
    * - ss_hot
      - x24
      - model
-     - 69.6
-     - 69.4
-     - 62.9
-     - 57.6
-     - 42.5
-     - 26.4
-     - 28.6
-     - 26.4
-     - 89.3 MHz
+     - 71.5
+     - 70.6
+     - 61.2
+     - 58.7
+     - 44.1
+     - 24.8
+     - 26.8
+     - 24.7
+     - 100 MHz
    * - ss_hot
      - x24
      - transistors
-     - 72.4
-     - 68.6
-     - 60.1
-     - 57.4
-     - 43.2
+     - 72.7
+     - 69.2
+     - 61.6
+     - 58.3
+     - 43.8
      - 25.7
-     - 44.7
-     - 25.7
-     - 100 MHz
+     - 43.8
+     - 25.5
+     - 89.3 MHz
    * - ff_cold
      - x8
      - model
-     - 61.0
-     - 60.3
-     - 52.9
-     - 50.6
-     - 38.7
-     - 15.0
-     - 18.5
-     - 15.0
+     - 60.8
+     - 60.4
+     - 52.8
+     - 49.8
+     - 37.7
+     - 13.9
+     - 17.5
+     - 13.9
      - 100 MHz
    * - ff_cold
      - x8
      - transistors
-     - 62.1
-     - 59.0
-     - 54.2
-     - 50.3
-     - 38.9
-     - 14.4
-     - 14.5
-     - 13.8
-     - 178 MHz
-   * - ff_cold
-     - x24
-     - model
-     - 70.3
-     - 69.2
-     - 61.1
-     - 59.6
-     - 49.0
-     - 21.9
-     - 20.8
-     - 20.6
+     - 62.2
+     - 59.1
+     - 54.0
+     - 50.0
+     - 37.3
+     - 13.5
+     - 14.0
+     - 12.9
      - 159 MHz
    * - ff_cold
      - x24
-     - transistors
-     - 71.2
-     - 67.9
-     - 61.7
+     - model
+     - 70.0
+     - 69.5
+     - 61.2
      - 58.5
-     - 49.5
+     - 47.4
+     - 20.8
      - 21.7
-     - 28.3
-     - 20.4
-     - 142 MHz
+     - 20.3
+     - 126 MHz
+   * - ff_cold
+     - x24
+     - transistors
+     - 71.4
+     - 68.2
+     - 62.2
+     - 58.6
+     - 47.5
+     - 20.5
+     - 27.6
+     - 19.7
+     - 126 MHz
    * - ff_hot
      - x8
      - model
      - 64.0
-     - 58.8
-     - 52.8
-     - 50.8
-     - 37.8
-     - 18.5
-     - 25.1
-     - 17.6
+     - 59.0
+     - 52.3
+     - 50.0
+     - 36.5
+     - 17.4
+     - 24.1
+     - 16.4
      - 70.9 MHz
    * - ff_hot
      - x8
      - transistors
-     - 64.1
-     - 58.6
-     - 52.7
-     - 50.0
-     - 38.4
-     - 18.7
-     - 30.0
-     - 17.5
+     - 64.2
+     - 58.8
+     - 52.6
+     - 49.5
+     - 36.3
+     - 17.9
+     - 29.8
+     - 16.6
      - 70.9 MHz
    * - ff_hot
      - x24
      - model
-     - 68.4
-     - 68.4
-     - 64.3
-     - 59.6
-     - 44.4
-     - 26.7
-     - 33.7
-     - 25.9
+     - 73.7
+     - 68.2
+     - 61.5
+     - 60.0
+     - 45.2
+     - 24.5
+     - 30.6
+     - 23.8
      - 70.9 MHz
    * - ff_hot
      - x24
      - transistors
-     - 73.5
-     - 67.4
-     - 60.9
-     - 59.1
-     - 44.9
-     - 26.2
-     - 43.2
+     - 73.9
+     - 67.9
+     - 61.5
+     - 59.2
+     - 45.0
      - 25.5
-     - 79.6 MHz
+     - 42.3
+     - 24.1
+     - 70.9 MHz
 
-The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.2 and +2.4 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -5.1 dB (10 kHz, ff_hot, x24). Above it the difference reaches -16.0 dB (200 MHz, ss_hot, x24).
+The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between -0.2 and +0.8 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -1.4 dB (10 kHz, tt, x8). Above it the difference reaches -17.0 dB (200 MHz, ss_hot, x24).
 
-Over the band the transistors reject least, 11.3 dB, at 178 MHz (ss_cold, x8), and the model 12.6 dB at 200 MHz (ss_cold, x8).
+Over the band the transistors reject least, 10.8 dB, at 178 MHz (ss_cold, x8), and the model 11.6 dB at 200 MHz (ss_cold, x8).
 
 .. figure:: plot_psrr.png
 

@@ -19,11 +19,19 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CONFIGS = {
     "pucsen": ("signoff/pucsen.toml", "signoff/pucsen.limits.toml"),
+    "pucsen_sense": ("signoff/pucsen_sense.toml", None),
     "pucsen_core": ("signoff/pucsen_core.toml", None),
+    "pucsen_ea": ("signoff/pucsen_ea.toml", None),
+    "pucsen_buffer": ("signoff/pucsen_buffer.toml", None),
+    "pucsen_bias": ("signoff/pucsen_bias.toml", None),
 }
 SOURCE = {
-    "pucsen": "extracted pucsen_core, other blocks schematic",
+    "pucsen": "every block extracted",
+    "pucsen_sense": "extracted pucsen_sense",
     "pucsen_core": "extracted pucsen_core",
+    "pucsen_ea": "extracted pucsen_ea",
+    "pucsen_buffer": "extracted pucsen_buffer",
+    "pucsen_bias": "extracted pucsen_bias",
 }
 MODEL_SOURCE = "model, fitted to the transistors at the corner"
 

@@ -5,15 +5,15 @@ pucsen is a high-side current-sense amplifier for the peak-current-mode buck con
 ```
  VIN ---+---- Rin string (taps T1, B) -- tap switch -- replica -- S1 --+
         |                                                            +-- common-gate pair --- gain stage --- Y
-        clamp (off-time)                                             |   (pucsen_core, drawn)  (pucsen_ea)
+        clamp (off-time)                                             |   (pucsen_core, drawn)  (pucsen_ea, drawn)
         |                                                            |
  SW --- series PMOS --- sense switch --- A --- Rin' string ----------+-- S2
-        (pucsen_sense)                          |
-                                                BP -- cascoded Ik sink (pucsen_ea)
+        (pucsen_sense, drawn)                   |
+                                                BP -- cascoded Ik sink (pucsen_ea, drawn)
 
  pass device: source B, gate Y, drain L          L -- Rload (24 units) -- GND
- L -- two-stage Miller buffer (pucsen_buffer) -- OUT, into 1 pF and the next stage
- IBIAS (10 uA, held by an NMOS cascode) -- pucsen_bias -- VBP, IBN and IBG to every block
+ L -- two-stage Miller buffer (pucsen_buffer, drawn) -- OUT, into 1 pF and the next stage
+ IBIAS (10 uA, held by an NMOS cascode) -- pucsen_bias (drawn) -- VBP, IBN and IBG to every block
 ```
 
 | Pin | Direction | Description |
@@ -28,41 +28,46 @@ pucsen is a high-side current-sense amplifier for the peak-current-mode buck con
 
 ## Results
 
-The figures below come from `make test`, which runs `signoff run signoff/pucsen_core.toml` and then `signoff run signoff/pucsen.toml`, both ranges, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). pucsen_core runs from its drawn layout, extracted by the sign-off (capacitance only). The other four blocks are transistor-level schematics with estimated wire loads, so signoff labels every row "on the schematic". The main configuration ends in SIGNOFF OPEN and the core's in SIGNOFF PASS.
+The figures below come from `make test` on a clean clone, which runs `signoff run` on each block's configuration and then `signoff run signoff/pucsen.toml`, both ranges, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). Every block runs from its drawn layout, extracted with capacitance by the sign-off (Magic) and with the parallel fingers of each device merged (`make extract`). Only the wiring between the blocks carries estimated loads. The main configuration ends in SIGNOFF OPEN, and each block's own configuration in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error | within 3% | -0.094% | ff_hot, x8 | met, extracted core |
-| Bandwidth, 10 to 90% of full scale | at least 15 MHz | 16.9 MHz | ss_hot, x24 | met, extracted core |
-| Settling to 1%, step up and step down | at most 100 ns | 51.2 ns | ss_hot, x24 | met |
-| Phase margin, V-to-I loop | at least 55 deg | 63.1 deg | ss_cold, x24 | met |
-| Phase margin, buffer | at least 55 deg | 61.7 deg | ff_hot, x8 | met |
-| Offset, mean and 3 sigma of 30 samples | within 6 mV | 3.21 mV | tt, x8 | met |
-| Offset, stretch | within 4 mV | 3.21 mV | tt, x8 | met (stretch) |
-| Supply rejection at 2 MHz | at least 32 dB | 49.7 dB | ff_hot, x8 | met, stretch (40 dB) met, extracted core |
+| Gain error | within 3% | -0.093% | ff_hot, x8 | met |
+| Bandwidth, 10 to 90% of full scale | at least 15 MHz | 17.8 MHz | ss_hot, x24 | met |
+| Settling to 1%, step up and step down | at most 100 ns | 54.2 ns | ff_hot, x24 | met |
+| Phase margin, V-to-I loop | at least 55 deg | 70.7 deg | ff_cold, x8 | met |
+| Phase margin, buffer | at least 55 deg | 62.1 deg | ff_hot, x8 | met |
+| Offset, mean and 3 sigma of 30 samples | within 6 mV | 3.37 mV | tt, x8 | met |
+| Offset, stretch | within 4 mV | 3.37 mV | tt, x8 | met (stretch) |
+| Supply rejection at 2 MHz | at least 32 dB | 49.2 dB | ff_hot, x8 | met, stretch (40 dB) met |
 | Supply current | at most 0.7 mA | 0.482 mA | tt, x24 | met |
-| Tracking in a buck cycle, tt | at most 5% | 1.17% | tt, x24 | met |
-| Tracking in a buck cycle | at most 5% | 1.44% | ss_hot, x24 | met |
-| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | 3.39% | ss_hot, x24 | met, model against extracted core |
-| Model's least bandwidth (own row) | at least 15 MHz | 17.3 MHz | ss_hot, x24 | met, model |
-| Model's supply rejection at 2 MHz (own row) | at least 32 dB | 50.4 dB | ss_cold, x8 | met, model |
-| Sense-block device voltage over VIN (own row) | at most 1 | 1.017 | ff_cold, x8 | missed, listed |
-| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.1 dB | ff_hot, x8 | met |
-| Residual sense ripple in the psrr bench (own row) | at most -60 dB | -80.4 dB | ss_hot, x8 | met |
-| Bandwidth at 0% of full scale (own row) | at least 15 MHz | 15.7 MHz | ss_hot, x24 | met |
+| Tracking in a buck cycle, tt | at most 5% | 1.12% | tt, x8 | met |
+| Tracking in a buck cycle | at most 5% | 1.36% | ss_hot, x8 | met |
+| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | 3.09% | ss_hot, x24 | met, model against the extracted IP |
+| Model's least bandwidth (own row) | at least 15 MHz | 18.1 MHz | ss_hot, x24 | met, model |
+| Model's supply rejection at 2 MHz (own row) | at least 32 dB | 49.8 dB | ff_cold, x8 | met, model |
+| Sense-block device voltage over VIN (own row) | at most 1 | 1.0156 | ss_cold, x24 | missed, listed |
+| The same in discontinuous conduction (own row) | at most 1 | 1.0192 | ss_cold, x8 | missed, listed |
+| IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.3 dB | ff_hot, x8 | met |
+| Residual sense ripple in the psrr bench (own row) | at most -60 dB | -82.5 dB | ss_hot, x8 | met |
+| Bandwidth at 0% of full scale (own row) | at least 15 MHz | 16.5 MHz | ss_hot, x24 | met |
 | IBIAS pin voltage (own row) | at least 0.5 V | 0.628 V | ss_cold | met |
 | OUT at zero sense (own row) | 0.27 to 0.36 V | 0.274 V | ff_cold, x8 | met |
-| OUT at full scale (own row) | at most 1.26 V | 1.289 V | ss_hot, x24 | missed, listed |
-| Settling after a RANGE change (own row) | at most 100 ns | 36.9 ns | ss_hot, x8 | met |
-| pucsen_core: DRC, LVS, core gain error | clean, match, within 3% | -0.086% | ff_hot, x8 | met, extracted core |
+| OUT at full scale (own row) | at most 1.26 V | 1.289 V | ss_hot, x24 | missed, out of reach, listed |
+| Settling after a RANGE change (own row) | at most 100 ns | 36.7 ns | ss_hot, x24 | met |
+| pucsen_sense: DRC, LVS, sense against clamp path on-resistance | clean, match, within 8% | 5.56% | ss_hot | met |
+| pucsen_core: DRC, LVS, core gain error | clean, match, within 3% | -0.086% | ff_hot, x8 | met |
+| pucsen_ea: DRC, LVS, Ik over the Ib sinks | clean, match, 3.05 to 3.17 | 3.113 | ff_hot | met |
+| pucsen_buffer: DRC, LVS, unity-gain bandwidth into 1 pF | clean, match, at least 40 MHz | 45.6 MHz | ss_hot | met |
+| pucsen_bias: DRC, LVS, IBN and IBG against 10 uA | clean, match, within 3% | +1.45% | ff_hot | met |
 
-Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). The sense-block row compares each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
+Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the output range, timing, the behavioural model and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
 
 pucsen has no clocked logic. RANGE and PG drive transistor-level inverters, so no logic testbench, reset test or digital flow applies.
 
-The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the drawn core in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
+The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the five drawn blocks in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
 
 ## Getting started
 
@@ -71,9 +76,10 @@ You need the sign-off tool `signoff` on the PATH (installed on the project's mac
 On a fresh machine, two commands set up and run the project:
 
 ```
-make        # draws the core, runs the whole circuit in a 2 MHz buck cycle at typical in both ranges,
-            # and plots OUT against 0.30 V + G (VIN - SW) into build/main/cycle.png
-make test   # runs the Python tests, then signoff run on signoff/pucsen_core.toml and signoff/pucsen.toml
+make        # draws and extracts every block, runs the whole circuit in a 2 MHz buck cycle at typical
+            # in both ranges, in continuous and discontinuous conduction, and plots OUT against
+            # 0.30 V + G (VIN - SW) into build/main/cycle.png
+make test   # runs the Python tests, signoff run on each block's configuration, then on signoff/pucsen.toml
 ```
 
 `make` exits 0 when the function row is met in both ranges, and names any other row that missed and whether it is listed in `signoff/pending`. `.ci/run` installs the packages that these use and calls `make test`.
@@ -82,8 +88,11 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 
 | Target | What it runs |
 |---|---|
-| `make layout` | `layout/pucsen_core.py`, which writes `build/gds/pucsen_core.gds` |
-| `make core` | `signoff run signoff/pucsen_core.toml`: DRC, LVS and the core bench on the extracted netlist |
+| `make layout` | every script `layout/pucsen_*.py`, which write `build/gds/BLOCK.gds` |
+| `make extract` | the layouts, then each block extracted through `signoff extract` with its parallel fingers merged (`pucsen/netlist.py`) into `build/extracted/BLOCK_merged.spice`, which the main configuration simulates |
+| `make drawn` | `signoff run` on each block's own configuration `signoff/BLOCK.toml`: DRC, LVS and the block's bench on its extracted netlist |
+| `make layout-plots` | the picture of each block's layout into `doc/BLOCK_layout.png` |
+| `make core` | `signoff run signoff/pucsen_core.toml` alone |
 | `make on-time` | the cycle bench at 60 to 120 ns on-times at tt and the slow corners, into `doc/on_time.rst` |
 | `make pedestal` | the gain bench with the fixed and the bandgap bias schemes, into `doc/pedestal.rst` |
 | `make linearity` | the model bench at every corner, then the fitted model from 0 to full scale, into `doc/linearity.rst` |
@@ -93,7 +102,7 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make blocks` | the block testbenches in `benches/blocks` at typical |
 | `make gmid` | the gm/ID tables in `design/gmid` |
 | `make plots` | the gain, ac and settle benches and 30 offset samples through `signoff sim` into `build/datasheet`, drawn into `doc/plot_*.png` |
-| `make area` | the drawn core's area from its sign-off report and an estimate of the other blocks from their PCells, into `doc/area.rst` |
+| `make area` | `make drawn`, then each block's area from its sign-off report and an allowance for the wiring between blocks, into `doc/area.rst` |
 | `make model-cards` | the model bench at every corner in both ranges, which fits the model cards `model/cards/pucsen_CORNER.spice` |
 | `make datasheet-rows` | the datasheet's tables of rows and model figures from the reports of `make test` |
 
@@ -102,13 +111,13 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
-| `layout/` | The gdstk script that draws pucsen_core, and the script that plots it |
+| `layout/` | One gdstk script for each block, the classes they share (`parts.py`), and the script that plots a layout |
 | `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time`, `make pedestal`, `make linearity` and `make psrr-spectrum` |
-| `signoff/` | The two sign-off configurations, the locked limits and the list of open items |
-| `pucsen/` | The pole and zero estimator, the operating-point extraction and the model's parameter fit |
+| `signoff/` | The main sign-off configuration, one configuration for each drawn block, the locked limits and the list of open items |
+| `pucsen/` | The pole and zero estimator, the operating-point extraction, the finger merge of extracted netlists and the model's parameter fit |
 | `model/` | The Verilog-A model and its fitted card for each corner |
 | `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots, row tables and area estimate |
 | `tests/` | Tests of the measurements, the estimator, the model fit and card, the model sweeps, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | `doc/` | Datasheet, design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area, the model's linearity and supply rejection, and the datasheet plots |
 
-The planted faults are a clamp switch drawn at one tenth of its width (`narrow_clamp`, caught by function_tt), the buffer's Miller capacitor entered at twice its length (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth), the x8 nulling resistor connected to the x24 branch (`null_resistor_wrong_branch`, caught by phase_margin_vi), a pair finger typed on the wrong side in the layout script (`pair_column_typo`, caught by LVS) and crossed tap-switch gates in the layout script (`crossed_tap_switches`, caught by LVS).
+The planted faults each patch a copy of the project. In the main configuration each patches a block's schematic and its layout script alike and rebuilds with `make extract`: the clamp switch's gate wired to PG (`clamp_gate_on_pg`, caught by function_tt), the buffer's Miller capacitor entered at l=36u (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth) and one Ik unit left out of the error amplifier's array (`ik_unit_missing`, caught by out_zero). In `signoff/pucsen_core.toml` a pair finger typed on the wrong side (`pair_column_typo`) and crossed tap-switch gates (`crossed_tap_switches`) in the layout script are caught by LVS.
