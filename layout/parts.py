@@ -276,3 +276,11 @@ def tie_ring(drawing, x0, y0, x1, y1, implant, via_rows):
     tie(drawing, x1 - TIE, y0 + TIE, x1, y1 - TIE, implant)
     for y in via_rows:
         drawing.square(VIA1, x0 + TIE / 2, y, VIA)
+
+
+def start(name):
+    """The drawing of one block, its GDS path from the command line and its private PCell folder."""
+    output = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds"
+    folder = os.path.join(os.path.dirname(output) or ".", "pcells", name)
+    os.makedirs(folder, exist_ok=True)
+    return Drawing(name), output, folder

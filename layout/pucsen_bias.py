@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from parts import (ACTIV, METAL1, NWELL, PSD, THICKGATEOX, TIE, TRACK_PITCH, VIA, VIA1,  # noqa: E402
-                   Channel, Drawing, Mos, PCell, Risers, device_key, snap, tie, tie_ring)
+                   Channel, Mos, PCell, Risers, device_key, snap, tie, tie_ring, start)
 
 METAL5, TOPMETAL1, MIM, EXTBLOCK = 67, 126, 36, 111
 
@@ -53,10 +53,7 @@ def plate_taps(d, cap, x, y):
 
 
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pucsen_bias.gds"
-    folder = os.path.join(os.path.dirname(output) or ".", "pcells", "pucsen_bias")
-    os.makedirs(folder, exist_ok=True)
-    d = Drawing("pucsen_bias")
+    d, output, folder = start("pucsen_bias")
 
     print("layout: drawing the kit's PCells")
     for device in (MIRROR_UNIT, PIN_CASCODE, DIVIDER_TOP, DIVIDER_BOTTOM, FILTER, VBP_HOLD, TOP_PLATE_TAP,

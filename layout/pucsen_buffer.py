@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from parts import (ACTIV, METAL1, METAL3, NWELL, PSD, QUIET_PITCH, TIE, THICKGATEOX,  # noqa: E402
-                   Channel, Drawing, Mos, PCell, Risers, device_key, snap, tie)
+                   Channel, Mos, PCell, Risers, device_key, snap, tie, start)
 
 # device table, sizes from cells/pucsen_buffer.spice
 PAIR_UNIT = ("pmosHV", {"w": "10u", "l": "1u", "ng": "1"})       # XINPUT, XFEEDBACK: four units each
@@ -51,10 +51,7 @@ def strap_dummy(d, mos, bar_y):
 
 
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pucsen_buffer.gds"
-    folder = os.path.join(os.path.dirname(output) or ".", "pcells", "pucsen_buffer")
-    os.makedirs(folder, exist_ok=True)
-    d = Drawing("pucsen_buffer")
+    d, output, folder = start("pucsen_buffer")
 
     print("layout: drawing the kit's PCells")
     for device in (PAIR_UNIT, MIRROR_UNIT, TAIL, LOAD, DRIVER, NULL, COMP):

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from parts import (ACTIV, ARRAY_PITCH, DEVICE_GAP, GATPOLY, METAL1, NWELL, PAIR_PITCH, PSD, QUIET_PITCH, TIE,  # noqa: E402
-                   THICKGATEOX, Channel, Drawing, Mos, PCell, Risers, device_key, snap, tie, tie_ring)
+                   THICKGATEOX, Channel, Mos, PCell, Risers, device_key, snap, tie, tie_ring, start)
 
 # device table, sizes from cells/pucsen_core.spice
 PAIR_UNIT = ("pmosHV", {"w": "10u", "l": "1u", "ng": "1"})         # XM1, XM2: four units each
@@ -77,10 +77,7 @@ def load_string():
 
 
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pucsen_core.gds"
-    folder = os.path.join(os.path.dirname(output) or ".", "pcells", "pucsen_core")
-    os.makedirs(folder, exist_ok=True)
-    d = Drawing("pucsen_core")
+    d, output, folder = start("pucsen_core")
 
     print("layout: drawing the kit's PCells")
     for device in (PAIR_UNIT, CASCODE_UNIT, TAP_SWITCH, REPLICA, PASS, RANGE_P, RANGE_N, RES_UNIT, RES_SHIFT):

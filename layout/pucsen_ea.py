@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from parts import (ACTIV, DEVICE_GAP, METAL1, METAL2, METAL3, NWELL, PSD, QUIET_PITCH, TIE, THICKGATEOX,  # noqa: E402
-                   VIA, VIA1, VIA2, Channel, Drawing, Mos, PCell, Risers, device_key, snap, tie, tie_ring)
+                   VIA, VIA1, VIA2, Channel, Mos, PCell, Risers, device_key, snap, tie, tie_ring, start)
 
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = 49, 50, 66, 67, 125, 126
 
@@ -149,10 +149,7 @@ class Fixed:
 
 
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pucsen_ea.gds"
-    folder = os.path.join(os.path.dirname(output) or ".", "pcells", "pucsen_ea")
-    os.makedirs(folder, exist_ok=True)
-    d = Drawing("pucsen_ea")
+    d, output, folder = start("pucsen_ea")
 
     print("layout: drawing the kit's PCells")
     devices = [SINK_UNIT, IK_UNIT, CASCODE_UNIT, LOAD_BOTTOM, LINE_BOTTOM, LOAD_CASCODE, LINE_CASCODE, GAIN, SWITCH,

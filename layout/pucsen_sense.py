@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gdstk  # noqa: E402
 
 from parts import (ACTIV, CONTACT, DEVICE_GAP, METAL1, METAL2, METAL3, NWELL, PIN, PSD, TIE, THICKGATEOX,  # noqa: E402
-                   VIA, VIA1, VIA2, Channel, Drawing, Mos, PCell, Risers, device_key, snap, tie, tie_ring)
+                   VIA, VIA1, VIA2, Channel, Mos, PCell, Risers, device_key, snap, tie, tie_ring, start)
 
 METAL5, TOPMETAL1, MIM = 67, 126, 36
 
@@ -100,10 +100,7 @@ def via_column(d, x, y0, y1):
 
 
 def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pucsen_sense.gds"
-    folder = os.path.join(os.path.dirname(output) or ".", "pcells", "pucsen_sense")
-    os.makedirs(folder, exist_ok=True)
-    d = Drawing("pucsen_sense")
+    d, output, folder = start("pucsen_sense")
 
     print("layout: drawing the kit's PCells")
     devices = [PATH, HOLD, TOP_PLATE_TAP, BOTTOM_PLATE_TAP]
