@@ -32,7 +32,7 @@ XDUT vin sw pg a 0 pucsen_sense
 
 .control
 set num_threads=1
-save v(vin) v(sw) v(pg) v(a) v(xdut.sense_mid) v(xdut.clamp_mid) v(xdut.sense_gate) v(xdut.clamp_gate) v(xdut.sense_drive)
+save v(vin) v(sw) v(pg) v(a) v(xdut.series_gate) v(xdut.sense_mid) v(xdut.clamp_mid) v(xdut.sense_gate) v(xdut.clamp_gate) v(xdut.sense_drive)
 tran 20p 700n
 let supply_max = vecmax(v(vin))
 
@@ -88,6 +88,7 @@ meas tran mid_off_min min v(xdut.sense_mid) from=360n to=700n
 let gnd = 0*v(vin)
 let sw = v(sw)
 let mid = v(xdut.sense_mid)
+let series_gate = v(xdut.series_gate)
 let cmid = v(xdut.clamp_mid)
 let sg = v(xdut.sense_gate)
 let cg = v(xdut.clamp_gate)
@@ -96,8 +97,8 @@ let vn = v(vin)
 let na = v(a)
 let pgv = v(pg)
 let series_ds = vecmax(abs(sw-mid))
-let series_gs = vecmax(abs(mid-gnd))
-let series_gd = vecmax(abs(sw-gnd))
+let series_gs = vecmax(abs(mid-series_gate))
+let series_gd = vecmax(abs(sw-series_gate))
 let switch_dg = vecmax(abs(na-sg))
 let switch_sg = vecmax(abs(mid-sg))
 let switch_ds = vecmax(abs(na-mid))
