@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), and the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. Figures come from ``make test`` (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), and the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M rows come from every block extracted.
 
 Review of the plan
 ------------------
@@ -127,7 +127,7 @@ Review of the first transistor-level cut
      - A 60 ns on-time missed the 5% tracking limit.
      - moderate
      - make on-time sweeps the cycle bench's on-time (60, 80, 100 and 120 ns) at tt and the slow corners, and reads the error at the end of each on-time where the blanking leaves no window.
-     - make on-time: the least on-time is 80 ns (3.99% at ss_hot, x24). At 60 ns, ss_hot reads 6.2% (x8) and 8.3% (x24) (doc/on_time.rst).
+     - make on-time: the least on-time is 80 ns (3.95% at ss_hot, x8). At 60 ns, ss_hot reads 6.0% (x8) and 6.9% (x24) (doc/on_time.rst).
    * - L9
      - Thin margins: 56.9 degrees with slow passives at cold, and M1 and M2 23 mV above saturation at ff_hot.
      - moderate

@@ -28,51 +28,51 @@ Results
    * - tt
      - x8
      - 60
-     - 59.0
-     - 3.94
+     - 59.1
+     - 3.98
      - within blanking
    * - tt
      - x8
      - 80
      - 79.1
-     - 3.02
+     - 3.01
      - within blanking
    * - tt
      - x8
      - 100
      - 99.1
-     - 2.47
+     - 2.44
      - within blanking
    * - tt
      - x8
      - 120
-     - 119.0
-     - 2.09
-     - 2.09
+     - 119.1
+     - 2.06
+     - 2.06
    * - tt
      - x24
      - 60
-     - 59.0
-     - 4.34
+     - 59.1
+     - 3.93
      - within blanking
    * - tt
      - x24
      - 80
      - 79.1
-     - 3.02
+     - 2.93
      - within blanking
    * - tt
      - x24
      - 100
-     - 99.0
-     - 2.50
+     - 99.1
+     - 2.40
      - within blanking
    * - tt
      - x24
      - 120
      - 119.1
-     - 2.13
-     - 2.13
+     - 2.03
+     - 2.03
    * - ss_cold
      - x8
      - 60
@@ -83,92 +83,92 @@ Results
      - x8
      - 80
      - 79.1
-     - 2.91
+     - 2.89
      - within blanking
    * - ss_cold
      - x8
      - 100
      - 99.1
-     - 2.38
+     - 2.35
      - within blanking
    * - ss_cold
      - x8
      - 120
      - 119.1
-     - 2.01
-     - 2.01
+     - 1.98
+     - 1.98
    * - ss_cold
      - x24
      - 60
      - 59.1
-     - 4.32
+     - 3.84
      - within blanking
    * - ss_cold
      - x24
      - 80
      - 79.1
-     - 2.90
+     - 2.80
      - within blanking
    * - ss_cold
      - x24
      - 100
      - 99.1
-     - 2.39
+     - 2.29
      - within blanking
    * - ss_cold
      - x24
      - 120
      - 119.1
-     - 2.03
-     - 2.03
+     - 1.93
+     - 1.93
    * - ss_hot
      - x8
      - 60
      - 58.9
-     - 6.23
+     - 6.00
      - within blanking
    * - ss_hot
      - x8
      - 80
      - 78.9
-     - 3.93
+     - 3.95
      - within blanking
    * - ss_hot
      - x8
      - 100
      - 98.9
-     - 3.22
+     - 3.21
      - within blanking
    * - ss_hot
      - x8
      - 120
      - 118.9
-     - 2.73
-     - 2.73
+     - 2.71
+     - 2.71
    * - ss_hot
      - x24
      - 60
      - 58.9
-     - 8.29
+     - 6.91
      - within blanking
    * - ss_hot
      - x24
      - 80
      - 78.9
-     - 3.99
+     - 3.83
      - within blanking
    * - ss_hot
      - x24
      - 100
      - 98.9
-     - 3.23
+     - 3.15
      - within blanking
    * - ss_hot
      - x24
      - 120
      - 118.9
-     - 2.77
-     - 2.77
+     - 2.68
+     - 2.68
 
 .. list-table::
    :header-rows: 1

@@ -40,32 +40,32 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - 1.259
    * - tt
      - x24
-     - 0.301
+     - 0.300
      - 0.301
      - 1.259
-     - 1.260
+     - 1.259
    * - ss_cold
      - x8
      - 0.322
-     - 0.297
+     - 0.296
      - 1.281
      - 1.256
    * - ss_cold
      - x24
-     - 0.323
+     - 0.322
      - 0.297
      - 1.281
      - 1.256
    * - ss_hot
      - x8
      - 0.330
-     - 0.300
+     - 0.299
      - 1.289
-     - 1.259
+     - 1.258
    * - ss_hot
      - x24
      - 0.331
-     - 0.301
+     - 0.300
      - 1.289
      - 1.259
    * - ff_cold
@@ -76,10 +76,10 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - 1.261
    * - ff_cold
      - x24
-     - 0.275
-     - 0.303
+     - 0.274
+     - 0.302
      - 1.233
-     - 1.262
+     - 1.261
    * - ff_hot
      - x8
      - 0.278
@@ -90,7 +90,7 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - x24
      - 0.279
      - 0.304
-     - 1.238
-     - 1.263
+     - 1.237
+     - 1.262
 
-With the fixed current the pedestal spans 0.274 to 0.331 V and OUT reaches 1.289 V at full scale. With the bandgap current it spans 0.297 to 0.304 V and OUT reaches 1.263 V.
+With the fixed current the pedestal spans 0.274 to 0.331 V and OUT reaches 1.289 V at full scale. With the bandgap current it spans 0.296 to 0.304 V and OUT reaches 1.262 V.
