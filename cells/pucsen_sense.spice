@@ -44,11 +44,11 @@ XHOLD_BYPASS hold_drive VIN cap_cmim w=14u l=14u $ four times the gate-drain cap
 * Feed the pull-up from one NMOS drop below VIN, not from VIN, because the SW ring drags the
 * gate below ground through the channel and a device from VIN would then see more than VIN.
 XSERIES_UP_SOURCE VIN VIN up_source GND sg13_hv_nmos w=2u l=0.5u ng=1 $ source follower from VIN, sources the gate current and never drives up_source above VIN - Vtn
-XSERIES_UP series_gate clamp_gate up_source up_source sg13_hv_pmos w=1u l=2u ng=1 $ about 50 uA into the clamp, lifts the 2.5 pF gate in about 80 ns, small gate so the clamp gate edge barely kicks up_source
+XSERIES_UP series_gate clamp_gate up_source up_source sg13_hv_pmos w=1u l=2u ng=1 $ W/L of 0.5 limits the current into the clamp; lifts the gate to its level about 70 ns after the clamp closes (cycle bench, tt), small gate so the clamp gate edge barely kicks up_source
 * Hold up_source against the rising clamp gate, which the follower cannot pull down.
 XUP_HOLD up_source GND cap_cmim w=8.2u l=8.2u $ 0.1 pF, ten times the pull-up's gate overlap and junction
 XSERIES_DOWN series_gate clamp_gate GND GND sg13_hv_nmos w=200u l=0.45u ng=20 $ 5 ohm, holds the gate near ground against the channel charge of the 1000 um device while SW falls at 2 V/ns
-XSERIES_CLAMP_HIGH series_gate series_gate series_low GND sg13_hv_nmos w=10u l=0.5u ng=1 $ 1.3 to 1.9 V over the corners at 50 uA, with body effect
+XSERIES_CLAMP_HIGH series_gate series_gate series_low GND sg13_hv_nmos w=10u l=0.5u ng=1 $ two drops with body effect, 1.57 V at tt and 1.68 V at ff_cold in the cycle bench
 XSERIES_CLAMP_LOW series_low series_low GND GND sg13_hv_nmos w=10u l=0.5u ng=1 $ second drop of the clamp
 
 * Clamp driver
