@@ -92,7 +92,7 @@ Device voltages above the momentary VIN
    With PG from a bench gate driver on the die-side VIN, the row still read 1.0242 to 1.0269. Probing the cycle deck at ss_cold, x24, found hold_drive 80 mV above VIN at the turn-off edge, where the sense gate's break edge couples through the 300u hold device into a node held only by the 48u pull-up. A 160u pull-up brought ss_cold to 1.0198 (fourth attempt). At ff_cold the worst point was then the turn-on edge, where the package dips VIN by 0.25 V and the 0.3 pF bypass and the hold device's gate pulled hold_drive 80 mV below ground against the 8u pull-down. A 24u pull-down gives 1.0133 to 1.0171 over the corners and both ranges (fifth attempt). A stronger first delay stage, meant to make hold_delay follow the dip, moved the slow corners back to 1.0188 and was not kept (sixth attempt). The row stays listed in signoff/pending with its best figure.
 
 Series device gate in a discontinuous ring
-   In discontinuous conduction SW rings up to the power switch's body diode above VIN (4.14 V at ff_cold, x8, in the cycle bench with ``--at discontinuous=1``), and the series PMOS, whose gate sat at ground, saw all of it from gate to drain. The gate now goes to ground only while the clamp is open and rests at two NMOS gate-source drops (1.3 to 1.9 V) in the off-time. Four drives failed on the way, each in the cycle bench at ff_cold, x8. An inverter from sense_drive released the gate before SW fell, and the channel of the 1000 um device dragged it to -2.1 V (ratio 1.57). Taking the drive from clamp_gate, which falls late on a rising PG, with a 20u pull-down still left -0.66 V (1.18), because the channel charge couples the SW fall into the gate. A pull-up fed through a PMOS diode let the SW rise at turn-on lift its source to 4.5 V through the pull-up's well (1.23). A pull-up cascoded with its gate at ground let the falling clamp gate pull the floating middle node to -0.39 V (1.107). The committed drive has a 200u pull-down, a pull-up fed from an NMOS follower on VIN, so that its source never rises above VIN less one threshold, and 0.1 pF on that source against the clamp gate's edge. The worst device is then the old hold_drive stage at the turn-on dip (1.0170 continuous, 1.0116 discontinuous).
+   In discontinuous conduction SW rings up to the power switch's body diode above VIN (4.14 V at ff_cold, x8, in the cycle bench with ``--at discontinuous=1``), and the series PMOS, whose gate sat at ground, saw all of it from gate to drain. The gate now goes to ground only while the clamp is open and rests at two NMOS gate-source drops (1.57 V at tt, 1.68 V at ff_cold) in the off-time. Four drives failed on the way, each in the cycle bench at ff_cold, x8. An inverter from sense_drive released the gate before SW fell, and the channel of the 1000 um device dragged it to -2.1 V (ratio 1.57). Taking the drive from clamp_gate, which falls late on a rising PG, with a 20u pull-down still left -0.66 V (1.18), because the channel charge couples the SW fall into the gate. A pull-up fed through a PMOS diode let the SW rise at turn-on lift its source to 4.5 V through the pull-up's well (1.23). A pull-up cascoded with its gate at ground let the falling clamp gate pull the floating middle node to -0.39 V (1.107). The committed drive has a 200u pull-down, a pull-up fed from an NMOS follower on VIN, so that its source never rises above VIN less one threshold, and 0.1 pF on that source against the clamp gate's edge. The worst device is then the old hold_drive stage at the turn-on dip (1.0170 continuous, 1.0116 discontinuous).
 
 Benches
 -------
