@@ -78,7 +78,7 @@ On a fresh machine, two commands set up and run the project:
 ```
 make        # draws and extracts every block, runs the whole circuit in a 2 MHz buck cycle at typical
             # in both ranges, in continuous and discontinuous conduction, and plots OUT against
-            # 0.30 V + G (VIN - SW) into build/main/cycle.png
+            # 0.30 V + G (VIN - SW) in continuous conduction into build/main/cycle.png
 make test   # runs the Python tests, signoff run on each block's configuration, then on signoff/pucsen.toml
 ```
 
