@@ -61,7 +61,7 @@ The figures below come from `make test` on a clean clone, which runs `signoff ru
 | pucsen_buffer: DRC, LVS, unity-gain bandwidth into 1 pF | clean, match, at least 40 MHz | 45.6 MHz | ss_hot | met |
 | pucsen_bias: DRC, LVS, IBN and IBG against 10 uA | clean, match, within 3% | +1.45% | ff_hot | met |
 
-Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason.
+Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason. The chopper-stabilized low range (pucsen_null) is not built yet and stands in `signoff/pending` as well, so x24 runs with its untrimmed offset.
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the output range, timing, the behavioural model and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
 
