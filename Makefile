@@ -20,11 +20,11 @@ main: lock packages extract
 
 # sweep the on-time of the cycle bench at tt and the slow corners into doc/on_time.rst
 on-time: lock packages layout
-	$(PYTHON) -m benches.on_time
+	$(PYTHON) design/datasheet/on_time.py
 
 # run the gain bench with both bias schemes at every corner into doc/pedestal.rst
 pedestal: lock packages layout
-	$(PYTHON) -m benches.pedestal
+	$(PYTHON) design/datasheet/pedestal.py
 
 # draw the datasheet plots of gain error, AC response, step and offset into doc/plot_*.png
 plots: lock packages layout
@@ -36,12 +36,12 @@ area: packages drawn
 
 # fit the model at every corner, then sweep it from 0 to full scale into doc/linearity.rst
 linearity: lock packages layout
-	$(PYTHON) -m benches.linearity
+	$(PYTHON) design/datasheet/linearity.py
 
 # fit the model at every corner, then run its supply rejection from 10 kHz to 200 MHz into
 # doc/psrr_spectrum.rst and doc/plot_psrr.png
 psrr-spectrum: lock packages layout
-	$(PYTHON) -m benches.psrr_spectrum
+	$(PYTHON) design/datasheet/psrr_spectrum.py
 
 # install the Python packages when one is missing
 packages:

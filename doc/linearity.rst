@@ -1,7 +1,7 @@
 Linearity of the model
 ======================
 
-This page is written by ``make linearity`` (``benches/linearity.py``), so change the script rather than the page.
+This page is written by ``make linearity`` (``design/datasheet/linearity.py``), so change the script rather than the page.
 
 The Verilog-A model ``model/pucsen.va`` holds a square term in its DC transfer, so its nonlinearity is a single bow whose size the model bench fits to the transistors at each corner. This page runs the fitted model through its whole range and compares it with the transistor sweep from which it was fitted.
 

@@ -1,7 +1,7 @@
 Minimum on-time
 ===============
 
-This page is written by ``make on-time`` (``benches/on_time.py``), so change the script rather than the page.
+This page is written by ``make on-time`` (``design/datasheet/on_time.py``), so change the script rather than the page.
 
 OUT follows the sense voltage only once the loop has recovered from the turn-on edge, so a converter that trips its peak-current comparator early in the on-time reads an error. The cycle bench is run here at shorter on-times (``on_time_ns``). It sets the stiff output rail to the value whose duty gives that on-time at 2 MHz, so the inductor current still ramps from 67% to 90% of full scale. Below about 90 ns that rail is negative, which the bench accepts because SW still swings between VIN less the switch drop and one diode below ground.
 

@@ -1,7 +1,7 @@
 Pedestal and bias scheme
 ========================
 
-This page is written by ``make pedestal`` (``benches/pedestal.py``), so change the script rather than the page.
+This page is written by ``make pedestal`` (``design/datasheet/pedestal.py``), so change the script rather than the page.
 
 The pedestal sink Ik mirrors the IBIAS pin current at about 3.11 times into Rload, so the pedestal is the pin current times an absolute rppd resistance. A fixed pin current leaves the pedestal, and OUT at full scale with it, to follow the rppd sheet resistance and its temperature coefficient. When the converter sets the pin current from a bandgap voltage over an rppd resistor, the sheet resistance cancels and the pedestal holds at 0.30 V.
 

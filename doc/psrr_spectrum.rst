@@ -1,7 +1,7 @@
 Supply rejection spectrum of the model
 ======================================
 
-This page is written by ``make psrr-spectrum`` (``benches/psrr_spectrum.py``), so change the script rather than the page.
+This page is written by ``make psrr-spectrum`` (``design/datasheet/psrr_spectrum.py``), so change the script rather than the page.
 
 The Verilog-A model ``model/pucsen.va`` refers VIN ripple to the sense input through a third-order polynomial over one pole, which the model bench fits to the transistors up to 100 MHz at half of full scale. This page runs the fitted model over the whole band of the transistor run and compares the two.
 

@@ -6,7 +6,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import main, measure, on_time, pedestal, sim
+from benches import main, measure, sim
+from design.datasheet import on_time, pedestal
 from wrdata import write_wrdata
 
 

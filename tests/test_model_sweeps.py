@@ -7,7 +7,8 @@ import time
 import numpy as np
 import pytest
 
-from benches import linearity, model_runs, psrr_spectrum
+from benches import model_runs
+from design.datasheet import linearity, psrr_spectrum
 from benches.measure import MeasureError
 from benches.sim import RunError
 from wrdata import write_wrdata

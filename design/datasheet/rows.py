@@ -9,7 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from benches.rst import list_table  # noqa: E402
+from design.datasheet.rst import list_table  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PAGE = ROOT / "doc" / "datasheet_rows.rst"

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Supply rejection spectrum of the fitted model"""
 
+import pathlib
 import math
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from benches.measure import MeasureError, read_wrdata
 from benches.model import SUPPLY_FIT_HZ
@@ -93,7 +96,7 @@ def draw(results):
     axes.set_title("Supply rejection at 50% of full scale, tt", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"make psrr-spectrum (benches/psrr_spectrum.py), runs in {OUT.relative_to(ROOT)}",
+    figure.text(0.01, 0.01, f"make psrr-spectrum (design/datasheet/psrr_spectrum.py), runs in {OUT.relative_to(ROOT)}",
                 fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(PLOT, dpi=100)
@@ -106,7 +109,7 @@ def write_doc(command, failure, results, plotted):
         "Supply rejection spectrum of the model",
         "======================================",
         "",
-        "This page is written by ``make psrr-spectrum`` (``benches/psrr_spectrum.py``), so change the script rather than the page.",
+        "This page is written by ``make psrr-spectrum`` (``design/datasheet/psrr_spectrum.py``), so change the script rather than the page.",
         "",
         "The Verilog-A model ``model/pucsen.va`` refers VIN ripple to the sense input through a "
         "third-order polynomial over one pole, which the model bench fits to the transistors up to "

@@ -2,9 +2,12 @@
 """Pedestal with both bench bias schemes"""
 
 import csv
+import pathlib
 import sys
 
-from benches.rst import list_table
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from design.datasheet.rst import list_table
 from benches.sim import ROOT, RunError, signoff_sim
 
 OUT = ROOT / "build" / "pedestal"
@@ -45,7 +48,7 @@ def write_doc(command, values):
         "Pedestal and bias scheme",
         "========================",
         "",
-        "This page is written by ``make pedestal`` (``benches/pedestal.py``), so change the script rather than the page.",
+        "This page is written by ``make pedestal`` (``design/datasheet/pedestal.py``), so change the script rather than the page.",
         "",
         "The pedestal sink Ik mirrors the IBIAS pin current at about 3.11 times into Rload, so the "
         "pedestal is the pin current times an absolute rppd resistance. A fixed pin current "

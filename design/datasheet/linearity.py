@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Linearity of the fitted model"""
 
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from benches.measure import MeasureError, read_wrdata
 from benches.model_runs import GAINS, failed_runs, failure_lines, measure_runs, run_deck, run_model_bench
@@ -106,7 +109,7 @@ def write_doc(command, failure, results):
         "Linearity of the model",
         "======================",
         "",
-        "This page is written by ``make linearity`` (``benches/linearity.py``), so change the script rather than the page.",
+        "This page is written by ``make linearity`` (``design/datasheet/linearity.py``), so change the script rather than the page.",
         "",
         "The Verilog-A model ``model/pucsen.va`` holds a square term in its DC transfer, so its "
         "nonlinearity is a single bow whose size the model bench fits to the transistors at each "

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """On-time sweep of the cycle bench"""
 
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
 from benches import measure
-from benches.rst import list_table
+from design.datasheet.rst import list_table
 from benches.sim import ROOT, RunError, run_folder, signoff_sim
 
 OUT = ROOT / "build" / "on_time"
@@ -54,7 +57,7 @@ def write_doc(command, results):
         "Minimum on-time",
         "===============",
         "",
-        "This page is written by ``make on-time`` (``benches/on_time.py``), so change the script rather than the page.",
+        "This page is written by ``make on-time`` (``design/datasheet/on_time.py``), so change the script rather than the page.",
         "",
         "OUT follows the sense voltage only once the loop has recovered from the turn-on edge, "
         "so a converter that trips its peak-current comparator early in the on-time reads an "

@@ -112,7 +112,7 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
 | `layout/` | One gdstk script for each block, the classes they share (`parts.py`), and the script that plots a layout |
-| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the scripts behind `make`, `make on-time`, `make pedestal`, `make linearity` and `make psrr-spectrum` |
+| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the script behind `make` |
 | `signoff/` | The main sign-off configuration, one configuration for each drawn block, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator, the operating-point extraction, the finger merge of extracted netlists and the model's parameter fit |
 | `model/` | The Verilog-A model and its fitted card for each corner |
