@@ -214,6 +214,22 @@ def tracking_error_pct(t, vs, out, gain, windows, pedestal):
     return 100.0 * worst / SWING_V
 
 
+def ramp_lag_s(t, vs, out, gain, windows, pedestals):
+    """Mean error over each on-time window divided by the ideal output's slope there."""
+    t, vs, out = np.asarray(t), np.asarray(vs), np.asarray(out)
+    lags = []
+    for (start, stop), pedestal in zip(windows, pedestals):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"window {start:.3g} to {stop:.3g} s holds fewer than three samples")
+        ideal = pedestal + gain * vs[inside]
+        slope = np.polyfit(t[inside], ideal, 1)[0]
+        if slope <= 0:
+            raise MeasureError(f"the ideal output does not rise from {start:.3g} to {stop:.3g} s, so it has no lag")
+        lags.append(float(np.mean(ideal - out[inside])) / slope)
+    return max(lags)
+
+
 # Bench post-processing
 
 def nominal_gain():
@@ -467,6 +483,7 @@ def cycle_tracking(t, vs, out, pg, vin, gain, blanking=BLANKING_S):
     for first, last in windows:
         inside |= (t >= first) & (t <= last)
     result["sense_peak_mv"] = 1e3 * float(vs[inside].max())
+    result["lag_ns"] = 1e9 * ramp_lag_s(t, vs, out, gain, windows, pedestals)
     return result
 
 
@@ -477,7 +494,7 @@ def post_cycle(folder):
     if tracking["track_error_pct"] is None:
         raise MeasureError(f"on-time of {tracking['on_time_ns']:.1f} ns is not longer than "
                            f"the {BLANKING_S * 1e9:.0f} ns blanking")
-    for name in ("track_error_pct", "end_error_pct", "on_time_ns", "pedestal_v", "sense_peak_mv"):
+    for name in ("track_error_pct", "end_error_pct", "on_time_ns", "pedestal_v", "sense_peak_mv", "lag_ns"):
         report(name, tracking[name])
     report("node_a_min_v", float(node_a.min()))
     waveforms = read_ascii_raw(folder / "cycle_sense.raw")

@@ -109,6 +109,26 @@ def test_tracking_error():
     assert measure.tracking_error_pct(t, vs, out, 8.0, windows[:1], 0.31) == pytest.approx(0.0)
 
 
+def test_ramp_lag():
+    t = np.linspace(0, 1e-6, 2001)
+    vs = 0.1 * t / 1e-6
+    ideal = 0.3 + 8.0 * vs
+    late = 0.3 + 8.0 * 0.1 * np.clip(t - 12e-9, 0, None) / 1e-6
+    windows = [(0.1e-6, 0.4e-6), (0.5e-6, 0.9e-6)]
+    assert measure.ramp_lag_s(t, vs, late, 8.0, windows, [0.3, 0.3]) == pytest.approx(12e-9, rel=0.01)
+    assert measure.ramp_lag_s(t, vs, ideal, 8.0, windows, [0.3, 0.3]) == pytest.approx(0.0, abs=1e-12)
+
+    # the worse window counts, in both orders
+    later = np.where(t > 0.45e-6, 0.3 + 0.8 * np.clip(t - 20e-9, 0, None) / 1e-6, late)
+    assert measure.ramp_lag_s(t, vs, later, 8.0, windows, [0.3, 0.3]) == pytest.approx(20e-9, rel=0.01)
+    earlier = np.where(t < 0.45e-6, 0.3 + 0.8 * np.clip(t - 20e-9, 0, None) / 1e-6, late)
+    assert measure.ramp_lag_s(t, vs, earlier, 8.0, windows, [0.3, 0.3]) == pytest.approx(20e-9, rel=0.01)
+
+    # a flat sense voltage has no slope to refer the error to
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_lag_s(t, np.full_like(t, 0.05), late, 8.0, windows, [0.3, 0.3])
+
+
 def test_worst_level_in_both_orders(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NOMINAL_GAIN", "8")
     freq = np.logspace(5, 9, 201)
