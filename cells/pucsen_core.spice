@@ -14,28 +14,27 @@ XRSENSE3 MID_SENSE BP GND rppd w=2u l=2.82u b=0 $ unit 400 ohm
 
 * Tap switches
 * Each switch carries only the pair current, so its drop is matched and costs no gain.
-XSW24 S1_TAP RANGEB T1 VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
-XSW8 S1_TAP RANGE B VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 170 ohm at ss_hot
-XSW24_SENSE S2 RANGEB T1_SENSE VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW24
-XSW8_SENSE S2 RANGE BP VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW8
+* Size the VIN-side switches for their own resistance plus (Ib + Ik) Ron / Ib of the sense path,
+* so they drop what the sense path drops and leave no mean offset without a replica on S1.
+XSW24 S1 RANGEB T1 VIN sg13_hv_pmos w=47.4u l=0.5u ng=6 $ 125 ohm at tt, the sense copy's 98 ohm plus 51.25 / 20 times the 10.6 ohm sense path
+XSW8 S1 RANGE B VIN sg13_hv_pmos w=47.4u l=0.5u ng=6 $ matches XSW24
+XSW24_SENSE S2 RANGEB T1_SENSE VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ 98 ohm at tt, 2 mV at 20 uA
+XSW8_SENSE S2 RANGE BP VIN sg13_hv_pmos w=60u l=0.5u ng=6 $ matches XSW24_SENSE
 
-* Sense path replica
-* Drop (Ib + Ik) Ron of the sense path in the VIN-side branch too, scaled by Ib / (Ib + Ik), so the sense path's drop leaves no mean offset.
-XREPLICA S1 GND S1_TAP VIN sg13_hv_pmos w=120u l=0.45u ng=12 $ 500 um of series sense path times 10 / 41.25, about 45 ohm at tt
 
 * Common-gate pair
 * The sense side is the diode, so S1 reaches D1 without inversion and the loop through the inverting gain stage is negative.
-XM1 CASCODE_VIN PAIR_GATE S1 VIN sg13_hv_pmos w=40u l=1u ng=4 $ gm/ID 14 at 10 uA, 80 um2 for the 4 mV offset stretch
+XM1 CASCODE_VIN PAIR_GATE S1 VIN sg13_hv_pmos w=40u l=1u ng=4 $ 20 uA for the loop crossover, gm/ID 7.6 at ss_hot; 80 um2 for the 4 mV offset stretch
 XM2 CASCODE_SENSE PAIR_GATE S2 VIN sg13_hv_pmos w=40u l=1u ng=4 $ matches XM1
 
 * Pair cascodes
 * Both cascode gates sit one resistor drop below the pair gate, so M1 and M2 see the same source-drain voltage and D1 does not set the offset.
-XMC1 D1 D2 CASCODE_VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ gm/ID 15 at 10 uA, low Vsg for pair headroom
+XMC1 D1 D2 CASCODE_VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ gm/ID 10 at 20 uA, low Vsg for pair headroom
 XMC2 PAIR_GATE D2 CASCODE_SENSE VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ matches XMC1
-XRSHIFT PAIR_GATE D2 GND rppd w=1u l=18u b=6 $ 33 kohm, 0.33 V at 10 uA, leaves M1 and MC2 100 mV each over both passive corners at ff_hot
+XRSHIFT PAIR_GATE D2 GND rppd w=1u l=8.9u b=6 $ 18 kohm, 0.36 V at 20 uA, leaves M1 and MC1 at least 108 mV at ff_hot
 
 * Pass device
-XMPASS L Y B VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ gm/ID 8 to 13 over 31 to 131 uA, short for the gate pole
+XMPASS L Y B VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ half the old width takes 65 fF off Y and narrows the loop-factor spread; gm/ID 5 to 9 over 31 to 138 uA
 
 * Load resistor
 XRL1 L LOAD1 GND rppd w=2u l=2.82u b=0 $ unit 400 ohm, same geometry as the input units

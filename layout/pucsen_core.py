@@ -12,13 +12,13 @@ from parts import (ACTIV, ARRAY_PITCH, DEVICE_GAP, GATPOLY, METAL1, NWELL, PAIR_
 # device table, sizes from cells/pucsen_core.spice
 PAIR_UNIT = ("pmosHV", {"w": "10u", "l": "1u", "ng": "1"})         # XM1, XM2: four units each
 CASCODE_UNIT = ("pmosHV", {"w": "10u", "l": "0.5u", "ng": "1"})    # XMC1, XMC2: four units each
-TAP_SWITCH = ("pmosHV", {"w": "60u", "l": "0.5u", "ng": "6"})      # XSW24, XSW8 and their sense copies
-REPLICA = ("pmosHV", {"w": "120u", "l": "0.45u", "ng": "12"})      # XREPLICA
-PASS = ("pmosHV", {"w": "80u", "l": "0.5u", "ng": "8"})            # XMPASS
+TAP_SWITCH = ("pmosHV", {"w": "60u", "l": "0.5u", "ng": "6"})      # XSW24_SENSE, XSW8_SENSE
+TAP_SWITCH_VIN = ("pmosHV", {"w": "47.4u", "l": "0.5u", "ng": "6"})  # XSW24, XSW8
+PASS = ("pmosHV", {"w": "40u", "l": "0.5u", "ng": "4"})            # XMPASS
 RANGE_P = ("pmosHV", {"w": "2u", "l": "0.5u", "ng": "1"})          # XRANGE_P
 RANGE_N = ("nmosHV", {"w": "1u", "l": "0.5u", "ng": "1"})          # XRANGE_N
 RES_UNIT = ("rppd", {"w": "2u", "l": "2.82u", "b": "0"})           # XRIN*, XRSENSE*, XRL*: 400 ohm
-RES_SHIFT = ("rppd", {"w": "1u", "l": "18u", "b": "6"})            # XRSHIFT: 33 kohm
+RES_SHIFT = ("rppd", {"w": "1u", "l": "8.9u", "b": "6"})           # XRSHIFT: 18 kohm
 
 # pair columns: A is XM1 under XMC1, B is XM2 under XMC2, D is a dummy
 PAIR_PATTERN = "DABABBABAD"
@@ -28,11 +28,10 @@ CASCODE_NETS = {"A": ("CASCODE_VIN", "D1"), "B": ("CASCODE_SENSE", "PAIR_GATE"),
 # switch row, left to right: device, net of the even stripes, net of the odd stripes, gate
 SWITCH_ROW = [
     ("XRANGE_P", RANGE_P, "VIN", "RANGEB", "RANGE"),
-    ("XSW8", TAP_SWITCH, "B", "S1_TAP", "RANGE"),
-    ("XSW24", TAP_SWITCH, "T1", "S1_TAP", "RANGEB"),
+    ("XSW8", TAP_SWITCH_VIN, "B", "S1", "RANGE"),
+    ("XSW24", TAP_SWITCH_VIN, "T1", "S1", "RANGEB"),
     ("XSW24_SENSE", TAP_SWITCH, "T1_SENSE", "S2", "RANGEB"),
     ("XSW8_SENSE", TAP_SWITCH, "BP", "S2", "RANGE"),
-    ("XREPLICA", REPLICA, "S1_TAP", "S1", "GND"),
     ("XMPASS", PASS, "B", "L", "Y"),
 ]
 
@@ -80,7 +79,7 @@ def main():
     d, output, folder = start("pucsen_core")
 
     print("layout: drawing the kit's PCells")
-    for device in (PAIR_UNIT, CASCODE_UNIT, TAP_SWITCH, REPLICA, PASS, RANGE_P, RANGE_N, RES_UNIT, RES_SHIFT):
+    for device in (PAIR_UNIT, CASCODE_UNIT, TAP_SWITCH, TAP_SWITCH_VIN, PASS, RANGE_P, RANGE_N, RES_UNIT, RES_SHIFT):
         d.pcells[device_key(device)] = PCell(device, folder)
         d.library.add(d.pcells[device_key(device)].cell)
     unit = d.pcells[device_key(RES_UNIT)].shapes
@@ -101,8 +100,8 @@ def main():
     g_cascode = Channel(d, "cascode gates", ["D2", "VIN"], pitch=QUIET_PITCH)
     sd_pair = Channel(d, "pair", ["D1", "VIN", "PAIR_GATE", "CASCODE_VIN", "CASCODE_SENSE", None, "S1", "S2"],
                       pitch=QUIET_PITCH)
-    g_switch = Channel(d, "gates", ["PAIR_GATE", "VIN", "RANGE", "RANGEB", "GND", "Y"], pitch=QUIET_PITCH)
-    sd_switch = Channel(d, "switches", ["S1", "S1_TAP", "T1", None, "S2", "T1_SENSE", "BP", "VIN", "B", "RANGEB", "L"],
+    g_switch = Channel(d, "gates", ["PAIR_GATE", "VIN", "RANGE", "RANGEB", "Y"], pitch=QUIET_PITCH)
+    sd_switch = Channel(d, "switches", ["S1", "T1", None, "S2", "T1_SENSE", "BP", "VIN", "B", "RANGEB", "L"],
                         pitch=QUIET_PITCH)
     c_top = Channel(d, "array top", pack=True)
     c_middle = Channel(d, "array middle", pack=True)
