@@ -19,21 +19,21 @@ LOAD_BOTTOM = ("nmosHV", {"w": "32u", "l": "4u", "ng": "16"})      # XMGAIN_LOAD
 LINE_BOTTOM = ("nmosHV", {"w": "16u", "l": "4u", "ng": "8"})       # XMREF_GAIN, XD1_COPY_SINK
 LOAD_CASCODE = ("nmosHV", {"w": "32u", "l": "1u", "ng": "16"})     # XMGAIN_LOAD_CASCODE: a quarter
 LINE_CASCODE = ("nmosHV", {"w": "16u", "l": "1u", "ng": "8"})      # XMREF_GAIN_CASCODE, XD1_COPY_CASCODE
-GAIN = ("pmosHV", {"w": "48u", "l": "0.5u", "ng": "8"})            # XMGAIN
+GAIN = ("pmosHV", {"w": "24u", "l": "0.5u", "ng": "8"})            # XMGAIN
 SWITCH = ("pmosHV", {"w": "8u", "l": "0.5u", "ng": "1"})           # XSWMILLER
 SWITCH_DUMMY = ("pmosHV", {"w": "4u", "l": "0.5u", "ng": "1"})     # XSWMILLER_DUMMY
 HOLD = ("pmosHV", {"w": "0.5u", "l": "4u", "ng": "1"})             # XMILLER_HOLD
-COPY = ("pmosHV", {"w": "6u", "l": "0.5u", "ng": "1"})             # XD1_COPY
-NULL24 = ("rppd", {"w": "1u", "l": "24u", "b": "3"})            # XRNULL24
-NULL8 = ("rppd", {"w": "1u", "l": "16.55u", "b": "3"})             # XRNULL8
-MILLER24 = ("cmim", {"w": "7.25u", "l": "7.25u"})                  # XCMILLER24
+COPY = ("pmosHV", {"w": "3u", "l": "0.5u", "ng": "1"})             # XD1_COPY
+NULL24 = ("rppd", {"w": "1u", "l": "16u", "b": "3"})               # XRNULL24
+NULL8 = ("rppd", {"w": "1u", "l": "8u", "b": "3"})                 # XRNULL8
+MILLER24 = ("cmim", {"w": "6.3u", "l": "6.3u"})                    # XCMILLER24
 MILLER8 = ("cmim", {"w": "8.5u", "l": "8.5u"})                     # XCMILLER8
 IBN_HOLD = ("cmim", {"w": "25.5u", "l": "25.5u"})                  # XIBN_HOLD
 
 # precision array: device, bottom unit, bottom drain, cascode drain, units; the sinks come first
 ARRAY_DEVICES = [
-    ("XMSINK1", SINK_UNIT, "SINK1_LOW", "D1", 8),
-    ("XMSINK2", SINK_UNIT, "SINK2_LOW", "D2", 8),
+    ("XMSINK1", SINK_UNIT, "SINK1_LOW", "D1", 16),
+    ("XMSINK2", SINK_UNIT, "SINK2_LOW", "D2", 16),
     ("XMREF", SINK_UNIT, "IBN_LOW", "IBN", 8),
     ("XMIK", IK_UNIT, "IK_LOW", "BP", 25),
 ]
@@ -64,7 +64,7 @@ PMOS_ROW = [
 ]
 
 BUS_NETS = ["VIN", "GND", "RANGE", "RANGEB"]
-LOCAL_RISERS = ["D1", "Y", "MILLER_SWITCH", "D2", "BP", "IBN", "IBN_LOW", "IK_LOW", "IBG", "IBG_LOW", "LOAD_LOW",
+LOCAL_RISERS = ["D1", "Y", "MILLER_SWITCH", "D2", "BP", "SINK1_LOW", "SINK2_LOW", "IBN", "IBN_LOW", "IK_LOW", "IBG", "IBG_LOW", "LOAD_LOW",
                 "D1_COPY", "D1_COPY_LOW"]
 PORTS = ["VIN", "D1", "D2", "BP", "Y", "RANGE", "RANGEB", "IBN", "IBG", "GND"]
 
