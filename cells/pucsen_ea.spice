@@ -35,7 +35,7 @@ XMREF_GAIN_CASCODE IBG IBG IBG_LOW GND sg13_hv_nmos w=16u l=1u ng=8 $ 8 units, s
 * Keep the loop gain above the nulling zeros, about k gm1 Rz, under 0 dB at the highest loop factor. A larger
 * resistor lifts that shelf over 0 dB and moves the crossover onto the higher poles (54 degrees at ss_cold, x8).
 XRNULL24 Y MILLER24 GND rppd w=1u l=16u b=3 $ 17.5 kohm, bent in four segments
-XCMILLER24 MILLER24 D1 cap_cmim w=6.3u l=6.3u $ 60 fF, 30 MHz crossover at ss_hot, x24, 0% with 20 uA in the pair
+XCMILLER24 MILLER24 D1 cap_cmim w=6.8u l=6.8u $ 70 fF, 28 MHz crossover at ss_hot, x24, 0% with 20 uA in the pair, 63 degrees at ff_cold, x24, full scale with the drawn D1
 XRNULL8 Y MILLER8 GND rppd w=1u l=8u b=3 $ 9.3 kohm, 6 kohm with the x24 branch in parallel
 XCMILLER8 MILLER8 MILLER_SWITCH cap_cmim w=8.5u l=8.5u $ 110 fF more in x8
 XSWMILLER MILLER_SWITCH RANGE D1 VIN sg13_hv_pmos w=8u l=0.5u ng=1 $ 1.2 kohm at tt, small beside the nulling resistor, and little channel charge

@@ -26,7 +26,7 @@ HOLD = ("pmosHV", {"w": "0.5u", "l": "4u", "ng": "1"})             # XMILLER_HOL
 COPY = ("pmosHV", {"w": "3u", "l": "0.5u", "ng": "1"})             # XD1_COPY
 NULL24 = ("rppd", {"w": "1u", "l": "16u", "b": "3"})               # XRNULL24
 NULL8 = ("rppd", {"w": "1u", "l": "8u", "b": "3"})                 # XRNULL8
-MILLER24 = ("cmim", {"w": "6.3u", "l": "6.3u"})                    # XCMILLER24
+MILLER24 = ("cmim", {"w": "6.8u", "l": "6.8u"})                    # XCMILLER24
 MILLER8 = ("cmim", {"w": "8.5u", "l": "8.5u"})                     # XCMILLER8
 IBN_HOLD = ("cmim", {"w": "25.5u", "l": "25.5u"})                  # XIBN_HOLD
 
@@ -64,7 +64,7 @@ PMOS_ROW = [
 ]
 
 BUS_NETS = ["VIN", "GND", "RANGE", "RANGEB"]
-LOCAL_RISERS = ["D1", "Y", "MILLER_SWITCH", "D2", "BP", "SINK1_LOW", "SINK2_LOW", "IBN", "IBN_LOW", "IK_LOW", "IBG", "IBG_LOW", "LOAD_LOW",
+LOCAL_RISERS = ["D1", "Y", "MILLER_SWITCH", "D2", "BP", "IBN", "IBN_LOW", "IK_LOW", "IBG", "IBG_LOW", "LOAD_LOW",
                 "D1_COPY", "D1_COPY_LOW"]
 PORTS = ["VIN", "D1", "D2", "BP", "Y", "RANGE", "RANGEB", "IBN", "IBG", "GND"]
 
@@ -72,7 +72,9 @@ PORTS = ["VIN", "D1", "D2", "BP", "Y", "RANGE", "RANGEB", "IBN", "IBG", "GND"]
 def array_plan():
     """Give each device pairs of slots mirrored through the array centre; returns {(row, column): index or None}."""
     total = sum(units for *_, units in ARRAY_DEVICES)
-    columns = math.ceil(total / ARRAY_ROWS)
+    matched = sum(ARRAY_DEVICES[i][4] for i in range(MATCHED))
+    # Widen the array until the matched sinks fill its two centre rows, so D1 and D2 stay in one channel.
+    columns = max(math.ceil(total / ARRAY_ROWS), math.ceil(matched / 2))
     centre_row, centre_column = (ARRAY_ROWS - 1) / 2, (columns - 1) / 2
 
     def mirror(slot):
