@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal \
+.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal noise offset-corners \
         plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
@@ -42,6 +42,14 @@ linearity: lock packages layout
 # doc/psrr_spectrum.rst and doc/plot_psrr.png
 psrr-spectrum: lock packages layout
 	$(PYTHON) design/datasheet/psrr_spectrum.py
+
+# run the noise bench at tt and ss_hot in both ranges into doc/noise_after.csv and doc/noise.rst
+noise: lock packages extract
+	$(PYTHON) design/datasheet/noise.py
+
+# run 30 offset samples at every corner in both ranges with both bias schemes into doc/offset_corners.rst
+offset-corners: lock packages extract
+	$(PYTHON) design/datasheet/offset_corners.py
 
 # install the Python packages when one is missing
 packages:

@@ -361,6 +361,72 @@ def post_supply(folder):
     report("startup_after_ramp_us", (float(t[away[-1]]) - ramp_end) * 1e6)
 
 
+# Noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def printed_value(path, name):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.M)
+    if not found:
+        raise MeasureError(f"{path.name} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{path.name}: {name} = {found[-1]!r} is not a number")
+
+
+def rms_over(freq, density, low, high):
+    """Root of the integrated square of a density (unit per root hertz) from low to high."""
+    freq, density = np.asarray(freq), np.asarray(density)
+    if low < freq[0] or high > freq[-1] or high <= low:
+        raise MeasureError(f"{low:.3g} to {high:.3g} Hz is not inside the sweep")
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [high]))
+    values = np.interp(np.log10(points), np.log10(freq), density)
+    return float(np.sqrt(integrate(values ** 2, points)))
+
+
+def input_noise(freq, out_density, gain_freq, gain):
+    """Output noise density referred to the sense input through the simulated gain."""
+    if not np.allclose(freq, gain_freq, rtol=1e-6):
+        raise MeasureError("noise and gain sweeps do not share their frequencies")
+    magnitude = np.abs(gain)
+    if np.any(magnitude < 1e-3):
+        raise MeasureError("the gain from the sense voltage to OUT falls under 1e-3 inside the sweep")
+    return np.asarray(out_density) / magnitude
+
+
+def post_noise(folder):
+    gain = nominal_gain()
+    freq, (sense, out) = read_wrdata(folder / "noise_gain.dat", 2, complex_values=True)
+    transfer = out / sense
+    noise_freq, (out_density,) = read_wrdata(folder / "noise_out.dat", 1)
+    referred = input_noise(noise_freq, out_density, freq, transfer)
+    flat = abs(transfer[0])
+    if abs(flat / gain - 1) > 0.05:
+        raise MeasureError(f"the gain at {freq[0]:.3g} Hz is {flat:.3g}, not near {gain:g}")
+    bandwidth = bandwidth_hz(freq, transfer)
+    report("en_1mhz_nv", 1e9 * float(np.interp(6.0, np.log10(noise_freq), referred)))
+    report("en_10mhz_nv", 1e9 * float(np.interp(7.0, np.log10(noise_freq), referred)))
+    report("input_rms_uv", 1e6 * rms_over(noise_freq, referred, noise_freq[0], bandwidth))
+    report("output_rms_mv", 1e3 * rms_over(noise_freq, out_density, noise_freq[0], noise_freq[-1]))
+    report("noise_bw_mhz", bandwidth * 1e-6)
+
+    # the check resistor's noise against 4 k T R, so silent resistors cannot pass unseen
+    ohms = printed_value(folder / "run.log", "check_ohm")
+    temp_c = printed_value(folder / "run.log", "check_temp_c")
+    check_freq, (check,) = read_wrdata(folder / "noise_check.dat", 1)
+    thermal = np.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * ohms)
+    ratio = float(np.interp(4.0, np.log10(check_freq), check)) / thermal
+    report("rppd_noise_ratio", ratio)
+    if not 0.8 < ratio < 1.25:
+        raise MeasureError(f"the rppd unit makes {ratio:.2f} times its thermal noise, so .noise leaves resistors out")
+
+
 def edges(t, pg, vin, lead=0.5e-9):
     # Turn-on is where PG falls through half of VIN. The on-time ends just before PG starts
     # to rise (5% of VIN), because the sense switch opens ahead of the power switch and the
@@ -616,6 +682,7 @@ BENCHES = {
     "psrr": post_psrr,
     "supply": post_supply,
     "cycle": post_cycle,
+    "noise": post_noise,
     "range": post_range,
 }
 

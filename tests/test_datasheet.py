@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from design.datasheet import area, plots
+from benches.sim import RunError
+from design.datasheet import area, noise, offset_corners, plots
 
 
 # Secant gain error
@@ -298,3 +299,55 @@ def test_drawn_area_from_the_report(tmp_path):
         area.drawn_area("pucsen_buffer", tmp_path)
     with pytest.raises(area.AreaError, match="make drawn"):
         area.drawn_area("pucsen_bias", tmp_path)
+
+
+def offset_table(path, skip=None):
+    lines = ["row,where,value,unit,netlist"]
+    for corner in offset_corners.CORNERS:
+        for gain in offset_corners.GAINS:
+            for scheme in offset_corners.SCHEMES:
+                if (corner, gain, scheme) == skip:
+                    continue
+                mean = 1.0 if corner == "ss_hot" else -0.5
+                sigma = 0.5 + 0.1 * scheme
+                where = f'"{corner} bias_scheme={scheme}.0 nominal_gain={gain}, 3sigma of 30 samples"'
+                lines += [f"offset,{where},{mean - 3 * sigma},mV,configured",
+                          f"offset,{where},{mean + 3 * sigma},mV,configured",
+                          f"gain_error,{where},0.1,%,configured"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_offset_corners_reads_mean_and_sigma(tmp_path):
+    offset_table(tmp_path / "values.csv")
+    offsets = offset_corners.read_offsets(tmp_path / "values.csv")
+    assert offsets["ss_hot", 8, 0] == pytest.approx((1.0, 0.5))
+    assert offsets["tt", 24, 1] == pytest.approx((-0.5, 0.6))
+    assert offset_corners.worst(offsets, 1, 24) == pytest.approx(2.8)
+
+
+def test_offset_corners_fails_on_a_missing_place(tmp_path):
+    offset_table(tmp_path / "values.csv", skip=("ff_cold", 24, 1))
+    with pytest.raises(RunError):
+        offset_corners.read_offsets(tmp_path / "values.csv")
+    with pytest.raises(RunError):
+        offset_corners.read_offsets(tmp_path / "none.csv")
+
+
+def test_noise_record_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "DOC", tmp_path / "noise.rst")
+    monkeypatch.setattr(noise, "commit", lambda: "abc1234")
+    values = {(corner, gain): {name: 10.0 + gain + (corner == "ss_hot") for name in noise.FIGURES}
+              for corner in noise.CORNERS for gain in noise.GAINS}
+    path = noise.write_record("after", "signoff sim signoff/pucsen.toml noise", values)
+    notes, read = noise.read_record(path)
+    assert notes[0].endswith("on commit abc1234")
+    assert read["ss_hot", 24]["en_1mhz_nv"] == pytest.approx(35.0)
+    assert read["tt", 8]["input_rms_uv"] == pytest.approx(18.0)
+
+    # a garbled row and a record without its header fail
+    path.write_text(path.read_text().replace("ss_hot,24,35", "ss_hot,24,x"))
+    with pytest.raises(RunError):
+        noise.read_record(path)
+    path.write_text("corner,gain\n")
+    with pytest.raises(RunError):
+        noise.read_record(path)

@@ -493,3 +493,56 @@ def test_pedestal_reads_every_corner(tmp_path):
         pedestal.read_values(tmp_path / "values.csv")
     with pytest.raises(sim.RunError, match="missing"):
         pedestal.read_values(tmp_path / "absent.csv")
+
+
+def test_rms_of_a_white_density():
+    freq = np.logspace(3, 9, 601)
+    density = np.full_like(freq, 10e-9)
+    assert measure.rms_over(freq, density, 1e3, 1e6) == pytest.approx(10e-9 * math.sqrt(1e6 - 1e3), rel=1e-3)
+    assert measure.rms_over(freq, density, 1e3, 4e6) == pytest.approx(10e-9 * math.sqrt(4e6 - 1e3), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_over(freq, density, 2e9, 3e9)
+
+
+def test_input_noise_divides_by_the_gain():
+    freq = np.logspace(3, 9, 61)
+    gain = 24.0 / (1 + 1j * freq / 30e6)
+    out = 24.0 * 12e-9 * np.ones_like(freq)
+    referred = measure.input_noise(freq, out, freq, gain)
+    assert referred[0] == pytest.approx(12e-9, rel=1e-6)
+    assert referred[-1] == pytest.approx(12e-9 * abs(1 + 1j * freq[-1] / 30e6), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.input_noise(freq, out, freq * 1.1, gain)
+
+
+def write_noise_run(folder, check_scale):
+    freq = np.logspace(3, 9, 121)
+    gain = 8.0 / (1 + 1j * freq / 40e6)
+    sense = np.full(freq.shape, 1e-3 + 0j)
+    write_wrdata(folder / "noise_gain.dat", freq, [sense, sense * gain], complex_values=True)
+    write_wrdata(folder / "noise_out.dat", freq, [8.0 * 15e-9 * np.abs(gain) / 8.0])
+    check_freq = np.logspace(3, 5, 21)
+    thermal = math.sqrt(4 * measure.BOLTZMANN * 300.15 * 400.0)
+    write_wrdata(folder / "noise_check.dat", check_freq, [np.full_like(check_freq, thermal * check_scale)])
+    (folder / "run.log").write_text("check_ohm = 4.000000e+02\ncheck_temp_c = 2.700000e+01\n")
+
+
+def test_noise_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NOMINAL_GAIN", "8")
+    write_noise_run(tmp_path, 1.0)
+    measure.post_noise(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["en_1mhz_nv"]) == pytest.approx(15.0, rel=1e-3)
+    assert float(printed["noise_bw_mhz"]) == pytest.approx(40.0, rel=2e-3)
+    assert float(printed["input_rms_uv"]) == pytest.approx(15e-3 * math.sqrt(40e6 - 1e3), rel=5e-3)
+    assert float(printed["rppd_noise_ratio"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_noise_bench_fails_on_silent_resistors(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NOMINAL_GAIN", "8")
+    write_noise_run(tmp_path, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.post_noise(tmp_path)
+    (tmp_path / "run.log").write_text("check_ohm = 4.000000e+02\n")
+    with pytest.raises(measure.MeasureError):
+        measure.post_noise(tmp_path)
