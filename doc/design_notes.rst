@@ -184,3 +184,23 @@ Supply path
 
 OUT at zero counted twice
    The first long record (``make linearity``) found the model's OUT 2 to 17 mV above the transistors' over the whole range, worst at ss_hot, x24. The offset was fitted against the sense voltage at the pins, which already holds the bias current's drop across the sense switch, and the model then drew that current through its own switch again (3.6 mV at tt, x8, 10.8 mV at x24). The pedestal was also scaled by the bench sink's pin current over a nominal 10 uA, while that sink draws 9.93 to 10.11 uA. The fit now takes the switch drop out of the offset and sets the model's nominal pin current to the metered one, and OUT at zero agrees within 0.05 mV. The same record showed that ngspice ignored two card parameters whose names the model did not have, so the model bench now fails on any unrecognized parameter.
+
+Raising the bandwidth
+---------------------
+
+The notes below come from raising the least bandwidth towards 25 MHz for discontinuous conduction. Runs marked schematic used ``signoff sim ... --schematic`` with the old buffer.
+
+Loop gain above the nulling zeros over 0 dB
+   With the pair current doubled to 20 uA, the loop gain above the nulling zeros (about k gm1 Rz) stood at +1 to +6 dB from 40 to 190 MHz at ss_cold, x8, full scale, so the crossover sat on a flat shelf and moved onto the higher poles: 54 degrees at 179 MHz (schematic, 26 and 18 kohm nulling resistors). A larger x8 Miller capacitor made it worse (189 MHz), and a 40 kohm x24 resistor, tried to cancel more of the Y pole, left 34 degrees at ff_cold, x24. The nulling resistors went down to 17.5 kohm (x24) and 9.3 kohm (x8), which keeps the shelf under 0 dB: 63 to 84 degrees over the corners on the schematic.
+
+Pair cascode 10 mV above saturation
+   After the pair current doubled, XMC1 had 10 mV of drain-source margin at ff_hot, x8, full scale, because D1 sat only one short gain-stage Vsg under VIN while S1 had fallen by the larger string drop. The gain stage went from 48u to 24u at the same 80 uA, which lowers D1 and gives XMC1 119 mV there; its smaller gate also unloads D1. XD1_COPY followed at one eighth (3u).
+
+Seven degrees lost to the drawn sink array
+   With 16-unit sinks the matched units spilled out of the array's centre rows, so D1 ran through three channels and rose from 30.8 to 47.5 fF of extracted wiring. The V-to-I margin at ff_cold, x24, full scale fell from 62.7 degrees (schematic) to 54.5 degrees (extracted). Widening the array until the sinks fill its two centre rows brought D1 to 41.5 fF and gained one degree. The x24 Miller capacitor went from 60 to 70 fF, which gives 62.8 degrees there at a cost of 3.5 MHz of crossover at ss_hot, x24, 0%.
+
+LVS mismatch in the widened sink array
+   The first draw of the 16-unit sinks placed some units in rows whose channel has no riser for SINK1_LOW and SINK2_LOW, so LVS found 22 NMOS devices and four extra nets in the layout. The array is now wide enough that the matched sinks share one channel.
+
+Metal2 area fault after the replica left the core
+   Removing the sense-path replica left its GND gate track in the switch channel with no stub, so the riser drew a lone 0.3 um square of Metal2 (rule M2.d). The track was taken out of the channel's order.
