@@ -20,6 +20,15 @@ CROSS_KINDS = {"cgs", "cgd"}
 BRANCH_PAIR = 2.0
 # a cross capacitance that couples two kept nodes, as a share of the dominant node's own
 COUPLING_SHARE = 1e-3
+# An amplifier across that capacitance must carry a transconductance of at least a tenth of
+# the smaller node's own conductance, which is a voltage gain of 0.1 or more between the nodes.
+# Below it, the capacitance's Miller split moves by less than 10% and the pair is decoupled.
+# Rounding residues through shunted dividers sit near 1e-4 of the node conductance.
+COUPLING_GAIN = 0.1
+# The forward split C (1 - 1/A) applies where the input end drives the output end with a gain of
+# at least 0.5 (a follower or a gain stage). A smaller gain is a path through the rest of the
+# circuit, and 1/A would scale the capacitance by more than 3.
+FORWARD_GAIN = 0.5
 
 
 class OperatingPointError(Exception):
@@ -175,14 +184,42 @@ def shunt_circuit(g, c, shunted, kept, divided_by=None):
     return g_kept, c_kept
 
 
-def node_time_constants(g, c):
-    # R_k C_k of every node, with each cross capacitance split by the low-frequency gain from
-    # that node: injecting at node k gives v = G^-1 e_k, so C_k v_k = (C G^-1)_kk
+def node_time_constants(g, c, split="forward"):
+    # R_k C_k of every node, each cross capacitance split between its two nodes.
+    # The reverse split takes the gain that node k itself drives into the other node (inject at
+    # k, v = G^-1 e_k, so C_k v_k = (C G^-1)_kk); these add up to a1 exactly. The forward split of
+    # Section 2.3 reads the amplifier's output end with its forward gain, C (1 - 1/A), which takes
+    # a follower's Cgs off its output.
     try:
         resistance = np.linalg.inv(g)
     except np.linalg.LinAlgError:
         raise OperatingPointError("a kept node has no resistive path once the shunted nodes are removed")
-    return np.diag(c @ resistance).copy(), np.diag(resistance).copy()
+    reverse = np.diag(c @ resistance).copy()
+    ohms = np.diag(resistance).copy()
+    if split == "reverse":
+        return reverse, ohms
+    if split != "forward":
+        raise ValueError(f"unknown split {split!r}")
+    taus = reverse.copy()
+    for k in range(len(taus)):
+        for j in range(len(taus)):
+            if j == k or c[k, j] == 0 or resistance[j, j] == 0:
+                continue
+            driven = resistance[j, k] / ohms[k]
+            forward = resistance[k, j] / resistance[j, j]
+            if abs(forward) > abs(driven) and abs(forward) >= FORWARD_GAIN:
+                # node k is the output end: swap the reverse share for the forward one
+                taus[k] += ohms[k] * -c[k, j] * ((1 - 1 / forward) - (1 - driven))
+    return taus, ohms
+
+
+def pair_quadratic(g, c, a, b):
+    # The pair's dominant terms (Section 7.2): a1 is the sum of its two time constants and a2
+    # its principal minor of C G^-1, the pair's share of the s^2 coefficient.
+    matrix = c @ np.linalg.inv(g)
+    first = matrix[a, a] + matrix[b, b]
+    second = matrix[a, a] * matrix[b, b] - matrix[a, b] * matrix[b, a]
+    return first, second
 
 
 def wired_nodes(circuit, g, c):
@@ -214,7 +251,7 @@ def wired_nodes(circuit, g, c):
     return merge.T @ g @ merge, merge.T @ c @ merge, names
 
 
-def shunt_steps(circuit, count=3):
+def shunt_steps(circuit, count=3, split="forward"):
     """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
     g, c, names = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
     cross = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix(CROSS_KINDS))[1]
@@ -224,7 +261,7 @@ def shunt_steps(circuit, count=3):
     while sum(1 for s in steps if s["zero_hz"] is None) < count and len(shunted) < g.shape[0]:
         kept = [k for k in range(g.shape[0]) if k not in shunted]
         g_kept, c_kept = shunt_circuit(g, c, shunted, kept)
-        taus, resistances = node_time_constants(g_kept, c_kept)
+        taus, resistances = node_time_constants(g_kept, c_kept, split)
         dominant = int(np.argmax(taus))
         if taus[dominant] <= 0:
             break
@@ -232,16 +269,28 @@ def shunt_steps(circuit, count=3):
         # Below the first pole every resistance is in place, so all node time constants add
         # (open-circuit time constants, the same a1 as the dominant terms of Section 7.2).
         # Each later pole is the largest time constant of its own shunt circuit (Section 2.4).
-        total = taus.sum() if not shunted else taus[dominant]
+        reverse = node_time_constants(g_kept, c_kept, "reverse")[0]
+        total = reverse.sum() if not shunted else taus[dominant]
         partner = None if not shunted else coupled_partner(g_kept, shunt_circuit(g, cross, shunted, kept, c)[1],
                                                            c_kept, taus, dominant,
                                                            [kept[k] in branches for k in range(len(kept))])
         if partner is not None:
-            # two nodes coupled across an amplifier and less than a decade apart share their
-            # time constants (Section 6.1): p1 = 1 / (2 pi (tau_a + tau_b)), p2 = p1 tau_a / tau_b
-            first = 1.0 / (2 * math.pi * (taus[dominant] + taus[partner]))
-            for k, other, pole in ((dominant, partner, first), (partner, dominant, first * taus[dominant] / taus[partner])):
-                steps.append(step(names[kept[k]], pole, resistances[k], taus[k], None, names[kept[other]]))
+            # Two nodes coupled across an amplifier and less than a decade apart share their
+            # time constants (Section 6.1): p1 = 1 / (2 pi (tau_a + tau_b)), p2 = p1 tau_a / tau_b.
+            # Where the pair's quadratic has complex roots, they are the pair.
+            first, second = pair_quadratic(g_kept, c_kept, dominant, partner)
+            if first * first < 4 * second:
+                natural = 1.0 / (2 * math.pi * math.sqrt(second))
+                quality = math.sqrt(second) / first
+                for k, other in ((dominant, partner), (partner, dominant)):
+                    steps.append(step(names[kept[k]], natural, resistances[k], taus[k], None, names[kept[other]],
+                                      quality))
+            else:
+                pair = sorted((dominant, partner), key=lambda k: -reverse[k])
+                lower = 1.0 / (2 * math.pi * first)
+                for k, other, pole in ((pair[0], pair[1], lower),
+                                       (pair[1], pair[0], lower * reverse[pair[0]] / reverse[pair[1]])):
+                    steps.append(step(names[kept[k]], pole, resistances[k], taus[k], None, names[kept[other]]))
             shunted += [kept[dominant], kept[partner]]
             continue
 
@@ -256,8 +305,10 @@ def shunt_steps(circuit, count=3):
     return steps
 
 
-def step(node, pole, ohms, tau, zero, coupled):
-    return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled}
+def step(node, pole, ohms, tau, zero, coupled, quality=None):
+    # quality is the Q of a complex pair, None for a real pole
+    return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled,
+            "q": quality}
 
 
 def series_branch_nodes(g, share=1e-6):
@@ -290,16 +341,29 @@ def coupled_partner(g, cross, c, taus, dominant, is_branch):
         if k == dominant or is_branch[k] or is_branch[dominant] or taus[k] <= 0:
             continue
         crossing = abs(cross[dominant, k]) > COUPLING_SHARE * c[dominant, dominant]
-        amplified = not math.isclose(g[dominant, k], g[k, dominant], rel_tol=1e-6, abs_tol=1e-15)
+        amplified = abs(g[dominant, k] - g[k, dominant]) >= COUPLING_GAIN * min(g[dominant, dominant], g[k, k])
         if crossing and amplified and taus[dominant] / taus[k] < 10:
             if best is None or taus[k] > taus[best]:
                 best = k
     return best
 
 
-def estimate_poles(circuit, count=3):
-    steps = [s for s in shunt_steps(circuit, count) if s["zero_hz"] is None][:count]
+def estimate_poles(circuit, count=3, split="forward"):
+    steps = [s for s in shunt_steps(circuit, count, split) if s["zero_hz"] is None][:count]
     return [s["pole_hz"] for s in steps], [s["node"] for s in steps]
+
+
+def distinct_poles(steps):
+    # one entry per real pole or complex pair, as (hertz, Q or None, nodes), lowest first
+    found = []
+    for item in steps:
+        if item["zero_hz"] is not None:
+            continue
+        if item["q"] is not None and found and found[-1][2][-1] == item["coupled"] and found[-1][1] is not None:
+            found[-1] = (found[-1][0], found[-1][1], found[-1][2] + [item["node"]])
+            continue
+        found.append((item["pole_hz"], item["q"], [item["node"]]))
+    return found
 
 
 def paired_zeros(circuit, count=3):
@@ -513,29 +577,36 @@ def predicted_margin(circuit, count=MARGIN_POLES):
     gain = dc_loop_gain(circuit)
     if gain <= 1:
         raise OperatingPointError(f"DC loop gain {gain:.3g} is not above 1")
-    poles, _ = estimate_poles(circuit, count=count)
+    steps = [s for s in shunt_steps(circuit, count=count) if s["zero_hz"] is None][:count]
+    if len(steps) >= 2 and steps[-1]["q"] is not None and steps[-2]["q"] is None:
+        # a complex pair cut in half at the count would count as one real pole
+        steps = steps[:-1]
+    poles = distinct_poles(steps)
     paired = paired_zeros(circuit, count=count)
-    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(poles)
+    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(p for p, _, _ in poles)
              and not any(math.isclose(abs(value), z, rel_tol=1e-9) for z in paired)]
 
-    def loop_gain(freq):
+    def factors(freq):
         s = 1j * freq
-        value = gain + 0j
         for zero in zeros:
-            value *= 1 + s / -zero
-        for pole in poles:
-            value /= 1 + s / pole
+            yield 1 + s / -zero, 1
+        for pole, quality, _ in poles:
+            yield (1 + s / pole, -1) if quality is None else (1 + s / (pole * quality) + (s / pole) ** 2, -1)
+
+    def loop_gain(freq):
+        value = gain + 0j
+        for factor, power in factors(freq):
+            value *= factor ** power
         return value
 
-    low, high = poles[0], 1e12
+    low, high = poles[0][0], 1e12
     if abs(loop_gain(high)) >= 1:
         raise OperatingPointError("loop gain stays above 1")
     for _ in range(200):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop_gain(middle)) > 1 else (low, middle)
     crossover = math.sqrt(low * high)
-    phase = -sum(math.atan(crossover / pole) for pole in poles)
-    phase += sum(math.atan(crossover / -zero) for zero in zeros)
+    phase = sum(power * np.angle(factor) for factor, power in factors(crossover))
     return crossover, 180.0 + math.degrees(phase)
 
 

@@ -36,6 +36,55 @@ def common_source_cascade():
     return circuit
 
 
+def reversed_order(circuit):
+    # the same circuit with every element list and so every node number in the opposite order
+    mirror = estimator.SmallSignalCircuit()
+    mirror.conductances = circuit.conductances[::-1]
+    mirror.transconductances = circuit.transconductances[::-1]
+    mirror.capacitances = circuit.capacitances[::-1]
+    mirror.grounded = set(circuit.grounded)
+    return mirror
+
+
+def exact_pair(circuit, index=1):
+    # natural frequency in hertz and Q of the eigenvalue at the given rank
+    g = circuit.freeze()
+    c = circuit.capacitance_matrix()
+    eigen = sorted(np.linalg.eigvals(np.linalg.solve(c, -g)), key=abs)[index]
+    return abs(eigen) / (2 * math.pi), abs(eigen) / (-2 * eigen.real)
+
+
+def source_follower_after_common_source(load=300e-15, drain_ohms=50e3):
+    # a common-source stage with Cgd, then a source follower driven through its Cgs
+    circuit = estimator.SmallSignalCircuit()
+    circuit.add_resistor("rs", "g1", "0", 20e3)
+    circuit.add_capacitor("cgs1", "g1", "0", 100e-15)
+    circuit.add_capacitor("cgd1", "g1", "d1", 10e-15)
+    circuit.add_vccs("gm1", "d1", "0", "g1", "0", 1e-3)
+    circuit.add_resistor("r1", "d1", "0", drain_ohms)
+    circuit.add_capacitor("cd1", "d1", "0", 20e-15)
+    circuit.add_capacitor("cgs2", "d1", "o", 60e-15)
+    circuit.add_vccs("gm2", "0", "o", "d1", "o", 0.5e-3)
+    circuit.add_resistor("rload", "o", "0", 50e3)
+    circuit.add_resistor("rds2", "o", "0", 200e3)
+    circuit.add_capacitor("cload", "o", "0", load)
+    return circuit
+
+
+def residue_coupled_nodes(transconductance):
+    # x shunts first; a and b lie within a decade, joined by a drawn capacitor and a transconductance
+    circuit = estimator.SmallSignalCircuit()
+    circuit.add_resistor("rx", "x", "0", 1e6)
+    circuit.add_capacitor("cx", "x", "0", 1e-12)
+    circuit.add_resistor("ra", "a", "0", 10e3)
+    circuit.add_capacitor("ca", "a", "0", 100e-15)
+    circuit.add_resistor("rb", "b", "0", 10e3)
+    circuit.add_capacitor("cb", "b", "0", 150e-15)
+    circuit.add_capacitor("ccross", "a", "b", 20e-15)
+    circuit.add_vccs("gab", "b", "0", "a", "0", transconductance)
+    return circuit
+
+
 def two_miller_branches():
     # two capacitors from the gate of the second stage, each with its own nulling resistor
     circuit = miller_two_stage(0.0)
@@ -240,3 +289,79 @@ def test_kit_resistor_end_capacitance():
     assert opextract.spice_number("10meg") == pytest.approx(1e7)
     with pytest.raises(opextract.ExtractError):
         opextract.spice_number("{w}")
+
+
+def test_residue_transconductance_leaves_nodes_uncoupled():
+    # 2.6e-8 S against 1e-4 S of own conductance is the buffer's tail and OUT case (2.6e-4)
+    for order, arrange in (("as built", lambda c: c), ("reversed", reversed_order)):
+        circuit = arrange(residue_coupled_nodes(2.6e-8))
+        steps = estimator.shunt_steps(circuit, count=3)
+        exact = exact_poles_hz(arrange(residue_coupled_nodes(2.6e-8)))
+        print(f"residue, {order}: " + ", ".join(f"{s['pole_hz']:.4g} Hz at {s['node']}" for s in steps)
+              + f"; exact {', '.join(f'{e:.4g}' for e in exact)}")
+        assert all(s["coupled"] is None for s in steps)
+        assert [s["node"] for s in steps] == ["x", "b", "a"]
+        for estimate, reference in zip([s["pole_hz"] for s in steps], exact):
+            assert estimate == pytest.approx(reference, rel=AIM)
+
+
+def test_real_transconductance_couples_nodes():
+    # a gain of 5 from a to b across the same capacitor is a coupled pair
+    for arrange in (lambda c: c, reversed_order):
+        steps = estimator.shunt_steps(arrange(residue_coupled_nodes(5e-4)), count=3)
+        print("coupled: " + ", ".join(f"{s['pole_hz']:.4g} Hz at {s['node']} with {s['coupled']}" for s in steps))
+        assert {s["coupled"] for s in steps[1:]} == {"a", "b"}
+
+
+def test_follower_pair_is_complex():
+    # exact pair 239 MHz with Q 0.63; the pair's quadratic gives 228 MHz with Q 0.72
+    for order, arrange in (("as built", lambda c: c), ("reversed", reversed_order)):
+        steps = estimator.shunt_steps(arrange(source_follower_after_common_source()), count=3)
+        natural, quality = exact_pair(source_follower_after_common_source())
+        first = exact_poles_hz(source_follower_after_common_source())[0]
+        pair = [s for s in steps if s["q"] is not None]
+        print(f"follower, {order}: first {steps[0]['pole_hz']:.4g} Hz against {first:.4g} Hz, pair "
+              f"{pair[0]['pole_hz']:.4g} Hz Q {pair[0]['q']:.2f} against {natural:.4g} Hz Q {quality:.2f}")
+        assert steps[0]["node"] == "g1" and steps[0]["q"] is None
+        assert steps[0]["pole_hz"] == pytest.approx(first, rel=AIM)
+        assert sorted(s["node"] for s in pair) == ["d1", "o"]
+        assert pair[0]["pole_hz"] == pytest.approx(natural, rel=AIM)
+        assert pair[0]["q"] == pytest.approx(quality, rel=AIM)
+        assert 0.5 < quality < 0.7
+        distinct = estimator.distinct_poles(steps)
+        assert len(distinct) == 2 and distinct[1][1] == pytest.approx(pair[0]["q"])
+
+
+def test_follower_gate_source_split():
+    # Section 2.3 splits Cgs by the forward gain A = 0.744, which leaves C (1 - 1/A) = -0.34 Cgs on
+    # the output; the reverse gain is zero and leaves all of it there
+    circuit = estimator.SmallSignalCircuit()
+    circuit.add_resistor("rgate", "d1", "0", 50e3)
+    circuit.add_capacitor("cgs", "d1", "o", 60e-15)
+    circuit.add_vccs("gm", "0", "o", "d1", "o", 0.5e-3)
+    circuit.add_resistor("rload", "o", "0", 1 / 0.172e-3)
+    circuit.add_capacitor("cload", "o", "0", 300e-15)
+    g, c = circuit.freeze(), circuit.capacitance_matrix()
+    out = circuit.node("o")
+    ohms = 1 / (0.5e-3 + 0.172e-3)
+    gain = 0.5e-3 * ohms
+    forward = estimator.node_time_constants(g, c, "forward")[0][out]
+    reverse = estimator.node_time_constants(g, c, "reverse")[0][out]
+    print(f"follower output: forward {forward * 1e12:.1f} ps, reverse {reverse * 1e12:.1f} ps")
+    assert forward == pytest.approx(ohms * (300e-15 + 60e-15 * (1 - 1 / gain)), rel=1e-6)
+    assert reverse == pytest.approx(ohms * 360e-15, rel=1e-6)
+    # the first pole still takes the exact sum of the reverse time constants
+    assert estimator.estimate_poles(circuit, count=1)[0][0] == pytest.approx(
+        1 / (2 * math.pi * np.trace(c @ np.linalg.inv(g))), rel=1e-9)
+
+
+@pytest.mark.parametrize("split", ["forward", "reverse"])
+def test_follower_splits_against_eigenvalues(split):
+    # the follower's output is the second pole: a 1 pF load behind 5 kohm at the gate
+    circuit = source_follower_after_common_source(load=1e-12, drain_ohms=5e3)
+    poles, order = estimator.estimate_poles(circuit, count=3, split=split)
+    exact = exact_poles_hz(source_follower_after_common_source(load=1e-12, drain_ohms=5e3))
+    print(f"{split} split: " + ", ".join(f"{p:.4g} Hz at {n} against {e:.4g} Hz ({100 * (p / e - 1):+.1f}%)"
+                                         for p, n, e in zip(poles, order, exact)))
+    assert order[1] == "o"
+    assert poles[1] == pytest.approx(exact[1], rel=AIM)
