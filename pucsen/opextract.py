@@ -8,8 +8,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/pucsen.toml"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 CORNERS = {
@@ -67,9 +69,31 @@ def parse_subcircuits(paths):
                 cells[fields[1].lower()] = current
             elif word == ".ends":
                 current = None
-            elif current is not None and word.startswith("x"):
+            elif current is not None and word[0] in "xcr":
                 current["lines"].append(fields)
     return cells
+
+
+def cell_netlists(schematic=False):
+    # each block as the main configuration simulates it: extracted once drawn, else its schematic
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    library = config.get("library", {})
+    extracted = {cell["name"]: cell.get("extracted") for cell in config.get("cell", []) if "name" in cell}
+    paths = []
+    for name in library.get("cells", []):
+        path = extracted.get(name)
+        if path and not schematic:
+            path = ROOT / path
+            if not path.is_file():
+                raise ExtractError(f"{path.relative_to(ROOT)} is missing, run make extract first")
+        else:
+            path = ROOT / library.get("schematic", "cells/{cell}.spice").format(cell=name)
+            if not path.is_file():
+                raise ExtractError(f"{path.relative_to(ROOT)} is missing")
+        paths.append(path)
+    if not paths:
+        raise ExtractError(f"{CONFIG} lists no cells")
+    return paths
 
 
 def flatten(cells, name, prefix, nets, devices):
@@ -85,14 +109,24 @@ def flatten(cells, name, prefix, nets, devices):
         return f"{prefix}.{local}"
 
     for fields in cell["lines"]:
+        path = f"{prefix}.{fields[0].lower()}"
         plain = [f for f in fields[1:] if "=" not in f]
+        params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
+
+        # plain capacitors and resistors of an extracted netlist
+        if fields[0][0].lower() in "cr":
+            if len(plain) < 3:
+                raise ExtractError(f"cannot read {' '.join(fields)[:60]!r} in {name}")
+            kind = "capacitor" if fields[0][0].lower() == "c" else "resistor"
+            params["value"] = plain[2]
+            devices.append((path, kind, [net(n) for n in plain[:2]], params))
+            continue
+
         model = plain[-1].lower()
         nodes = [net(n) for n in plain[:-1]]
-        path = f"{prefix}.{fields[0].lower()}"
         if model in cells:
             flatten(cells, model, path, nodes, devices)
         else:
-            params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
             devices.append((path, model, nodes, params))
 
 
@@ -116,8 +150,8 @@ def resistor_end_farads(params):
     return count * (RESISTOR_AREA_F_PER_UM2 * area + RESISTOR_PERIMETER_F_PER_UM * perimeter)
 
 
-def bench_devices(loop):
-    cells = parse_subcircuits(sorted((ROOT / "cells").glob("*.spice")) + [ROOT / "benches" / "fixture.spice"])
+def bench_devices(loop, blocks):
+    cells = parse_subcircuits(blocks + [ROOT / "cells" / "pucsen.spice", ROOT / "benches" / "fixture.spice"])
     if "pucsen_loops" not in cells:
         raise ExtractError("cells/pucsen.spice has no pucsen_loops")
     if loop == "vi":
@@ -136,9 +170,10 @@ def bench_devices(loop):
 
 def probes(devices):
     names = []
-    for path, model, _, _ in devices:
+    for path, model, nodes, _ in devices:
         if model in KIT_MOS:
             names += [f"@n.{path}.n{model}[{value}]" for value in MOS_VALUES + list(MOS_EXTRA.values())]
+            names += [f"v({node})" for node in nodes[:3:2] if node != "0" and f"v({node})" not in names]
         elif model in KIT_RESISTORS:
             names.append(f"@n.{path}.nr1[r_ac]")
         elif model in ("cap_cmim", "cparasitic"):
@@ -146,11 +181,22 @@ def probes(devices):
     return names
 
 
-def make_deck(loop, corner, gain, level, devices):
+def top_level(blocks):
+    # the top level with each block taken from the netlist that the main configuration simulates
+    lines = [f".include {path}" for path in blocks]
+    for raw in (ROOT / "cells" / "pucsen.spice").read_text().splitlines():
+        if not raw.lower().startswith(".include"):
+            lines.append(raw)
+    return lines
+
+
+def make_deck(loop, corner, gain, level, devices, blocks):
     process, passive, vdd, temp = CORNERS[corner]
     bench = (ROOT / "benches" / f"loop_{loop}.sp").read_text()
     body = bench.split(".control", 1)[0]
-    body = body.replace(".include ../cells/pucsen.spice", f".include {ROOT / 'cells' / 'pucsen.spice'}")
+    if ".include ../cells/pucsen.spice" not in body:
+        raise ExtractError(f"benches/loop_{loop}.sp no longer includes ../cells/pucsen.spice")
+    body = body.replace(".include ../cells/pucsen.spice", "\n".join(top_level(blocks)))
     body = body.replace(".include fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
     header = [
         f"* operating point of loop {loop}",
@@ -190,7 +236,7 @@ def run_deck(deck):
         raise ExtractError(f"ngspice failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     values = {}
     for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(@\S+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(@\S+|v\(\S+\))\s*=\s*(\S+)\s*$", line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
@@ -211,11 +257,15 @@ def write_operating_point(out_path, loop, devices, values):
         return values[key]
 
     for path, model, nodes, params in devices:
-        if model in KIT_MOS:
+        if model == "capacitor":
+            lines.append(f"c {path} {nodes[0]} {nodes[1]} {spice_number(params['value']):.6e}")
+        elif model == "resistor":
+            lines.append(f"r {path} {nodes[0]} {nodes[1]} {spice_number(params['value']):.6e}")
+        elif model in KIT_MOS:
             numbers = [value(f"@n.{path}.n{model}[{name}]")
                        + (value(f"@n.{path}.n{model}[{MOS_EXTRA[name]}]") if name in MOS_EXTRA else 0.0)
                        for name in MOS_VALUES]
-            lines.append("m " + " ".join([path] + nodes[:4] + [f"{n:.6e}" for n in numbers]))
+            lines.append("m " + " ".join([path] + oriented(model, nodes[:4], value) + [f"{n:.6e}" for n in numbers]))
         elif model in KIT_RESISTORS:
             lines.append(f"r {path} {nodes[0]} {nodes[1]} {value(f'@n.{path}.nr1[r_ac]'):.6e}")
             farads = resistor_end_farads(params)
@@ -223,7 +273,22 @@ def write_operating_point(out_path, loop, devices, values):
                 lines.append(f"c {path}.{end} {node} {nodes[2]} {farads:.6e}")
         elif model in ("cap_cmim", "cparasitic"):
             lines.append(f"c {path} {nodes[0]} {nodes[1]} {value(f'@c.{path}.c1[capacitance]'):.6e}")
+        else:
+            raise ExtractError(f"{path}: no small-signal reading for model {model}")
     pathlib.Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+def oriented(model, nodes, value):
+    # PSP prints its values with the source at the end that acts as one, while an extracted
+    # netlist names drain and source in no particular order, so swap them where they are reversed
+    drain, gate, source, body = nodes
+
+    def volts(node):
+        return 0.0 if node == "0" else value(f"v({node})")
+
+    reversed_pmos = model.endswith("pmos") and volts(drain) > volts(source)
+    reversed_nmos = model.endswith("nmos") and volts(drain) < volts(source)
+    return [source, gate, drain, body] if reversed_pmos or reversed_nmos else [drain, gate, source, body]
 
 
 def main(argv=None):
@@ -233,10 +298,12 @@ def main(argv=None):
     parser.add_argument("--gain", type=float, choices=[8.0, 24.0], required=True)
     parser.add_argument("--level", type=float, required=True, help="sense level, % of full scale")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--schematic", action="store_true", help="every block from its schematic")
     args = parser.parse_args(argv)
     try:
-        devices = bench_devices(args.loop)
-        deck = make_deck(args.loop, args.corner, args.gain, args.level, devices)
+        blocks = cell_netlists(args.schematic)
+        devices = bench_devices(args.loop, blocks)
+        deck = make_deck(args.loop, args.corner, args.gain, args.level, devices, blocks)
         values = run_deck(deck)
         write_operating_point(args.out, args.loop, devices, values)
     except ExtractError as error:
