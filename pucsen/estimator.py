@@ -15,7 +15,17 @@ MARGIN_POLES = 4
 SPARE_SHARE = 1e-6
 # transistor capacitances by kind, and those that can bridge an amplifier
 DEVICE_KINDS = {"cgs", "cgd", "cgb", "cdb", "csb"}
+# extracted wiring, which lies across no amplifier of its own
+WIRE_KIND = "wire"
 CROSS_KINDS = {"cgs", "cgd"}
+# Frequencies across the loops' band. A gate reached through its Cgs at 1% of the best node's
+# reach is kept, with the nodes that its own DC network moves by 1% of its own voltage.
+AC_PROBES_HZ = (1e7, 1e8, 1e9)
+AC_SHARE = 1e-2
+# A node's pole within 1.25 of its own zero is a doublet, as the fit of a simulated loop takes
+# it; up to a decade apart the zero stays in the rebuilt loop gain.
+NODE_DOUBLET = 1.25
+NODE_ZERO = 10.0
 # a nulling branch's pole within this ratio of its zero is a doublet
 BRANCH_PAIR = 2.0
 # a cross capacitance that couples two kept nodes, as a share of the dominant node's own
@@ -129,7 +139,7 @@ class SmallSignalCircuit:
 
 def is_drawn(name):
     # a capacitor of its own (a kit cap_cmim), not one of a transistor's parts
-    return name.rsplit(".", 1)[-1] not in DEVICE_KINDS
+    return name.rsplit(".", 1)[-1] not in DEVICE_KINDS | {WIRE_KIND}
 
 
 def stamp(matrix, a, b, value):
@@ -248,13 +258,16 @@ def wired_nodes(circuit, g, c):
     for k in range(size):
         merge[k, roots.index(root(k))] = 1.0
     names = ["+".join(circuit.name_of(k) for k in range(size) if root(k) == r) for r in roots]
-    return merge.T @ g @ merge, merge.T @ c @ merge, names
+    return merge.T @ g @ merge, merge.T @ c @ merge, names, merge
 
 
 def shunt_steps(circuit, count=3, split="forward"):
     """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
-    g, c, names = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
+    g, c, names, merge = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
     cross = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix(CROSS_KINDS))[1]
+    loop = None
+    if circuit.input is not None and circuit.output is not None and circuit.node(circuit.output) is not None:
+        loop = (merge.T @ input_excitation(circuit, merge.shape[0]), int(np.argmax(merge[circuit.node(circuit.output)])))
     branches = series_branch_nodes(g)
     zeros = branch_zeros(g, c, branches)
     shunted, steps = [], []
@@ -282,15 +295,21 @@ def shunt_steps(circuit, count=3, split="forward"):
             if first * first < 4 * second:
                 natural = 1.0 / (2 * math.pi * math.sqrt(second))
                 quality = math.sqrt(second) / first
-                for k, other in ((dominant, partner), (partner, dominant)):
-                    steps.append(step(names[kept[k]], natural, resistances[k], taus[k], None, names[kept[other]],
-                                      quality))
+                found = [(dominant, partner, natural), (partner, dominant, natural)]
             else:
                 pair = sorted((dominant, partner), key=lambda k: -reverse[k])
                 lower = 1.0 / (2 * math.pi * first)
-                for k, other, pole in ((pair[0], pair[1], lower),
-                                       (pair[1], pair[0], lower * reverse[pair[0]] / reverse[pair[1]])):
-                    steps.append(step(names[kept[k]], pole, resistances[k], taus[k], None, names[kept[other]]))
+                quality = None
+                found = [(pair[0], pair[1], lower), (pair[1], pair[0], lower * reverse[pair[0]] / reverse[pair[1]])]
+
+            # a pair beside the loop's path (a bias line and its diode) is a doublet as a whole
+            ratio = math.inf
+            if loop is not None:
+                ratio = node_zero_ratio(g, c, *loop, [kept[dominant], kept[partner]], found[0][2], found[1][2])
+            for k, other, pole in found:
+                doublet = pole * ratio if 1 / NODE_DOUBLET <= ratio <= NODE_DOUBLET else None
+                steps.append(step(names[kept[k]], pole, resistances[k], taus[k], doublet, names[kept[other]],
+                                  quality))
             shunted += [kept[dominant], kept[partner]]
             continue
 
@@ -298,7 +317,16 @@ def shunt_steps(circuit, count=3, split="forward"):
         pole = 1.0 / (2 * math.pi * total)
         zero = zeros.get(kept[dominant])
         paired = zero if zero is not None and max(pole, zero) / min(pole, zero) <= BRANCH_PAIR else None
+        own = None
+        if paired is None and zero is None and loop is not None:
+            # a node beside the loop's path carries a zero with its pole
+            ratio = node_zero_ratio(g, c, *loop, [kept[dominant]], pole, pole)
+            if 1 / NODE_DOUBLET <= ratio <= NODE_DOUBLET:
+                paired = pole * ratio
+            elif 1 / NODE_ZERO < ratio < NODE_ZERO:
+                own = pole * ratio
         steps.append(step(names[kept[dominant]], pole, resistances[dominant], taus[dominant], paired, None))
+        steps[-1]["own_zero_hz"] = own
 
         # shunt the dominant resistance away and keep its capacitors
         shunted.append(kept[dominant])
@@ -308,7 +336,26 @@ def shunt_steps(circuit, count=3, split="forward"):
 def step(node, pole, ohms, tau, zero, coupled, quality=None):
     # quality is the Q of a complex pair, None for a real pole
     return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled,
-            "q": quality}
+            "q": quality, "own_zero_hz": None}
+
+
+def node_zero_ratio(g, c, excitation, output, nodes, low, high):
+    # Zero over pole of what a node (or a coupled pair) adds to the loop gain. Grounding the
+    # nodes takes their poles out together with whatever zeros come with them, so the loop gain
+    # over the grounded one falls by z/p from a decade below the lower pole to a decade above
+    # the higher. A node on the loop's own path cuts the loop when grounded and has no zero.
+    if output in nodes:
+        return math.inf
+    kept = [k for k in range(g.shape[0]) if k not in nodes]
+    ratios = []
+    for freq in (low / 10, high * 10):
+        matrix = g + 2j * math.pi * freq * c
+        full = np.linalg.solve(matrix, excitation)[output]
+        grounded = np.linalg.solve(matrix[np.ix_(kept, kept)], excitation[kept])[kept.index(output)]
+        if abs(grounded) <= 1e-9 * abs(full):
+            return math.inf
+        ratios.append(abs(full / grounded))
+    return ratios[0] / ratios[1]
 
 
 def series_branch_nodes(g, share=1e-6):
@@ -374,17 +421,27 @@ def paired_zeros(circuit, count=3):
 def estimate_zeros(circuit):
     # Each cross capacitance feeds forward and cancels its own transconductance at gm / C.
     # A nulling resistor in series on either side moves the zero to 1 / (C (1/gm - Rz)).
-    zeros = []
+    zeros, branches = [], {}
     for name, a, b, value in circuit.capacitances:
         for x, y in ((a, b), (b, a)):
             control, series_in = series_resistor(circuit, x, name, value)
             output, series_out = series_resistor(circuit, y, name, value)
             forward = sum(gm for _, op, om, ip, im, gm in circuit.transconductances
                           if ip == control and op == output and im != output)
-            if forward > 0:
-                denominator = 1.0 / forward - series_in - series_out
-                if denominator != 0:
-                    zeros.append((name, 1.0 / (2 * math.pi * value * denominator)))
+            if forward > 0 and series_in + series_out > 0:
+                branches.setdefault((control, output, forward), []).append((name, value, series_in + series_out))
+            elif forward > 0:
+                zeros.append((name, 1.0 / (2 * math.pi * value * (1.0 / forward))))
+
+    # Nulling branches in parallel across one stage give one zero between them, at
+    # 1 / (tau - C / gm) with their whole C and their capacitance-weighted R C; the other
+    # roots of the numerator fall on the branches' own poles.
+    for (_, _, forward), group in branches.items():
+        farads = sum(value for _, value, _ in group)
+        tau = sum(value * value * ohms for _, value, ohms in group) / farads
+        denominator = farads / forward - tau
+        if abs(denominator) > 1e-9 * tau:
+            zeros.append(("+".join(name for name, _, _ in group), 1.0 / (2 * math.pi * denominator)))
     return zeros
 
 
@@ -485,17 +542,35 @@ def ground_quiet_nodes(circuit, share=1e-9):
         return []
     drop_floating_nodes(circuit)
     g = circuit.freeze()
-    reach = np.abs(input_response(circuit, g))
+    c = circuit.capacitance_matrix()
     output = circuit.node(circuit.output)
     if output is None:
         raise OperatingPointError(f"loop output {circuit.output} is grounded")
+    excitation = input_excitation(circuit, g.shape[0])
     probe = np.zeros(g.shape[0])
     probe[output] = 1.0
+    reach = np.abs(np.linalg.solve(g, excitation))
     seen = np.abs(np.linalg.solve(g.T, probe))
     if reach.max() == 0 or seen.max() == 0:
         raise OperatingPointError("the loop input reaches no node")
-    quiet = [name for name, index in circuit.nodes.items()
-             if reach[index] < share * reach.max() or seen[index] < share * seen.max()]
+    inside = (reach >= share * reach.max()) & (seen >= share * seen.max())
+
+    # A gate that the loop reaches only through its device's Cgs (the pair's gate behind M1) is
+    # inside the loop's small-signal path, and so is the network that holds it at DC, which
+    # sets its impedance (M2, its cascode and the level shift).
+    reach_ac = [np.abs(np.linalg.solve(g + 2j * math.pi * freq * c, excitation)) for freq in AC_PROBES_HZ]
+    gates = set()
+    for name, _, _, control, source, _ in circuit.transconductances:
+        gate, source = circuit.node(control), circuit.node(source)
+        if name.endswith(".gm") and gate is not None and source is not None and inside[source] and not inside[gate]:
+            if any(r[gate] >= AC_SHARE * r.max() for r in reach_ac) and seen[gate] >= share * seen.max():
+                gates.add(gate)
+    for gate in sorted(gates):
+        unit = np.zeros(g.shape[0])
+        unit[gate] = 1.0
+        local = np.abs(np.linalg.solve(g, unit))
+        inside |= (local >= AC_SHARE * local[gate]) & (seen >= share * seen.max())
+    quiet = [name for name, index in circuit.nodes.items() if not inside[index]]
     circuit.grounded.update(quiet)
     return quiet
 
@@ -560,7 +635,7 @@ def loop_zeros(circuit):
     inside = [cap for cap in circuit.capacitances
               if circuit.node(cap[1]) is not None and circuit.node(cap[2]) is not None]
     names = {cap[0] for cap in inside}
-    return [(name, value) for name, value in estimate_zeros(circuit) if name in names]
+    return [(name, value) for name, value in estimate_zeros(circuit) if set(name.split("+")) <= names]
 
 
 def effective_second_pole(second_pole, zeros):
@@ -585,6 +660,7 @@ def predicted_margin(circuit, count=MARGIN_POLES):
     paired = paired_zeros(circuit, count=count)
     zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(p for p, _, _ in poles)
              and not any(math.isclose(abs(value), z, rel_tol=1e-9) for z in paired)]
+    zeros += [-s["own_zero_hz"] for s in steps if s["own_zero_hz"] is not None]
 
     def factors(freq):
         s = 1j * freq

@@ -258,7 +258,7 @@ def write_operating_point(out_path, loop, devices, values):
 
     for path, model, nodes, params in devices:
         if model == "capacitor":
-            lines.append(f"c {path} {nodes[0]} {nodes[1]} {spice_number(params['value']):.6e}")
+            lines.append(f"c {path}.wire {nodes[0]} {nodes[1]} {spice_number(params['value']):.6e}")
         elif model == "resistor":
             lines.append(f"r {path} {nodes[0]} {nodes[1]} {spice_number(params['value']):.6e}")
         elif model in KIT_MOS:
