@@ -264,7 +264,7 @@ def wired_nodes(circuit, g, c):
 def shunt_steps(circuit, count=3, split="forward"):
     """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
     g, c, names, merge = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
-    cross = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix(CROSS_KINDS))[1]
+    cross = merge.T @ circuit.capacitance_matrix(CROSS_KINDS) @ merge
     loop = None
     if circuit.input is not None and circuit.output is not None and circuit.node(circuit.output) is not None:
         loop = (merge.T @ input_excitation(circuit, merge.shape[0]), int(np.argmax(merge[circuit.node(circuit.output)])))
@@ -652,12 +652,13 @@ def predicted_margin(circuit, count=MARGIN_POLES):
     gain = dc_loop_gain(circuit)
     if gain <= 1:
         raise OperatingPointError(f"DC loop gain {gain:.3g} is not above 1")
-    steps = [s for s in shunt_steps(circuit, count=count) if s["zero_hz"] is None][:count]
+    every = shunt_steps(circuit, count=count)
+    steps = [s for s in every if s["zero_hz"] is None][:count]
     if len(steps) >= 2 and steps[-1]["q"] is not None and steps[-2]["q"] is None:
         # a complex pair cut in half at the count would count as one real pole
         steps = steps[:-1]
     poles = distinct_poles(steps)
-    paired = paired_zeros(circuit, count=count)
+    paired = [s["zero_hz"] for s in every if s["zero_hz"] is not None]
     zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(p for p, _, _ in poles)
              and not any(math.isclose(abs(value), z, rel_tol=1e-9) for z in paired)]
     zeros += [-s["own_zero_hz"] for s in steps if s["own_zero_hz"] is not None]

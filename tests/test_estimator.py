@@ -6,6 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from benches import measure
 from pucsen import estimator, opextract
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -365,3 +366,47 @@ def test_follower_splits_against_eigenvalues(split):
                                          for p, n, e in zip(poles, order, exact)))
     assert order[1] == "o"
     assert poles[1] == pytest.approx(exact[1], rel=AIM)
+
+
+def test_parallel_nulling_branches_share_one_zero():
+    # the numerator gm (1 + s t24)(1 + s t8) - s C24 (1 + s t8) - s C8 (1 + s t24) has its root
+    # at 254.9 MHz, right half plane, and one at -414 MHz beside the branches' own poles
+    zeros = dict(estimator.estimate_zeros(two_miller_branches()))
+    print(f"parallel branches: {zeros}")
+    assert "cc24" not in zeros and "cc8" not in zeros
+    assert zeros["cc24+cc8"] == pytest.approx(254.9e6, rel=0.01)
+
+
+def gate_behind_source_loop(gate_farads):
+    # a common-gate device whose gate is reached only through its Cgs, like the pair's gate
+    text = "\n".join([
+        "break load drive",
+        "g gin 0 s load 0 1e-4",
+        "r rs s 0 1e4",
+        "c cs s 0 2e-13",
+        "m mcg x pg s 0 1e-4 1e-7 0 1e-14 0 0 0 0",
+        "r rpg pg 0 1e4",
+        f"c cpg pg 0 {gate_farads}",
+        "r r1 x 0 1e6",
+        "c cc x drive 1e-12",
+        "g gm2 drive 0 x 0 1e-3",
+        "r r2 drive 0 1e5",
+    ]) + "\n"
+    return text
+
+
+@pytest.mark.parametrize("gate_farads", [2e-13, 3e-14, 1e-15])
+def test_gate_reached_through_its_cgs_stays_in_the_loop(tmp_path, gate_farads):
+    # the gate stays a node of the loop, and the rebuilt margin stays near the exact one
+    path = tmp_path / "gate.op"
+    path.write_text(gate_behind_source_loop(gate_farads))
+    circuit = estimator.read_operating_point(path)
+    quiet = estimator.ground_quiet_nodes(circuit)
+    assert "pg" not in quiet and "pg" in circuit.nodes
+    freq = np.logspace(0, 10, 2000)
+    exact_margin, exact_crossover = measure.phase_margin_deg(freq, estimator.loop_gain(circuit, freq))
+    crossover, margin = estimator.predicted_margin(circuit)
+    print(f"gate with {gate_farads * 1e15:g} fF: {crossover / 1e6:.2f} MHz, {margin:.1f} deg against "
+          f"{exact_crossover / 1e6:.2f} MHz, {exact_margin:.1f} deg")
+    assert crossover == pytest.approx(exact_crossover, rel=0.05)
+    assert abs(margin - exact_margin) <= 10
