@@ -410,3 +410,13 @@ def test_gate_reached_through_its_cgs_stays_in_the_loop(tmp_path, gate_farads):
           f"{exact_crossover / 1e6:.2f} MHz, {exact_margin:.1f} deg")
     assert crossover == pytest.approx(exact_crossover, rel=0.05)
     assert abs(margin - exact_margin) <= 10
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: first pole -42.3% (29.6 against 51.3 MHz), the first two "
+                                      "poles lie 1.6 apart and their sum of time constants counts both")
+def test_follower_first_pole_when_poles_cluster():
+    circuit = source_follower_after_common_source(load=1e-12, drain_ohms=5e3)
+    poles, _ = estimator.estimate_poles(circuit, count=1)
+    exact = exact_poles_hz(source_follower_after_common_source(load=1e-12, drain_ohms=5e3))
+    print(f"clustered first pole: {poles[0]:.4g} Hz against {exact[0]:.4g} Hz ({100 * (poles[0] / exact[0] - 1):+.1f}%)")
+    assert poles[0] == pytest.approx(exact[0], rel=AIM)
