@@ -1,5 +1,6 @@
 """Tests of the pole and zero estimator"""
 
+import importlib.util
 import math
 import pathlib
 
@@ -10,6 +11,7 @@ from benches import measure
 from pucsen import estimator, opextract
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 AIM = 0.25
 
 
@@ -146,8 +148,9 @@ SMALL_CIRCUITS = [
 
 
 @pytest.mark.parametrize("build", SMALL_CIRCUITS)
-def test_first_two_poles_against_eigenvalues(build):
-    poles, order = estimator.estimate_poles(build(), count=2)
+@pytest.mark.parametrize("arrange", [lambda c: c, reversed_order], ids=["as_built", "reversed"])
+def test_first_two_poles_against_eigenvalues(build, arrange):
+    poles, order = estimator.estimate_poles(arrange(build()), count=2)
     exact = exact_poles_hz(build())
     errors = [estimate / reference - 1 for estimate, reference in zip(poles, exact)]
     for index in range(2):
@@ -420,3 +423,32 @@ def test_follower_first_pole_when_poles_cluster():
     exact = exact_poles_hz(source_follower_after_common_source(load=1e-12, drain_ohms=5e3))
     print(f"clustered first pole: {poles[0]:.4g} Hz against {exact[0]:.4g} Hz ({100 * (poles[0] / exact[0] - 1):+.1f}%)")
     assert poles[0] == pytest.approx(exact[0], rel=AIM)
+
+
+def test_extracted_drain_and_source_are_oriented():
+    volts = {"v(hi)": 3.1, "v(lo)": 2.8}
+    value = volts.__getitem__
+    assert opextract.oriented("sg13_hv_pmos", ["hi", "g", "lo", "vin"], value) == ["lo", "g", "hi", "vin"]
+    assert opextract.oriented("sg13_hv_pmos", ["lo", "g", "hi", "vin"], value) == ["lo", "g", "hi", "vin"]
+    assert opextract.oriented("sg13_hv_nmos", ["lo", "g", "hi", "0"], value) == ["hi", "g", "lo", "0"]
+    assert opextract.oriented("sg13_hv_nmos", ["hi", "g", "lo", "0"], value) == ["hi", "g", "lo", "0"]
+
+
+def test_placement_fails_on_a_missing_branch(tmp_path):
+    spec = importlib.util.spec_from_file_location("place", ROOT / "design" / "estimate" / "place.py")
+    place = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(place)
+    path = tmp_path / "branch.op"
+    path.write_text("\n".join([
+        "r rz y m 2e4",
+        "c cc m x 1e-13",
+        "c cc.wire m x 1e-12",
+        "r rx x 0 1e6",
+    ]) + "\n")
+    circuit = estimator.read_operating_point(path)
+    capacitor, resistor = place.branch_elements(circuit, path, ("m", "x"), ("y", "m"))
+    assert capacitor[0] == "cc" and resistor[0] == "rz"
+    with pytest.raises(place.PlaceError, match="no capacitor between m and y"):
+        place.branch_elements(circuit, path, ("m", "y"), None)
+    with pytest.raises(place.PlaceError, match="0 resistors between x and y"):
+        place.branch_elements(circuit, path, ("m", "x"), ("x", "y"))

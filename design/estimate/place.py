@@ -40,7 +40,7 @@ def branch_elements(circuit, path, capacitor_nets, resistor_nets):
     resistor = None
     if resistor_nets:
         resistors = [r for r in circuit.conductances if between(r, resistor_nets) and not r[0].startswith("shunt.")
-                     and "." in r[0] and not r[0].endswith(".gds")]
+                     and not r[0].endswith(".gds")]
         if len(resistors) != 1:
             raise PlaceError(f"{path.name} has {len(resistors)} resistors between {' and '.join(resistor_nets)}, "
                              f"not one")
