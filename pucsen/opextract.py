@@ -150,21 +150,28 @@ def resistor_end_farads(params):
     return count * (RESISTOR_AREA_F_PER_UM2 * area + RESISTOR_PERIMETER_F_PER_UM * perimeter)
 
 
+def bench_instances(loop):
+    # the device under test, its output load and the injection source, as the bench wires them
+    found = {}
+    for raw in (ROOT / "benches" / f"loop_{loop}.sp").read_text().split(".control", 1)[0].splitlines():
+        fields = strip_comment(raw).lower().split()
+        if fields and fields[0] in ("xdut", "xload", "vinject"):
+            found[fields[0]] = [f for f in fields[1:] if "=" not in f]
+    for name in ("xdut", "xload", "vinject"):
+        if name not in found:
+            raise ExtractError(f"benches/loop_{loop}.sp has no {name}")
+    return found
+
+
 def bench_devices(loop, blocks):
     cells = parse_subcircuits(blocks + [ROOT / "cells" / "pucsen.spice", ROOT / "benches" / "fixture.spice"])
-    if "pucsen_loops" not in cells:
-        raise ExtractError("cells/pucsen.spice has no pucsen_loops")
-    if loop == "vi":
-        ports = ["vin", "sw", "pg", "range", "ibias", "out", "0", "drive", "load", "out"]
-    else:
-        ports = ["vin", "sw", "pg", "range", "ibias", "out", "0", "y", "y", "load"]
+    instances = bench_instances(loop)
     devices = []
-    flatten(cells, "pucsen_loops", "xdut", ports, devices)
-
-    # take the bench's output load along, since OUT is inside the buffer loop
-    if "bench_load" not in cells:
-        raise ExtractError("benches/fixture.spice has no bench_load")
-    flatten(cells, "bench_load", "xload", ["out"], devices)
+    for name in ("xdut", "xload"):
+        nets, cell = instances[name][:-1], instances[name][-1]
+        if cell not in cells:
+            raise ExtractError(f"benches/loop_{loop}.sp: {name} instantiates {cell}, which no netlist defines")
+        flatten(cells, cell, name, nets, devices)
     return devices
 
 
@@ -245,7 +252,7 @@ def run_deck(deck):
 def write_operating_point(out_path, loop, devices, values):
     lines = [f"* small-signal operating point of loop {loop}, written by pucsen/opextract.py",
              "ground " + " ".join(BENCH_GROUNDS),
-             "break load " + ("drive" if loop == "vi" else "out"),
+             "break " + " ".join(bench_instances(loop)["vinject"][:2]),
              f"shunt {SHUNT_OHMS:g}",
              "r rbias ibias 0 10e6",
              "c cbias ibias 0 1e-12"]

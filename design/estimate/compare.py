@@ -81,7 +81,8 @@ def main(argv=None):
         every = estimator.shunt_steps(circuit, count=estimator.MARGIN_POLES)
         poles = estimator.distinct_poles(every)
         crossover, margin = estimator.predicted_margin(circuit)
-        print(f"  nodes kept {len(circuit.nodes)}, grounded outside the loop {len(quiet)}", flush=True)
+        print(f"  nodes kept {len(circuit.nodes)}, grounded outside the loop {len(quiet)}: "
+              + " ".join(sorted(circuit.nodes)), flush=True)
         print("  shunt circuits: " + ", ".join(
             f"{s['pole_hz']:.3g} Hz at {s['node']}" + (f" (paired with its zero at {s['zero_hz']:.3g} Hz)"
                                                        if s["zero_hz"] else "")
