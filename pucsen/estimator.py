@@ -413,11 +413,6 @@ def distinct_poles(steps):
     return found
 
 
-def paired_zeros(circuit, count=3):
-    # zeros that a nulling branch's pole cancels, in hertz
-    return [s["zero_hz"] for s in shunt_steps(circuit, count) if s["zero_hz"] is not None]
-
-
 def estimate_zeros(circuit):
     # Each cross capacitance feeds forward and cancels its own transconductance at gm / C.
     # A nulling resistor in series on either side moves the zero to 1 / (C (1/gm - Rz)).
@@ -434,7 +429,7 @@ def estimate_zeros(circuit):
                 zeros.append((name, 1.0 / (2 * math.pi * value * (1.0 / forward))))
 
     # Nulling branches in parallel across one stage give one zero between them, at
-    # 1 / (tau - C / gm) with their whole C and their capacitance-weighted R C; the other
+    # 1 / (C / gm - tau) with their whole C and their capacitance-weighted R C; the other
     # roots of the numerator fall on the branches' own poles.
     for (_, _, forward), group in branches.items():
         farads = sum(value for _, value, _ in group)
