@@ -44,7 +44,7 @@ Before the poles are taken, off switches are opened, the nodes that they leave f
 Test circuits
 -------------
 
-``tests/test_estimator.py`` compares the estimator with the eigenvalues of the nodal matrices of small circuits. The aim is 25% on the first and second poles. You get the figures below, as printed, from ``python3 -m pytest -q -s tests/test_estimator.py``. Every case that picks a dominant node or a partner also runs with its elements in the opposite order, with the same result.
+``tests/test_estimator.py`` compares the estimator with the eigenvalues of the nodal matrices of small circuits. The aim is 25% on the first and second poles. You get the figures below, as printed, from ``python3 -m pytest -q -s tests/test_estimator.py``. The eigenvalue cases, the coupling cases and the follower pair also run with their elements in the opposite order, with the same result.
 
 .. list-table::
    :header-rows: 1
