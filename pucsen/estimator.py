@@ -15,11 +15,30 @@ MARGIN_POLES = 4
 SPARE_SHARE = 1e-6
 # transistor capacitances by kind, and those that can bridge an amplifier
 DEVICE_KINDS = {"cgs", "cgd", "cgb", "cdb", "csb"}
+# extracted wiring, which lies across no amplifier of its own
+WIRE_KIND = "wire"
 CROSS_KINDS = {"cgs", "cgd"}
+# Frequencies across the loops' band. A gate reached through its Cgs at 1% of the best node's
+# reach is kept, with the nodes that its own DC network moves by 1% of its own voltage.
+AC_PROBES_HZ = (1e7, 1e8, 1e9)
+AC_SHARE = 1e-2
+# A node's pole within 1.25 of its own zero is a doublet, as the fit of a simulated loop takes
+# it; up to a decade apart the zero stays in the rebuilt loop gain.
+NODE_DOUBLET = 1.25
+NODE_ZERO = 10.0
 # a nulling branch's pole within this ratio of its zero is a doublet
 BRANCH_PAIR = 2.0
 # a cross capacitance that couples two kept nodes, as a share of the dominant node's own
 COUPLING_SHARE = 1e-3
+# An amplifier across that capacitance must carry a transconductance of at least a tenth of
+# the smaller node's own conductance, which is a voltage gain of 0.1 or more between the nodes.
+# Below it, the capacitance's Miller split moves by less than 10% and the pair is decoupled.
+# Rounding residues through shunted dividers sit near 1e-4 of the node conductance.
+COUPLING_GAIN = 0.1
+# The forward split C (1 - 1/A) applies where the input end drives the output end with a gain of
+# at least 0.5 (a follower or a gain stage). A smaller gain is a path through the rest of the
+# circuit, and 1/A would scale the capacitance by more than 3.
+FORWARD_GAIN = 0.5
 
 
 class OperatingPointError(Exception):
@@ -120,7 +139,7 @@ class SmallSignalCircuit:
 
 def is_drawn(name):
     # a capacitor of its own (a kit cap_cmim), not one of a transistor's parts
-    return name.rsplit(".", 1)[-1] not in DEVICE_KINDS
+    return name.rsplit(".", 1)[-1] not in DEVICE_KINDS | {WIRE_KIND}
 
 
 def stamp(matrix, a, b, value):
@@ -175,14 +194,42 @@ def shunt_circuit(g, c, shunted, kept, divided_by=None):
     return g_kept, c_kept
 
 
-def node_time_constants(g, c):
-    # R_k C_k of every node, with each cross capacitance split by the low-frequency gain from
-    # that node: injecting at node k gives v = G^-1 e_k, so C_k v_k = (C G^-1)_kk
+def node_time_constants(g, c, split="forward"):
+    # R_k C_k of every node, each cross capacitance split between its two nodes.
+    # The reverse split takes the gain that node k itself drives into the other node (inject at
+    # k, v = G^-1 e_k, so C_k v_k = (C G^-1)_kk); these add up to a1 exactly. The forward split of
+    # Section 2.3 reads the amplifier's output end with its forward gain, C (1 - 1/A), which takes
+    # a follower's Cgs off its output.
     try:
         resistance = np.linalg.inv(g)
     except np.linalg.LinAlgError:
         raise OperatingPointError("a kept node has no resistive path once the shunted nodes are removed")
-    return np.diag(c @ resistance).copy(), np.diag(resistance).copy()
+    reverse = np.diag(c @ resistance).copy()
+    ohms = np.diag(resistance).copy()
+    if split == "reverse":
+        return reverse, ohms
+    if split != "forward":
+        raise ValueError(f"unknown split {split!r}")
+    taus = reverse.copy()
+    for k in range(len(taus)):
+        for j in range(len(taus)):
+            if j == k or c[k, j] == 0 or resistance[j, j] == 0:
+                continue
+            driven = resistance[j, k] / ohms[k]
+            forward = resistance[k, j] / resistance[j, j]
+            if abs(forward) > abs(driven) and abs(forward) >= FORWARD_GAIN:
+                # node k is the output end: swap the reverse share for the forward one
+                taus[k] += ohms[k] * -c[k, j] * ((1 - 1 / forward) - (1 - driven))
+    return taus, ohms
+
+
+def pair_quadratic(g, c, a, b):
+    # The pair's dominant terms (Section 7.2): a1 is the sum of its two time constants and a2
+    # its principal minor of C G^-1, the pair's share of the s^2 coefficient.
+    matrix = c @ np.linalg.inv(g)
+    first = matrix[a, a] + matrix[b, b]
+    second = matrix[a, a] * matrix[b, b] - matrix[a, b] * matrix[b, a]
+    return first, second
 
 
 def wired_nodes(circuit, g, c):
@@ -211,20 +258,23 @@ def wired_nodes(circuit, g, c):
     for k in range(size):
         merge[k, roots.index(root(k))] = 1.0
     names = ["+".join(circuit.name_of(k) for k in range(size) if root(k) == r) for r in roots]
-    return merge.T @ g @ merge, merge.T @ c @ merge, names
+    return merge.T @ g @ merge, merge.T @ c @ merge, names, merge
 
 
-def shunt_steps(circuit, count=3):
+def shunt_steps(circuit, count=3, split="forward"):
     """Poles of the recursive shunt-circuit transformation, one shunt circuit a pole"""
-    g, c, names = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
-    cross = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix(CROSS_KINDS))[1]
+    g, c, names, merge = wired_nodes(circuit, circuit.freeze(), circuit.capacitance_matrix())
+    cross = merge.T @ circuit.capacitance_matrix(CROSS_KINDS) @ merge
+    loop = None
+    if circuit.input is not None and circuit.output is not None and circuit.node(circuit.output) is not None:
+        loop = (merge.T @ input_excitation(circuit, merge.shape[0]), int(np.argmax(merge[circuit.node(circuit.output)])))
     branches = series_branch_nodes(g)
     zeros = branch_zeros(g, c, branches)
     shunted, steps = [], []
     while sum(1 for s in steps if s["zero_hz"] is None) < count and len(shunted) < g.shape[0]:
         kept = [k for k in range(g.shape[0]) if k not in shunted]
         g_kept, c_kept = shunt_circuit(g, c, shunted, kept)
-        taus, resistances = node_time_constants(g_kept, c_kept)
+        taus, resistances = node_time_constants(g_kept, c_kept, split)
         dominant = int(np.argmax(taus))
         if taus[dominant] <= 0:
             break
@@ -232,16 +282,34 @@ def shunt_steps(circuit, count=3):
         # Below the first pole every resistance is in place, so all node time constants add
         # (open-circuit time constants, the same a1 as the dominant terms of Section 7.2).
         # Each later pole is the largest time constant of its own shunt circuit (Section 2.4).
-        total = taus.sum() if not shunted else taus[dominant]
+        reverse = node_time_constants(g_kept, c_kept, "reverse")[0]
+        total = reverse.sum() if not shunted else taus[dominant]
         partner = None if not shunted else coupled_partner(g_kept, shunt_circuit(g, cross, shunted, kept, c)[1],
                                                            c_kept, taus, dominant,
                                                            [kept[k] in branches for k in range(len(kept))])
         if partner is not None:
-            # two nodes coupled across an amplifier and less than a decade apart share their
-            # time constants (Section 6.1): p1 = 1 / (2 pi (tau_a + tau_b)), p2 = p1 tau_a / tau_b
-            first = 1.0 / (2 * math.pi * (taus[dominant] + taus[partner]))
-            for k, other, pole in ((dominant, partner, first), (partner, dominant, first * taus[dominant] / taus[partner])):
-                steps.append(step(names[kept[k]], pole, resistances[k], taus[k], None, names[kept[other]]))
+            # Two nodes coupled across an amplifier and less than a decade apart share their
+            # time constants (Section 6.1): p1 = 1 / (2 pi (tau_a + tau_b)), p2 = p1 tau_a / tau_b.
+            # Where the pair's quadratic has complex roots, they are the pair.
+            first, second = pair_quadratic(g_kept, c_kept, dominant, partner)
+            if first * first < 4 * second:
+                natural = 1.0 / (2 * math.pi * math.sqrt(second))
+                quality = math.sqrt(second) / first
+                found = [(dominant, partner, natural), (partner, dominant, natural)]
+            else:
+                pair = sorted((dominant, partner), key=lambda k: -reverse[k])
+                lower = 1.0 / (2 * math.pi * first)
+                quality = None
+                found = [(pair[0], pair[1], lower), (pair[1], pair[0], lower * reverse[pair[0]] / reverse[pair[1]])]
+
+            # a pair beside the loop's path (a bias line and its diode) is a doublet as a whole
+            ratio = math.inf
+            if loop is not None:
+                ratio = node_zero_ratio(g, c, *loop, [kept[dominant], kept[partner]], found[0][2], found[1][2])
+            for k, other, pole in found:
+                doublet = pole * ratio if 1 / NODE_DOUBLET <= ratio <= NODE_DOUBLET else None
+                steps.append(step(names[kept[k]], pole, resistances[k], taus[k], doublet, names[kept[other]],
+                                  quality))
             shunted += [kept[dominant], kept[partner]]
             continue
 
@@ -249,15 +317,45 @@ def shunt_steps(circuit, count=3):
         pole = 1.0 / (2 * math.pi * total)
         zero = zeros.get(kept[dominant])
         paired = zero if zero is not None and max(pole, zero) / min(pole, zero) <= BRANCH_PAIR else None
+        own = None
+        if paired is None and zero is None and loop is not None:
+            # a node beside the loop's path carries a zero with its pole
+            ratio = node_zero_ratio(g, c, *loop, [kept[dominant]], pole, pole)
+            if 1 / NODE_DOUBLET <= ratio <= NODE_DOUBLET:
+                paired = pole * ratio
+            elif 1 / NODE_ZERO < ratio < NODE_ZERO:
+                own = pole * ratio
         steps.append(step(names[kept[dominant]], pole, resistances[dominant], taus[dominant], paired, None))
+        steps[-1]["own_zero_hz"] = own
 
         # shunt the dominant resistance away and keep its capacitors
         shunted.append(kept[dominant])
     return steps
 
 
-def step(node, pole, ohms, tau, zero, coupled):
-    return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled}
+def step(node, pole, ohms, tau, zero, coupled, quality=None):
+    # quality is the Q of a complex pair, None for a real pole
+    return {"node": node, "pole_hz": pole, "ohms": ohms, "farads": tau / ohms, "zero_hz": zero, "coupled": coupled,
+            "q": quality, "own_zero_hz": None}
+
+
+def node_zero_ratio(g, c, excitation, output, nodes, low, high):
+    # Zero over pole of what a node (or a coupled pair) adds to the loop gain. Grounding the
+    # nodes takes their poles out together with whatever zeros come with them, so the loop gain
+    # over the grounded one falls by z/p from a decade below the lower pole to a decade above
+    # the higher. A node on the loop's own path cuts the loop when grounded and has no zero.
+    if output in nodes:
+        return math.inf
+    kept = [k for k in range(g.shape[0]) if k not in nodes]
+    ratios = []
+    for freq in (low / 10, high * 10):
+        matrix = g + 2j * math.pi * freq * c
+        full = np.linalg.solve(matrix, excitation)[output]
+        grounded = np.linalg.solve(matrix[np.ix_(kept, kept)], excitation[kept])[kept.index(output)]
+        if abs(grounded) <= 1e-9 * abs(full):
+            return math.inf
+        ratios.append(abs(full / grounded))
+    return ratios[0] / ratios[1]
 
 
 def series_branch_nodes(g, share=1e-6):
@@ -290,37 +388,55 @@ def coupled_partner(g, cross, c, taus, dominant, is_branch):
         if k == dominant or is_branch[k] or is_branch[dominant] or taus[k] <= 0:
             continue
         crossing = abs(cross[dominant, k]) > COUPLING_SHARE * c[dominant, dominant]
-        amplified = not math.isclose(g[dominant, k], g[k, dominant], rel_tol=1e-6, abs_tol=1e-15)
+        amplified = abs(g[dominant, k] - g[k, dominant]) >= COUPLING_GAIN * min(g[dominant, dominant], g[k, k])
         if crossing and amplified and taus[dominant] / taus[k] < 10:
             if best is None or taus[k] > taus[best]:
                 best = k
     return best
 
 
-def estimate_poles(circuit, count=3):
-    steps = [s for s in shunt_steps(circuit, count) if s["zero_hz"] is None][:count]
+def estimate_poles(circuit, count=3, split="forward"):
+    steps = [s for s in shunt_steps(circuit, count, split) if s["zero_hz"] is None][:count]
     return [s["pole_hz"] for s in steps], [s["node"] for s in steps]
 
 
-def paired_zeros(circuit, count=3):
-    # zeros that a nulling branch's pole cancels, in hertz
-    return [s["zero_hz"] for s in shunt_steps(circuit, count) if s["zero_hz"] is not None]
+def distinct_poles(steps):
+    # one entry per real pole or complex pair, as (hertz, Q or None, nodes), lowest first
+    found = []
+    for item in steps:
+        if item["zero_hz"] is not None:
+            continue
+        if item["q"] is not None and found and found[-1][2][-1] == item["coupled"] and found[-1][1] is not None:
+            found[-1] = (found[-1][0], found[-1][1], found[-1][2] + [item["node"]])
+            continue
+        found.append((item["pole_hz"], item["q"], [item["node"]]))
+    return found
 
 
 def estimate_zeros(circuit):
     # Each cross capacitance feeds forward and cancels its own transconductance at gm / C.
     # A nulling resistor in series on either side moves the zero to 1 / (C (1/gm - Rz)).
-    zeros = []
+    zeros, branches = [], {}
     for name, a, b, value in circuit.capacitances:
         for x, y in ((a, b), (b, a)):
             control, series_in = series_resistor(circuit, x, name, value)
             output, series_out = series_resistor(circuit, y, name, value)
             forward = sum(gm for _, op, om, ip, im, gm in circuit.transconductances
                           if ip == control and op == output and im != output)
-            if forward > 0:
-                denominator = 1.0 / forward - series_in - series_out
-                if denominator != 0:
-                    zeros.append((name, 1.0 / (2 * math.pi * value * denominator)))
+            if forward > 0 and series_in + series_out > 0:
+                branches.setdefault((control, output, forward), []).append((name, value, series_in + series_out))
+            elif forward > 0:
+                zeros.append((name, 1.0 / (2 * math.pi * value * (1.0 / forward))))
+
+    # Nulling branches in parallel across one stage give one zero between them, at
+    # 1 / (C / gm - tau) with their whole C and their capacitance-weighted R C; the other
+    # roots of the numerator fall on the branches' own poles.
+    for (_, _, forward), group in branches.items():
+        farads = sum(value for _, value, _ in group)
+        tau = sum(value * value * ohms for _, value, ohms in group) / farads
+        denominator = farads / forward - tau
+        if abs(denominator) > 1e-9 * tau:
+            zeros.append(("+".join(name for name, _, _ in group), 1.0 / (2 * math.pi * denominator)))
     return zeros
 
 
@@ -421,17 +537,35 @@ def ground_quiet_nodes(circuit, share=1e-9):
         return []
     drop_floating_nodes(circuit)
     g = circuit.freeze()
-    reach = np.abs(input_response(circuit, g))
+    c = circuit.capacitance_matrix()
     output = circuit.node(circuit.output)
     if output is None:
         raise OperatingPointError(f"loop output {circuit.output} is grounded")
+    excitation = input_excitation(circuit, g.shape[0])
     probe = np.zeros(g.shape[0])
     probe[output] = 1.0
+    reach = np.abs(np.linalg.solve(g, excitation))
     seen = np.abs(np.linalg.solve(g.T, probe))
     if reach.max() == 0 or seen.max() == 0:
         raise OperatingPointError("the loop input reaches no node")
-    quiet = [name for name, index in circuit.nodes.items()
-             if reach[index] < share * reach.max() or seen[index] < share * seen.max()]
+    inside = (reach >= share * reach.max()) & (seen >= share * seen.max())
+
+    # A gate that the loop reaches only through its device's Cgs (the pair's gate behind M1) is
+    # inside the loop's small-signal path, and so is the network that holds it at DC, which
+    # sets its impedance (M2, its cascode and the level shift).
+    reach_ac = [np.abs(np.linalg.solve(g + 2j * math.pi * freq * c, excitation)) for freq in AC_PROBES_HZ]
+    gates = set()
+    for name, _, _, control, source, _ in circuit.transconductances:
+        gate, source = circuit.node(control), circuit.node(source)
+        if name.endswith(".gm") and gate is not None and source is not None and inside[source] and not inside[gate]:
+            if any(r[gate] >= AC_SHARE * r.max() for r in reach_ac) and seen[gate] >= share * seen.max():
+                gates.add(gate)
+    for gate in sorted(gates):
+        unit = np.zeros(g.shape[0])
+        unit[gate] = 1.0
+        local = np.abs(np.linalg.solve(g, unit))
+        inside |= (local >= AC_SHARE * local[gate]) & (seen >= share * seen.max())
+    quiet = [name for name, index in circuit.nodes.items() if not inside[index]]
     circuit.grounded.update(quiet)
     return quiet
 
@@ -496,7 +630,7 @@ def loop_zeros(circuit):
     inside = [cap for cap in circuit.capacitances
               if circuit.node(cap[1]) is not None and circuit.node(cap[2]) is not None]
     names = {cap[0] for cap in inside}
-    return [(name, value) for name, value in estimate_zeros(circuit) if name in names]
+    return [(name, value) for name, value in estimate_zeros(circuit) if set(name.split("+")) <= names]
 
 
 def effective_second_pole(second_pole, zeros):
@@ -513,29 +647,38 @@ def predicted_margin(circuit, count=MARGIN_POLES):
     gain = dc_loop_gain(circuit)
     if gain <= 1:
         raise OperatingPointError(f"DC loop gain {gain:.3g} is not above 1")
-    poles, _ = estimate_poles(circuit, count=count)
-    paired = paired_zeros(circuit, count=count)
-    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(poles)
+    every = shunt_steps(circuit, count=count)
+    steps = [s for s in every if s["zero_hz"] is None][:count]
+    if len(steps) >= 2 and steps[-1]["q"] is not None and steps[-2]["q"] is None:
+        # a complex pair cut in half at the count would count as one real pole
+        steps = steps[:-1]
+    poles = distinct_poles(steps)
+    paired = [s["zero_hz"] for s in every if s["zero_hz"] is not None]
+    zeros = [value for _, value in loop_zeros(circuit) if abs(value) < max(p for p, _, _ in poles)
              and not any(math.isclose(abs(value), z, rel_tol=1e-9) for z in paired)]
+    zeros += [-s["own_zero_hz"] for s in steps if s["own_zero_hz"] is not None]
+
+    def factors(freq):
+        s = 1j * freq
+        for zero in zeros:
+            yield 1 + s / -zero, 1
+        for pole, quality, _ in poles:
+            yield (1 + s / pole, -1) if quality is None else (1 + s / (pole * quality) + (s / pole) ** 2, -1)
 
     def loop_gain(freq):
-        s = 1j * freq
         value = gain + 0j
-        for zero in zeros:
-            value *= 1 + s / -zero
-        for pole in poles:
-            value /= 1 + s / pole
+        for factor, power in factors(freq):
+            value *= factor ** power
         return value
 
-    low, high = poles[0], 1e12
+    low, high = poles[0][0], 1e12
     if abs(loop_gain(high)) >= 1:
         raise OperatingPointError("loop gain stays above 1")
     for _ in range(200):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop_gain(middle)) > 1 else (low, middle)
     crossover = math.sqrt(low * high)
-    phase = -sum(math.atan(crossover / pole) for pole in poles)
-    phase += sum(math.atan(crossover / -zero) for zero in zeros)
+    phase = sum(power * np.angle(factor) for factor, power in factors(crossover))
     return crossover, 180.0 + math.degrees(phase)
 
 
