@@ -110,11 +110,13 @@ lock:
 gmid:
 	$(PYTHON) design/gmid/sweep.py
 
-# compare the estimator's loop poles with ngspice at typical, then place the compensation
+# compare the estimator's loop poles, crossover and margin with ngspice at typical on the
+# extracted blocks, then place the compensation (PLACE_CORNERS=ss_hot,ff_cold for the corners)
 ESTIMATE_OUT ?= build/estimate
-estimate: lock
+PLACE_CORNERS ?= tt
+estimate: lock packages extract
 	$(PYTHON) design/estimate/compare.py --out $(ESTIMATE_OUT)
-	$(PYTHON) design/estimate/place.py --out $(ESTIMATE_OUT)
+	$(PYTHON) design/estimate/place.py --corner $(PLACE_CORNERS) --out $(ESTIMATE_OUT)
 
 # run the benches and block testbenches at the crossings outside the locked corners (build/crossings)
 crossings: lock packages layout
