@@ -156,14 +156,45 @@ def fit_circuit(folder, gain, vdd):
     return parameters, responses
 
 
+def knot_slope(left, right, left_step, right_step):
+    # slope at an inner knot of a monotone cubic (Fritsch and Carlson)
+    if left * right <= 0:
+        return 0.0
+    first, second = 2 * right_step + left_step, right_step + 2 * left_step
+    return (first + second) / (first / left + second / right)
+
+
+def end_slope(near, far, near_step, far_step):
+    slope = ((2 * near_step + far_step) * near - near_step * far) / (near_step + far_step)
+    if slope * near <= 0:
+        return 0.0
+    if near * far <= 0 and abs(slope) > abs(3 * near):
+        return 3 * near
+    return slope
+
+
+def hermite(start, finish, start_slope, finish_slope, step, offset):
+    u = offset / step
+    return ((2 * u ** 3 - 3 * u ** 2 + 1) * start + (u ** 3 - 2 * u ** 2 + u) * step * start_slope
+            + (3 * u ** 2 - 2 * u ** 3) * finish + (u ** 3 - u ** 2) * step * finish_slope)
+
+
 def between(zero, tenth, half, most, level):
-    # the Verilog-A model's lines through the fits at 0%, 10%, 50% and 90% of full scale
+    """The Verilog-A model's monotone cubic through the fits at 0%, 10%, 50% and 90% of full
+    scale, straight beyond 90%, at a level from 0 to 1."""
     level = min(max(level, 0.0), 1.0)
+    first, second, third = (tenth - zero) / 0.1, (half - tenth) / 0.4, (most - half) / 0.4
+    slope_zero = end_slope(first, second, 0.1, 0.4)
+    slope_tenth = knot_slope(first, second, 0.1, 0.4)
+    slope_half = knot_slope(second, third, 0.4, 0.4)
+    slope_most = end_slope(third, second, 0.4, 0.4)
     if level < 0.1:
-        return zero + (tenth - zero) * level / 0.1
+        return hermite(zero, tenth, slope_zero, slope_tenth, 0.1, level)
     if level < 0.5:
-        return tenth + (half - tenth) * (level - 0.1) / 0.4
-    return half + (most - half) * (level - 0.5) / 0.4
+        return hermite(tenth, half, slope_tenth, slope_half, 0.4, level - 0.1)
+    if level < 0.9:
+        return hermite(half, most, slope_half, slope_most, 0.4, level - 0.5)
+    return most + slope_most * (level - 0.9)
 
 
 def chain_dynamics(freq, parameters, suffix, level):
