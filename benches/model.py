@@ -12,8 +12,8 @@ import sys
 import numpy as np
 
 from benches.measure import MeasureError, read_wrdata
-from pucsen.model_fit import (SWING_V, FitError, bandwidth_hz, fit_load_node, fit_second_order, fit_supply,
-                              fit_transfer, load_node, rejection_db, second_order, two_point_gain)
+from pucsen.model_fit import (SUPPLY_ROLL_OFF_HZ, SWING_V, FitError, bandwidth_hz, fit_load_node, fit_second_order,
+                              fit_supply, fit_transfer, load_node, rejection_db, second_order, two_point_gain)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -153,6 +153,7 @@ def fit_circuit(folder, gain, vdd):
     fitted = fit_supply(freq, out / vin, fitted_gain, dynamics, SUPPLY_FIT_HZ)
     for name, value in zip(("psr0_", "psr1_", "psr2_", "psr3_", "fp_psr"), fitted):
         parameters[f"{name}{suffix}"] = value
+    parameters["f_psr_roll"] = SUPPLY_ROLL_OFF_HZ
     return parameters, responses
 
 

@@ -68,7 +68,8 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     parameter real out_knee = 0.02 from (0:inf);             // V, roundness of both limits
     parameter real r_out = 50.0 from (0:inf);                // ohm, closed-loop output resistance
 
-    // VIN ripple referred to the sense input: (p0 + p1 s + p2 s^2 + p3 s^3) / (1 + s/(2 pi fp))
+    // VIN ripple referred to the sense input: (p0 + p1 r + p2 r^2 + p3 r^3) / (1 + s/(2 pi fp)),
+    // with r = s / (1 + s/(2 pi f_psr_roll))
     parameter real vin_nominal = 3.3 from (0:inf);           // V
     parameter real psr0_8 = 0.000792;                        // V/V
     parameter real psr1_8 = 3.60e-10;                        // s
@@ -80,6 +81,7 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     parameter real psr2_24 = -3.29e-18;                      // s^2
     parameter real psr3_24 = -1.47e-25;                      // s^3
     parameter real fp_psr24 = 1.09e+06 from (0:inf);         // Hz
+    parameter real f_psr_roll = 3e+08 from (0:inf);          // Hz
 
     // sense switch, clamp and hold capacitor on A, driven from PG
     parameter real r_sense = 10.8 from (0:inf);              // ohm, SW to A while PG is low
@@ -100,7 +102,8 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     parameter real range_width = 0.05 from (0:inf);          // V, RANGE threshold width
 
     localparam real swing = 0.96;                            // V, OUT from zero to full scale
-    localparam real t_ref = 1e-9;                            // s, scale of every derivative node
+    localparam real t_ref = 1e-9;                            // s, capacitance scale of the sections
+    localparam real t_supply = 1e-8;                         // s, scale of the supply path's nodes
     localparam real t_fast = 1e-11;                          // s, least time constant of a section
     localparam real level_knee = 0.005;                      // roundness of the level's limits
 
@@ -192,7 +195,7 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     real high, sensing, clamping, pin_current, bias, sense, gain, curve, offset, ripple, pole;
     real level, t1_vi, t2_vi, tz_vi, t1_buffer, t2_buffer, tz_buffer;
     real q_square, lag_vi, fast_vi, feedback_vi, lag_buffer, fast_buffer, feedback_buffer;
-    real target, drive, lifted, follow, shaped;
+    real target, drive, lifted, follow, shaped, t_roll;
 
     analog begin
         // range and switch states
@@ -221,16 +224,17 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
         curve = curve8 + high * (curve24 - curve8);
         offset = offset8 + high * (offset24 - offset8);
 
-        // VIN ripple through the supply path's pole, and its derivatives
+        // VIN ripple through the supply path's pole, and its derivatives, each rolled off above the fit
+        t_roll = 1 / (`M_TWO_PI * f_psr_roll);
         pole = `M_TWO_PI * (fp_psr8 + high * (fp_psr24 - fp_psr8));
-        I(R0) <+ t_ref * ddt(V(R0)) + t_ref * pole * (V(R0) - (V(VIN, GND) - vin_nominal));
-        I(R1) <+ V(R1) - t_ref * ddt(V(R0));
-        I(R2) <+ V(R2) - t_ref * ddt(V(R1));
-        I(R3) <+ V(R3) - t_ref * ddt(V(R2));
+        I(R0) <+ t_supply * ddt(V(R0)) + t_supply * pole * (V(R0) - (V(VIN, GND) - vin_nominal));
+        I(R1) <+ V(R1) + t_roll * ddt(V(R1)) - t_supply * ddt(V(R0));
+        I(R2) <+ V(R2) + t_roll * ddt(V(R2)) - t_supply * ddt(V(R1));
+        I(R3) <+ V(R3) + t_roll * ddt(V(R3)) - t_supply * ddt(V(R2));
         ripple = (psr0_8 + high * (psr0_24 - psr0_8)) * V(R0)
-                 + (psr1_8 + high * (psr1_24 - psr1_8)) * V(R1) / t_ref
-                 + (psr2_8 + high * (psr2_24 - psr2_8)) * V(R2) / (t_ref * t_ref)
-                 + (psr3_8 + high * (psr3_24 - psr3_8)) * V(R3) / (t_ref * t_ref * t_ref);
+                 + (psr1_8 + high * (psr1_24 - psr1_8)) * V(R1) / t_supply
+                 + (psr2_8 + high * (psr2_24 - psr2_8)) * V(R2) / (t_supply * t_supply)
+                 + (psr3_8 + high * (psr3_24 - psr3_8)) * V(R3) / (t_supply * t_supply * t_supply);
 
         // level between the fits, as a share of the swing above OUT at zero sense
         level = limited((V(L, GND) - bias * pedestal - gain * offset) / swing, 0.0, 1.0, level_knee);

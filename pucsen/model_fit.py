@@ -6,6 +6,7 @@ import numpy as np
 
 SWING_V = 0.96
 PEDESTAL_V = 0.30
+SUPPLY_ROLL_OFF_HZ = 300e6
 
 
 class FitError(Exception):
@@ -167,8 +168,15 @@ def two_point_gain(sense, out, gain):
 
 # Supply rejection
 
-def fit_supply(freq, ripple_gain, gain, dynamics, f_max, scale_hz=1e7):
-    """Fit OUT/VIN = G D(s) (p0 + p1 s + p2 s^2 + p3 s^3) / (1 + s/wp) up to f_max.
+def rolled(freq, roll_off_hz=SUPPLY_ROLL_OFF_HZ):
+    # the supply path's derivative s / (1 + s / (2 pi f_roll))
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    return s / (1 + s / (2 * math.pi * roll_off_hz))
+
+
+def fit_supply(freq, ripple_gain, gain, dynamics, f_max, roll_off_hz=SUPPLY_ROLL_OFF_HZ, scale_hz=1e7):
+    """Fit OUT/VIN = G D(s) (p0 + p1 r + p2 r^2 + p3 r^3) / (1 + s/wp) up to f_max, where
+    r = s / (1 + s/w_roll) rolls each derivative off above the fit.
 
     D(s) is the model's own chain from the sense input to OUT, so the ripple is referred to the
     sense input. Returns (p0, p1, p2, p3, fp) in V/V, s, s^2, s^3 and Hz.
@@ -181,9 +189,11 @@ def fit_supply(freq, ripple_gain, gain, dynamics, f_max, scale_hz=1e7):
     if np.any(referred == 0):
         raise FitError("the ripple at OUT is zero at some frequency")
     x = 1j * freq[band] / scale_hz
+    derivative = rolled(freq[band], roll_off_hz) / (2 * math.pi * scale_hz)
 
-    # start: linearised fit of N(x) - a x H = H with every point weighted by its own size
-    columns = np.stack([x ** 0, x, x ** 2, x ** 3, -x * referred], axis=1) / np.abs(referred)[:, None]
+    # start: linearised fit of N(r) - a x H = H with every point weighted by its own size
+    columns = np.stack([derivative ** 0, derivative, derivative ** 2, derivative ** 3, -x * referred],
+                       axis=1) / np.abs(referred)[:, None]
     target = referred / np.abs(referred)
     matrix = np.concatenate([columns.real, columns.imag])
     vector = np.concatenate([target.real, target.imag])
@@ -191,7 +201,7 @@ def fit_supply(freq, ripple_gain, gain, dynamics, f_max, scale_hz=1e7):
 
     # search with the pole as log(f_scale/fp), which keeps it in the left half plane
     def residual(point):
-        numerator = point[0] + point[1] * x + point[2] * x ** 2 + point[3] * x ** 3
+        numerator = point[0] + point[1] * derivative + point[2] * derivative ** 2 + point[3] * derivative ** 3
         error = np.log(numerator / (1 + math.exp(min(max(point[4], -60), 60)) * x) / referred)
         return np.concatenate([error.real, error.imag])
 
@@ -202,9 +212,10 @@ def fit_supply(freq, ripple_gain, gain, dynamics, f_max, scale_hz=1e7):
     return float(p0), float(p1), float(p2), float(p3), float(scale_hz / math.exp(min(max(point[4], -60), 60)))
 
 
-def supply_path(freq, p0, p1, p2, p3, fp):
+def supply_path(freq, p0, p1, p2, p3, fp, roll_off_hz=SUPPLY_ROLL_OFF_HZ):
+    r = rolled(freq, roll_off_hz)
     s = 2j * math.pi * np.asarray(freq, dtype=float)
-    return (p0 + p1 * s + p2 * s ** 2 + p3 * s ** 3) / (1 + s / (2 * math.pi * fp))
+    return (p0 + p1 * r + p2 * r ** 2 + p3 * r ** 3) / (1 + s / (2 * math.pi * fp))
 
 
 # Frequency response figures

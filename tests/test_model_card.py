@@ -7,12 +7,23 @@ import subprocess
 import numpy as np
 import pytest
 
+from benches import model as bench
 from benches.measure import read_wrdata
-from pucsen.model_fit import bandwidth_hz
+from pucsen.model_fit import SWING_V, bandwidth_hz
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "model_card.sp"
 CYCLE = ROOT / "tests" / "cases" / "model_cycle.sp"
+CARD = ROOT / "model" / "cards" / "pucsen_tt.spice"
+
+
+def card_values():
+    values = {}
+    for line in CARD.read_text().splitlines():
+        if line.startswith("+ "):
+            name, _, value = line[2:].partition("=")
+            values[name] = float(value)
+    return values
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +41,20 @@ def run(tmp_path_factory):
         log = done.stdout + done.stderr
         assert done.returncode == 0, log
         assert "unrecognized parameter" not in log and "Error" not in log, log
+        assert "pucsen: IBIAS" not in log, log
     return folder
+
+
+def variant(run, name, old, new):
+    # run a copy of the transfer deck with one line changed in a folder of its own
+    deck = (run / DECK.name).read_text()
+    assert old in deck
+    folder = run / name
+    folder.mkdir()
+    shutil.copy(run / "pucsen.osdi", folder / "pucsen.osdi")
+    (folder / DECK.name).write_text(deck.replace(old, new))
+    done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True)
+    return folder, done.returncode, done.stdout + done.stderr
 
 
 def test_transfer_in_both_ranges(run):
@@ -65,3 +89,32 @@ def test_missing_card_fails(tmp_path):
     shutil.copy(DECK, tmp_path / "model_card.sp")
     done = subprocess.run(["ngspice", "-b", "model_card.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0 or "Error" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("level", (30, 70))
+def test_bandwidth_between_the_fits(run, level):
+    print(f"x8 bandwidth at {level}% of full scale, where the model interpolates, against the Python chain")
+    values = card_values()
+    freq, (out,) = read_wrdata(run / f"ac_8_{level}.dat", 1, complex_values=True)
+    sense = level / 100 * 0.12 + values["i_sense"] * values["r_sense"] * 10e-6 / values["i_bias"]
+    share = values["gain8"] * (sense + values["curve8"] * sense * sense) / SWING_V
+    chain = bench.chain_dynamics(freq, values, "8", share)
+    assert bandwidth_hz(freq, out) == pytest.approx(bandwidth_hz(freq, chain), rel=0.01)
+
+
+def test_open_bias_pin_warns(run):
+    print("IBIAS left open: OUT loses its pedestal and the model says so")
+    folder, status, log = variant(run, "open_pin", "ibias ibias 0 10u", "* IBIAS open")
+    assert status == 0, log
+    assert "pucsen: IBIAS carries 0 A" in log
+    sense, (out,) = read_wrdata(folder / "transfer_8.dat", 1)
+    assert out[0] < 0.05
+    assert out[-1] == pytest.approx(8 * 0.12, abs=0.05)
+
+
+def test_instance_parameters_are_refused(run):
+    print("a parameter on the instance line stops ngspice; only the .model card takes it")
+    _, status, log = variant(run, "instance", "n1 vin sw pg range ibias out 0 pucsen_model",
+                          "n1 vin sw pg range ibias out 0 pucsen_model gain8=9")
+    assert "unknown parameter (gain8)" in log
+    assert "Simulation interrupted" in log

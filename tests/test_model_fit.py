@@ -124,10 +124,46 @@ def test_bench_fails_on_garbled_run_file(tmp_path):
 def test_supply_path_without_a_pole():
     print("a flat path with a rising part and no pole fits without failing")
     chain = fit.second_order(FREQ, 5e-9, 1.5e-9, 0)
-    ripple = 8 * chain * (1e-3 + 2e-10 * 2j * math.pi * FREQ)
+    ripple = 8 * chain * (1e-3 + 2e-10 * fit.rolled(FREQ))
     fitted = fit.fit_supply(FREQ, ripple, 8, chain, 100e6)
     band = FREQ <= 100e6
     path = fit.supply_path(FREQ[band], *fitted)
-    wanted = 1e-3 + 2e-10 * 2j * math.pi * FREQ[band]
+    wanted = 1e-3 + 2e-10 * fit.rolled(FREQ[band])
     assert np.max(np.abs(path / wanted - 1)) < 0.01
     assert fitted[4] > 0
+
+
+def test_level_curve_passes_the_fits_and_stays_smooth():
+    print("the level curve passes the four fits, is monotone between them and has no kink")
+    knots = (6.0e-9, 5.5e-9, 4.7e-9, 4.4e-9)
+    for level, value in zip((0.0, 0.1, 0.5, 0.9), knots):
+        assert bench.between(*knots, level) == pytest.approx(value, rel=1e-12)
+    levels = np.linspace(0, 0.9, 901)
+    values = np.array([bench.between(*knots, level) for level in levels])
+    assert np.all(np.diff(values) <= 0)
+    step = 1e-6
+    for knot in (0.1, 0.5):
+        left = (bench.between(*knots, knot) - bench.between(*knots, knot - step)) / step
+        right = (bench.between(*knots, knot + step) - bench.between(*knots, knot)) / step
+        assert left == pytest.approx(right, rel=1e-3)
+    slope = (bench.between(*knots, 0.9) - bench.between(*knots, 0.9 - step)) / step
+    assert bench.between(*knots, 1.0) == pytest.approx(4.4e-9 + 0.1 * slope, rel=1e-5)
+
+
+def test_level_curve_stays_between_its_fits_at_a_turn():
+    print("a fit that turns back holds a flat slope there, without overshoot")
+    knots = (1.0, 2.0, 1.0, 3.0)
+    step = 1e-6
+    assert (bench.between(*knots, 0.1 + step) - bench.between(*knots, 0.1)) / step == pytest.approx(0, abs=1e-4)
+    values = [bench.between(*knots, level) for level in np.linspace(0.1, 0.5, 401)]
+    assert max(values) == pytest.approx(2.0, abs=1e-12)
+    assert min(values) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_supply_derivative_rolls_off():
+    print("the supply path's derivative is s at low frequency and 3 dB down at the roll-off")
+    low = fit.rolled(np.array([1e6]))[0]
+    assert low.imag == pytest.approx(2 * math.pi * 1e6, rel=1e-4)
+    corner = fit.rolled(np.array([fit.SUPPLY_ROLL_OFF_HZ]))[0]
+    assert abs(corner) == pytest.approx(2 * math.pi * fit.SUPPLY_ROLL_OFF_HZ / math.sqrt(2), rel=1e-9)
+    assert abs(fit.rolled(np.array([100 * fit.SUPPLY_ROLL_OFF_HZ]))[0]) < 1.01 * 2 * math.pi * fit.SUPPLY_ROLL_OFF_HZ

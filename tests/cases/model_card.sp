@@ -28,5 +28,15 @@ reset
 op
 ac dec 40 100k 1g
 wrdata ac_8.dat v(out)
+
+* between the fitted levels: 30% and 70% of full scale
+foreach level 30 70
+  let volts = $level / 100 * 0.12
+  alterparam sense = $&volts
+  reset
+  op
+  ac dec 40 100k 1g
+  wrdata ac_8_{$level}.dat v(out)
+end
 .endc
 .end
