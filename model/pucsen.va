@@ -81,7 +81,7 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     parameter real psr2_24 = -3.29e-18;                      // s^2
     parameter real psr3_24 = -1.47e-25;                      // s^3
     parameter real fp_psr24 = 1.09e+06 from (0:inf);         // Hz
-    parameter real f_psr_roll = 3e+08 from (0:inf);          // Hz
+    parameter real f_psr_roll = 1e+09 from (0:inf);          // Hz
 
     // sense switch, clamp and hold capacitor on A, driven from PG
     parameter real r_sense = 10.8 from (0:inf);              // ohm, SW to A while PG is low

@@ -6,7 +6,7 @@ import numpy as np
 
 SWING_V = 0.96
 PEDESTAL_V = 0.30
-SUPPLY_ROLL_OFF_HZ = 300e6
+SUPPLY_ROLL_OFF_HZ = 1e9
 
 
 class FitError(Exception):
@@ -205,7 +205,10 @@ def fit_supply(freq, ripple_gain, gain, dynamics, f_max, roll_off_hz=SUPPLY_ROLL
         error = np.log(numerator / (1 + math.exp(min(max(point[4], -60), 60)) * x) / referred)
         return np.concatenate([error.real, error.imag])
 
-    starts = [np.array([*start[:4], math.log(pole)]) for pole in ({start[4], 1.0} if start[4] > 0 else {1.0})]
+    # Start from a pole a decade below the scale as well, because a roll-off inside the fit
+    # can lead the search from the other starts to a dropped pole.
+    poles = {start[4], 1.0, 10.0} if start[4] > 0 else {1.0, 10.0}
+    starts = [np.array([*start[:4], math.log(pole)]) for pole in poles]
     point = min((_levenberg_marquardt(residual, begin) for begin in starts), key=lambda end: np.sum(residual(end) ** 2))
     omega = 2 * math.pi * scale_hz
     p0, p1, p2, p3 = (point[k] / omega ** k for k in range(4))

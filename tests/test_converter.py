@@ -7,6 +7,8 @@ from benches.measure import MeasureError
 from design.datasheet import converter
 
 PERIOD = converter.PERIOD_S
+IDEAL = {"i_bias": 10e-6, "i_sense": 0.0, "r_sense": 10.0, "gain8": 8.0, "gain24": 24.0, "curve8": 0.0,
+         "curve24": 0.0, "offset8": 0.0, "offset24": 0.0}
 
 
 def cycle_wave(gain, error_v=0.0, trip_at=300e-9, stop=converter.STOP_S, valley=0.05, step=1e-9):
@@ -30,17 +32,19 @@ def cycle_wave(gain, error_v=0.0, trip_at=300e-9, stop=converter.STOP_S, valley=
 @pytest.mark.parametrize("gain", (8, 24))
 def test_known_error_at_the_trip(gain):
     print(f"x{gain}: OUT 1 mV high at the input gives +1 mV and its share of full scale")
-    result = converter.measure(cycle_wave(gain, error_v=1e-3), gain, "continuous")
+    result = converter.measure(cycle_wave(gain, error_v=1e-3), gain, "continuous", IDEAL)
     assert result["trips"] == 60
     assert result["mean_mv"] == pytest.approx(1.0, abs=0.01)
     assert result["mean_pct"] == pytest.approx(100 * 1e-3 / (0.96 / gain), abs=0.03)
     assert result["sense_pct"] == pytest.approx(90, abs=0.5)
     assert result["off_mv"] == pytest.approx(0.45, abs=1e-6)
+    assert result["static_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["dynamic_pct"] == pytest.approx(result["mean_pct"], abs=1e-9)
 
 
 def test_low_output_gives_a_negative_error():
     print("OUT 2 mV low at the input gives -2 mV, not +2 mV")
-    assert converter.measure(cycle_wave(8, error_v=-2e-3), 8, "continuous")["mean_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert converter.measure(cycle_wave(8, error_v=-2e-3), 8, "continuous", IDEAL)["mean_mv"] == pytest.approx(-2.0, abs=0.01)
 
 
 def test_worst_error_is_the_largest_either_way():
@@ -76,11 +80,11 @@ def test_missed_trips_and_wrong_conduction_fail():
     late = wave["time"] > 30e-6
     wave["out"] = np.where(late, 0.30, wave["out"])
     with pytest.raises(MeasureError):
-        converter.measure(wave, 8, "continuous")
+        converter.measure(wave, 8, "continuous", IDEAL)
     with pytest.raises(MeasureError):
-        converter.measure(cycle_wave(8), 8, "discontinuous")
+        converter.measure(cycle_wave(8), 8, "discontinuous", IDEAL)
     with pytest.raises(MeasureError):
-        converter.measure(cycle_wave(8, valley=0.0), 8, "continuous")
+        converter.measure(cycle_wave(8, valley=0.0), 8, "continuous", IDEAL)
 
 
 def test_short_or_garbled_record_fails(tmp_path):
@@ -97,3 +101,14 @@ def test_short_or_garbled_record_fails(tmp_path):
         converter.read_run(tmp_path / "garbled.dat")
     with pytest.raises((MeasureError, OSError)):
         converter.read_run(tmp_path / "missing.dat")
+
+
+def test_static_error_from_the_card():
+    print("a card offset of 1 mV, and 1 uA of bias through 10 ohm, give 1.01 mV of static error in x8")
+    card = dict(IDEAL, offset8=1e-3, offset24=-2e-3, i_sense=1e-6)
+    sense = np.array([0.05, 0.1])
+    assert converter.static_errors(sense, 8, card) == pytest.approx([1.01e-3, 1.01e-3], abs=1e-12)
+    print("x24 reads its own offset, -2 mV, with the opposite sign")
+    assert converter.static_errors(sense, 24, card) == pytest.approx([-1.99e-3, -1.99e-3], abs=1e-12)
+    print("2% more gain in x8 reads as 2% of the sense voltage")
+    assert converter.static_errors(sense, 8, dict(IDEAL, gain8=8.16)) == pytest.approx(0.02 * sense, rel=1e-9)

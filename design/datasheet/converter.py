@@ -41,8 +41,9 @@ BLANK_S = 40e-9
 SETTLE_S = 10e-6
 STOP_S = 40e-6
 ZERO_CURRENT_A = 1e-3
+BIAS_A = 10e-6
 OFF_AFTER_S = 20e-9
-PLOT_CASE = ("tt", 8, "continuous")
+PLOT_CASES = (("tt", 8, "continuous"), ("tt", 8, "discontinuous"))
 PLOT_WINDOW_S = (20e-6, 21.2e-6)
 VECTORS = ("out", "threshold", "vin", "sw", "pg", "a", "inductor")
 
@@ -91,6 +92,16 @@ def peak_errors(out, sense, gain):
     return (out - PEDESTAL_V) / gain - sense
 
 
+def static_errors(sense, gain, card):
+    """The error that the card's DC transfer alone gives at each trip, in V: its gain, square
+    term and offset, and the bias drop of A through the sense switch"""
+    suffix = "24" if gain > 16 else "8"
+    bias = BIAS_A / card["i_bias"]
+    node = np.asarray(sense, dtype=float) + card["i_sense"] * card["r_sense"] * bias
+    out = PEDESTAL_V * bias + card[f"gain{suffix}"] * (node + card[f"curve{suffix}"] * node * node + card[f"offset{suffix}"])
+    return peak_errors(out, sense, gain)
+
+
 def largest(values):
     # the signed value of largest magnitude
     values = np.asarray(values, dtype=float)
@@ -108,13 +119,14 @@ def off_time_level(wave, start=SETTLE_S, after=OFF_AFTER_S):
     return largest((wave["vin"] - wave["a"])[off])
 
 
-def measure(wave, gain, mode):
+def measure(wave, gain, mode, card):
     at, out, sense = trips(wave)
     full_scale = SWING_V / gain
     cycles = int(round((STOP_S - SETTLE_S) / PERIOD_S))
     if len(at) != cycles:
         raise MeasureError(f"{len(at)} trips in {cycles} cycles")
     errors = peak_errors(out, sense, gain)
+    static = static_errors(sense, gain, card)
     late = wave["time"] >= SETTLE_S
     valley = float(np.min(wave["inductor"][late]))
     if mode == "continuous" and valley <= ZERO_CURRENT_A:
@@ -127,6 +139,8 @@ def measure(wave, gain, mode):
         "mean_mv": 1e3 * float(np.mean(errors)),
         "mean_pct": 100 * float(np.mean(errors)) / full_scale,
         "worst_pct": 100 * largest(errors) / full_scale,
+        "static_pct": 100 * float(np.mean(static)) / full_scale,
+        "dynamic_pct": 100 * float(np.mean(errors - static)) / full_scale,
         "off_mv": 1e3 * off_time_level(wave),
         "valley_ma": 1e3 * valley,
     }
@@ -143,12 +157,13 @@ def compile_model():
         raise RunError(f"openvaf failed: {(done.stdout + done.stderr).strip()[-400:]}")
 
 
-def card_supply(card):
-    # the card's vin_nominal is the supply of the corner it was fitted at
-    match = re.search(r"^\+ vin_nominal=(\S+)$", card.read_text(), re.M)
-    if not match:
-        raise RunError(f"{card.relative_to(ROOT)} has no vin_nominal")
-    return float(match.group(1))
+def card_values(card):
+    values = {name: float(value) for name, value in re.findall(r"^\+ (\w+)=(\S+)$", card.read_text(), re.M)}
+    needed = ("vin_nominal", "i_bias", "i_sense", "r_sense", "gain8", "gain24", "curve8", "curve24", "offset8", "offset24")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise RunError(f"{card.name} has no {', '.join(missing)}")
+    return values
 
 
 def run_case(corner, gain, mode):
@@ -161,7 +176,8 @@ def run_case(corner, gain, mode):
     shutil.copy(card, folder / "card.spice")
     shutil.copy(DECK, folder / DECK.name)
     shutil.copy(OUT / "pucsen.osdi", folder / "pucsen.osdi")
-    (folder / "case.spice").write_text(f".param vdd={card_supply(card):g} nominal_gain={gain} "
+    values = card_values(card)
+    (folder / "case.spice").write_text(f".param vdd={values['vin_nominal']:g} nominal_gain={gain} "
                                        f"discontinuous={int(mode == 'discontinuous')}\n")
 
     # Start ngspice from the run folder with no .spiceinit, so that it runs its default solver.
@@ -179,7 +195,7 @@ def run_case(corner, gain, mode):
     if "SPARSE" not in text:
         raise RunError("ngspice did not run its default solver")
     wave = read_run(folder / "converter.dat")
-    return wave, measure(wave, gain, mode) | {"seconds": seconds}
+    return wave, measure(wave, gain, mode, values) | {"seconds": seconds}
 
 
 def run_all():
@@ -198,35 +214,40 @@ def run_all():
             result = results[case]
             print(f"converter: {corner} x{gain} {mode}: {result['trips']} trips at {result['sense_pct']:.1f}% of "
                   f"full scale, error {result['mean_mv']:+.3f} mV ({result['mean_pct']:+.2f}% of full scale), "
-                  f"worst {result['worst_pct']:+.2f}%, off-time VIN - A {result['off_mv']:.3f} mV, "
+                  f"worst {result['worst_pct']:+.2f}%, of it static {result['static_pct']:+.2f}% and dynamic "
+                  f"{result['dynamic_pct']:+.2f}%, off-time VIN - A {result['off_mv']:.3f} mV, "
                   f"{result['seconds']:.1f} s", flush=True)
     return results, waves
 
 
 # Page and figure
 
-def plot(wave):
-    corner, gain, mode = PLOT_CASE
-    inside = (wave["time"] >= PLOT_WINDOW_S[0]) & (wave["time"] <= PLOT_WINDOW_S[1])
-    time_us = 1e6 * wave["time"][inside]
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.0, 6.0), dpi=100)
-    axes[0].plot(time_us, wave["pg"][inside], label="PG")
-    axes[0].plot(time_us, wave["sw"][inside], label="SW")
-    axes[0].set_ylabel("V")
-    axes[0].legend(loc="right", fontsize=7)
-    axes[1].plot(time_us, 1e3 * (wave["vin"] - wave["a"])[inside], color="tab:green")
-    axes[1].set_ylabel("VIN - A (mV)")
-    ideal = PEDESTAL_V + gain * (wave["vin"] - wave["sw"])
-    ideal = np.where(wave["pg"] < 0.5 * wave["vin"], ideal, np.nan)
-    axes[2].plot(time_us, wave["out"][inside], label="OUT")
-    axes[2].plot(time_us, wave["threshold"][inside], label="threshold")
-    axes[2].plot(time_us, ideal[inside], ":", color="0.3", label="0.30 V + G (VIN - SW), switch on")
-    axes[2].set_ylabel("V")
-    axes[2].set_xlabel("time (us)")
-    axes[2].legend(loc="upper right", fontsize=7)
+def plot(waves):
+    figure, axes = plt.subplots(3, len(waves), sharex="col", sharey="row", figsize=(8.0, 6.0), dpi=100)
+    for column, ((corner, gain, mode), wave) in enumerate(waves.items()):
+        inside = (wave["time"] >= PLOT_WINDOW_S[0]) & (wave["time"] <= PLOT_WINDOW_S[1])
+        time_us = 1e6 * wave["time"][inside]
+        axes[0, column].set_title(f"{corner}, x{gain}, {mode} conduction", fontsize=9)
+        axes[0, column].plot(time_us, wave["pg"][inside], label="PG")
+        axes[0, column].plot(time_us, wave["sw"][inside], label="SW")
+        axes[1, column].plot(time_us, 1e3 * (wave["vin"] - wave["a"])[inside], color="tab:green")
+        axes[1, column].text(0.98, 0.9, f"off-time level {1e3 * off_time_level(wave):.3f} mV", fontsize=7,
+                             ha="right", va="top", transform=axes[1, column].transAxes)
+
+        # the ideal output only where the switch is fully on
+        ideal = np.where(wave["pg"] < 0.05 * wave["vin"], PEDESTAL_V + gain * (wave["vin"] - wave["sw"]), np.nan)
+        axes[2, column].plot(time_us, wave["out"][inside], label="OUT")
+        axes[2, column].plot(time_us, wave["threshold"][inside], label="threshold")
+        axes[2, column].plot(time_us, ideal[inside], ":", color="0.3", label="0.30 V + G (VIN - SW)")
+        axes[2, column].set_xlabel("time (us)")
+    axes[0, 0].set_ylabel("V")
+    axes[1, 0].set_ylabel("VIN - A (mV)")
+    axes[2, 0].set_ylabel("V")
+    axes[0, -1].legend(loc="right", fontsize=7)
+    axes[2, -1].legend(loc="upper right", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, f"{COMMAND}, {corner}, x{gain}, {mode} conduction, model/cards/pucsen_{corner}.spice",
-                fontsize=6, color="0.35", family="monospace")
+    figure.text(0.01, 0.01, f"{COMMAND}, committed cards model/cards/pucsen_CORNER.spice", fontsize=6, color="0.35",
+                family="monospace")
     figure.savefig(PLOT)
     plt.close(figure)
     print(f"converter: wrote {PLOT.relative_to(ROOT)}", flush=True)
@@ -253,15 +274,19 @@ def write_doc(results, plotted):
         "solver and its default options, on the committed card of the corner at the corner's supply.",
         "",
         f"The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the same instant, "
-        f"referred to the sense input, from the {int(round((STOP_S - SETTLE_S) / PERIOD_S))} trips after "
-        f"{SETTLE_S * 1e6:g} us. It holds the card's offset, which carries the corner's pedestal shift, "
-        "and the lag of OUT behind the sense ramp. The off-time column gives the largest VIN - A while PG "
-        "is high, where A is the model's sense node. It is the bias current through the clamp, and a leak "
-        "of SW into A would raise it towards the 3.6 to 4.3 V between VIN and SW.",
+        f"referred to the sense input, over the {int(round((STOP_S - SETTLE_S) / PERIOD_S))} trips after "
+        f"{SETTLE_S * 1e6:g} us, as a mean in mV and as a share of full scale (FS, 120 mV in x8 and 40 mV in "
+        "x24). The static part is what the card's DC transfer gives at the same sense voltage: its "
+        "offset, which carries the corner's pedestal shift, its gain and square term, and the bias drop "
+        "of A through the sense switch. The dynamic part is the rest, mostly the lag of OUT behind the "
+        "sense ramp. The off-time column gives the largest VIN - A once PG has been high for 20 ns, where "
+        "A is the model's sense node. It equals the bias current through the clamp, and a leak of SW "
+        "into A would add a share of the 3.3 to 4.3 V between VIN and SW.",
         "",
     ]
     headers = ["Corner", "Range", "Conduction", "Trips", "Sense at trip (% of FS)", "Error, mean (mV)",
-               "Error, mean (% of FS)", "Error, worst (% of FS)", "Off-time VIN - A (mV)", "Run time (s)"]
+               "Error, mean (% of FS)", "Error, worst (% of FS)", "Static (% of FS)", "Dynamic (% of FS)",
+               "Off-time VIN - A (mV)", "Run time (s)"]
     rows, failed = [], []
     for corner in CORNERS:
         for gain in GAINS:
@@ -269,10 +294,11 @@ def write_doc(results, plotted):
                 result = results[corner, gain, mode]
                 if isinstance(result, str):
                     failed.append(f"{corner}, x{gain}, {mode}: {result}")
-                    rows.append([corner, f"x{gain}", mode, "failed", "", "", "", "", "", ""])
+                    rows.append([corner, f"x{gain}", mode, "failed"] + [""] * 8)
                     continue
                 rows.append([corner, f"x{gain}", mode, str(result["trips"]), f"{result['sense_pct']:.1f}",
                              f"{result['mean_mv']:+.3f}", f"{result['mean_pct']:+.2f}", f"{result['worst_pct']:+.2f}",
+                             f"{result['static_pct']:+.2f}", f"{result['dynamic_pct']:+.2f}",
                              f"{result['off_mv']:.3f}", f"{result['seconds']:.1f}"])
     lines += list_table(headers, rows)
 
@@ -281,19 +307,19 @@ def write_doc(results, plotted):
         worst = max(done, key=lambda result: abs(result["worst_pct"]))
         slowest = max(result["seconds"] for result in done)
         leak = max(result["off_mv"] for result in done)
+        dynamic = max(done, key=lambda result: abs(result["dynamic_pct"]))
         lines += [
             f"{len(done)} of {len(results)} runs completed. The largest error at a trip is "
-            f"{worst['worst_pct']:+.2f}% of full scale, the largest off-time VIN - A is {leak:.3f} mV, "
-            f"and the longest run took {slowest:.1f} s.",
+            f"{worst['worst_pct']:+.2f}% of full scale, its largest dynamic part {dynamic['dynamic_pct']:+.2f}%, "
+            f"the largest off-time VIN - A is {leak:.3f} mV, and the longest run took {slowest:.1f} s.",
             "",
         ]
     if plotted:
-        corner, gain, mode = PLOT_CASE
         lines += [
             f".. figure:: {PLOT.name}",
             "",
-            f"   Two cycles at {corner}, x{gain}, {mode} conduction. A follows SW while the switch is on "
-            "and sits at VIN while PG is high.",
+            "   Two cycles at tt, x8, in continuous and in discontinuous conduction. A follows SW while the "
+            "switch is on and holds at VIN while PG is high, also while SW rings in discontinuous conduction.",
             "",
         ]
     lines += ["Failures", "--------", ""]
@@ -309,9 +335,9 @@ def main():
         print(f"converter: {error}", file=sys.stderr)
         return 1
     results, waves = run_all()
-    plotted = PLOT_CASE in waves
+    plotted = all(case in waves for case in PLOT_CASES)
     if plotted:
-        plot(waves[PLOT_CASE])
+        plot({case: waves[case] for case in PLOT_CASES})
     write_doc(results, plotted)
     failures = sum(isinstance(result, str) for result in results.values())
     print(f"converter: {len(results) - failures} of {len(results)} runs measured, table in {DOC.relative_to(ROOT)}")

@@ -1,14 +1,15 @@
 * pucsen model card, corner ff_cold
 * Written by make model-cards (benches/model_card.py) from the model bench's fits, so rerun
-* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/model_cards --at nominal_gain=8,24
+* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_cards --at nominal_gain=8,24
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=6.66248e-14
 + curve24=0.0105589
 + curve8=0.00372715
-+ fp_psr24=1.04697e+06
-+ fp_psr8=879382
++ f_psr_roll=1e+09
++ fp_psr24=964865
++ fp_psr8=806949
 + gain24=23.974
 + gain8=7.98996
 + i_bias=1.00841e-05
@@ -18,14 +19,14 @@
 + offset8=-0.00362288
 + out_high=3.16338
 + out_low=0.0232157
-+ psr0_24=0.000315294
-+ psr0_8=0.000915763
-+ psr1_24=1.73124e-10
-+ psr1_8=4.43722e-10
-+ psr2_24=-4.0066e-18
-+ psr2_8=-2.70515e-17
-+ psr3_24=-1.13625e-25
-+ psr3_8=-3.1981e-25
++ psr0_24=0.000313747
++ psr0_8=0.000910554
++ psr1_24=1.82986e-10
++ psr1_8=4.77632e-10
++ psr2_24=-3.65806e-18
++ psr2_8=-2.72977e-17
++ psr3_24=-1.26001e-25
++ psr3_8=-3.60618e-25
 + r_clamp=7.29716
 + r_load=8681.22
 + r_pin=5000

@@ -1,14 +1,15 @@
 * pucsen model card, corner ff_hot
 * Written by make model-cards (benches/model_card.py) from the model bench's fits, so rerun
-* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/model_cards --at nominal_gain=8,24
+* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_cards --at nominal_gain=8,24
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=6.93056e-14
 + curve24=0.0109758
 + curve8=0.0035558
-+ fp_psr24=215623
-+ fp_psr8=204327
++ f_psr_roll=1e+09
++ fp_psr24=211629
++ fp_psr8=200937
 + gain24=23.971
 + gain8=7.98926
 + i_bias=1.01071e-05
@@ -18,14 +19,14 @@
 + offset8=-0.00319051
 + out_high=3.15251
 + out_low=0.0469165
-+ psr0_24=0.000204322
-+ psr0_8=0.000622787
-+ psr1_24=5.9589e-10
-+ psr1_8=1.67734e-09
-+ psr2_24=-4.4205e-18
-+ psr2_8=-1.11314e-16
-+ psr3_24=-9.31168e-25
-+ psr3_8=-2.09565e-24
++ psr0_24=0.000204101
++ psr0_8=0.000622416
++ psr1_24=6.03267e-10
++ psr1_8=1.69899e-09
++ psr2_24=-2.66971e-18
++ psr2_8=-1.07137e-16
++ psr3_24=-9.54464e-25
++ psr3_8=-2.17527e-24
 + r_clamp=10.048
 + r_load=8787.35
 + r_pin=5000

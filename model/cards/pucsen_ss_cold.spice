@@ -1,14 +1,15 @@
 * pucsen model card, corner ss_cold
 * Written by make model-cards (benches/model_card.py) from the model bench's fits, so rerun
-* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/model_cards --at nominal_gain=8,24
+* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_cards --at nominal_gain=8,24
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=6.91308e-14
 + curve24=0.00164561
 + curve8=0.000512257
-+ fp_psr24=1.93649e+06
-+ fp_psr8=1.94251e+06
++ f_psr_roll=1e+09
++ fp_psr24=1.83585e+06
++ fp_psr8=1.84882e+06
 + gain24=23.9904
 + gain8=7.9965
 + i_bias=9.92755e-06
@@ -18,14 +19,14 @@
 + offset8=0.00212929
 + out_high=2.99274
 + out_low=0.0275463
-+ psr0_24=0.000291591
-+ psr0_8=0.000861075
-+ psr1_24=1.21206e-10
-+ psr1_8=2.34292e-10
-+ psr2_24=-2.86258e-18
-+ psr2_8=-1.49001e-17
-+ psr3_24=-7.47488e-26
-+ psr3_8=-1.73963e-25
++ psr0_24=0.000291671
++ psr0_8=0.000861653
++ psr1_24=1.24419e-10
++ psr1_8=2.42683e-10
++ psr2_24=-2.56918e-18
++ psr2_8=-1.44824e-17
++ psr3_24=-8.0501e-26
++ psr3_8=-1.88932e-25
 + r_clamp=13.0907
 + r_load=10417.1
 + r_pin=5000

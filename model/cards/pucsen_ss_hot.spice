@@ -1,14 +1,15 @@
 * pucsen model card, corner ss_hot
 * Written by make model-cards (benches/model_card.py) from the model bench's fits, so rerun
-* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/model_cards --at nominal_gain=8,24
+* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_cards --at nominal_gain=8,24
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=7.21955e-14
 + curve24=0.00554402
 + curve8=0.00175874
-+ fp_psr24=734739
-+ fp_psr8=690195
++ f_psr_roll=1e+09
++ fp_psr24=686471
++ fp_psr8=645296
 + gain24=23.9838
 + gain8=7.99439
 + i_bias=9.9994e-06
@@ -18,14 +19,14 @@
 + offset8=0.00293318
 + out_high=2.6212
 + out_low=0.0570969
-+ psr0_24=0.000264778
-+ psr0_8=0.000783573
-+ psr1_24=2.15679e-10
-+ psr1_8=4.79791e-10
-+ psr2_24=-1.52267e-18
-+ psr2_8=-3.33281e-17
-+ psr3_24=-3.22582e-25
-+ psr3_8=-7.52822e-25
++ psr0_24=0.000263829
++ psr0_8=0.000780719
++ psr1_24=2.24711e-10
++ psr1_8=5.07047e-10
++ psr2_24=-6.94661e-19
++ psr2_8=-3.30514e-17
++ psr3_24=-3.48399e-25
++ psr3_8=-8.21767e-25
 + r_clamp=17.3379
 + r_load=10576.6
 + r_pin=5000

@@ -1,14 +1,15 @@
 * pucsen model card, corner tt
 * Written by make model-cards (benches/model_card.py) from the model bench's fits, so rerun
-* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/model_cards --at nominal_gain=8,24
+* the target rather than editing the card. Run: signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_cards --at nominal_gain=8,24
 * Compile model/pucsen.va with openvaf, load it with pre_osdi and instantiate
 * N1 VIN SW PG RANGE IBIAS OUT GND pucsen_model
 .model pucsen_model pucsen
 + c_load=6.86448e-14
 + curve24=0.00408021
 + curve8=0.00139588
-+ fp_psr24=1.0872e+06
-+ fp_psr8=1.00421e+06
++ f_psr_roll=1e+09
++ fp_psr24=1.01627e+06
++ fp_psr8=939529
 + gain24=23.9862
 + gain8=7.99489
 + i_bias=1.0028e-05
@@ -18,14 +19,14 @@
 + offset8=-0.000537978
 + out_high=2.89268
 + out_low=0.0342082
-+ psr0_24=0.00027065
-+ psr0_8=0.000792406
-+ psr1_24=1.64968e-10
-+ psr1_8=3.60298e-10
-+ psr2_24=-3.28746e-18
-+ psr2_8=-2.49945e-17
-+ psr3_24=-1.47096e-25
-+ psr3_8=-3.67891e-25
++ psr0_24=0.000269834
++ psr0_8=0.000790056
++ psr1_24=1.71754e-10
++ psr1_8=3.80394e-10
++ psr2_24=-2.84367e-18
++ psr2_8=-2.47983e-17
++ psr3_24=-1.59934e-25
++ psr3_8=-4.04492e-25
 + r_clamp=10.8145
 + r_load=9581.09
 + r_pin=5000
