@@ -7,7 +7,7 @@ The Verilog-A model ``model/pucsen.va`` holds a square term in its DC transfer, 
 
 ``make linearity`` first runs the model bench at every corner in both ranges::
 
-    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/linearity --at nominal_gain=8,24
+    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/linearity --at nominal_gain=8,24
 
 Each run folder then holds the fitted card ``model_card.spice`` and the compiled ``pucsen.osdi``. In every folder ``benches/model/linearity.sp`` runs the model alone in the bench fixture and sweeps the load current so that the sense voltage goes from 0 to 100% of full scale in 1% steps. ngspice starts from the ``.spiceinit`` that signoff wrote for the model bench (``build/linearity/spice``).
 
@@ -126,7 +126,7 @@ The difference is model OUT less transistor OUT at the points of ``transfer_up.d
      - -0.03
    * - ff_cold
      - x8
-     - -0.04 at 87%
+     - -0.04 at 85%
      - 0.02
    * - ff_cold
      - x24
@@ -138,8 +138,8 @@ The difference is model OUT less transistor OUT at the points of ``transfer_up.d
      - 0.02
    * - ff_hot
      - x24
-     - 0.02 at 0%
-     - 0.02
+     - 0.03 at 0%
+     - 0.03
 
 The largest model-to-transistor difference is -0.04 mV at OUT.
 

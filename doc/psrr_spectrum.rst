@@ -7,7 +7,7 @@ The Verilog-A model ``model/pucsen.va`` refers VIN ripple to the sense input thr
 
 ``make psrr-spectrum`` first runs the model bench at every corner in both ranges::
 
-    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/psrr_spectrum --at nominal_gain=8,24
+    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/psrr_spectrum --at nominal_gain=8,24
 
 In every run folder ``benches/model/psrr_spectrum.sp`` then runs the model alone in the bench fixture, with 1 V of AC ripple on the supply from 10 kHz to 200 MHz (20 points a decade) and the sense voltage held at 50% of full scale. The gate of the power switch rides on the same ripple, so the sense voltage holds. ngspice starts from the ``.spiceinit`` that signoff wrote for the model bench (``build/psrr_spectrum/spice``). The transistor figures come from the model bench's own run ``psrr_50.dat`` in the same folder.
 
@@ -37,11 +37,11 @@ Results
      - 62.0
      - 61.6
      - 53.6
-     - 50.0
-     - 36.8
-     - 15.5
-     - 18.5
-     - 15.5
+     - 50.2
+     - 36.9
+     - 15.3
+     - 18.7
+     - 15.3
      - 100 MHz
    * - tt
      - x8
@@ -59,14 +59,14 @@ Results
      - x24
      - model
      - 71.4
-     - 70.8
+     - 70.7
      - 61.5
-     - 58.5
-     - 46.0
-     - 22.2
-     - 22.2
+     - 58.7
+     - 46.1
+     - 22.1
+     - 22.5
      - 21.7
-     - 142 MHz
+     - 126 MHz
    * - tt
      - x24
      - transistors
@@ -85,11 +85,11 @@ Results
      - 61.3
      - 61.1
      - 54.6
-     - 49.9
-     - 36.4
-     - 14.7
-     - 11.6
-     - 11.6
+     - 50.0
+     - 36.6
+     - 14.5
+     - 11.8
+     - 11.8
      - 200 MHz
    * - ss_cold
      - x8
@@ -108,12 +108,12 @@ Results
      - model
      - 70.7
      - 70.4
-     - 62.2
-     - 57.9
-     - 45.7
-     - 22.7
-     - 19.5
-     - 19.5
+     - 62.1
+     - 58.0
+     - 45.9
+     - 22.6
+     - 19.8
+     - 19.8
      - 200 MHz
    * - ss_cold
      - x24
@@ -133,10 +133,10 @@ Results
      - 62.1
      - 61.5
      - 53.3
-     - 50.1
-     - 35.8
+     - 50.3
+     - 35.9
      - 18.4
-     - 22.7
+     - 23.1
      - 18.0
      - 79.6 MHz
    * - ss_hot
@@ -154,15 +154,15 @@ Results
    * - ss_hot
      - x24
      - model
-     - 71.5
+     - 71.6
      - 70.6
-     - 61.2
-     - 58.7
+     - 61.3
+     - 58.8
      - 44.1
      - 24.8
-     - 26.8
-     - 24.7
-     - 100 MHz
+     - 27.3
+     - 24.8
+     - 89.3 MHz
    * - ss_hot
      - x24
      - transistors
@@ -179,13 +179,13 @@ Results
      - x8
      - model
      - 60.8
-     - 60.4
-     - 52.8
-     - 49.8
-     - 37.7
-     - 13.9
-     - 17.5
-     - 13.9
+     - 60.3
+     - 52.7
+     - 50.0
+     - 37.9
+     - 13.5
+     - 17.6
+     - 13.5
      - 100 MHz
    * - ff_cold
      - x8
@@ -202,14 +202,14 @@ Results
    * - ff_cold
      - x24
      - model
-     - 70.0
+     - 70.1
      - 69.5
-     - 61.2
-     - 58.5
-     - 47.4
-     - 20.8
-     - 21.7
-     - 20.3
+     - 61.1
+     - 58.6
+     - 47.5
+     - 20.6
+     - 21.8
+     - 20.2
      - 126 MHz
    * - ff_cold
      - x24
@@ -228,12 +228,12 @@ Results
      - model
      - 64.0
      - 59.0
-     - 52.3
-     - 50.0
+     - 52.4
+     - 50.2
      - 36.5
-     - 17.4
-     - 24.1
-     - 16.4
+     - 17.1
+     - 24.2
+     - 16.0
      - 70.9 MHz
    * - ff_hot
      - x8
@@ -252,13 +252,13 @@ Results
      - model
      - 73.7
      - 68.2
-     - 61.5
+     - 61.6
      - 60.0
      - 45.2
-     - 24.5
-     - 30.6
-     - 23.8
-     - 70.9 MHz
+     - 24.3
+     - 30.7
+     - 23.6
+     - 79.6 MHz
    * - ff_hot
      - x24
      - transistors
@@ -272,9 +272,9 @@ Results
      - 24.1
      - 70.9 MHz
 
-The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between -0.2 and +0.8 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -1.4 dB (10 kHz, tt, x8). Above it the difference reaches -17.0 dB (200 MHz, ss_hot, x24).
+The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.0 and +0.8 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -1.4 dB (10 kHz, tt, x8). Above it the difference reaches -16.5 dB (200 MHz, ss_hot, x24).
 
-Over the band the transistors reject least, 10.8 dB, at 178 MHz (ss_cold, x8), and the model 11.6 dB at 200 MHz (ss_cold, x8).
+Over the band the transistors reject least, 10.8 dB, at 178 MHz (ss_cold, x8), and the model 11.8 dB at 200 MHz (ss_cold, x8).
 
 .. figure:: plot_psrr.png
 
