@@ -71,16 +71,16 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     // VIN ripple referred to the sense input: (p0 + p1 r + p2 r^2 + p3 r^3) / (1 + s/(2 pi fp)),
     // with r = s / (1 + s/(2 pi f_psr_roll))
     parameter real vin_nominal = 3.3 from (0:inf);           // V
-    parameter real psr0_8 = 0.000792;                        // V/V
-    parameter real psr1_8 = 3.60e-10;                        // s
-    parameter real psr2_8 = -2.50e-17;                       // s^2
-    parameter real psr3_8 = -3.68e-25;                       // s^3
-    parameter real fp_psr8 = 1.00e+06 from (0:inf);          // Hz
-    parameter real psr0_24 = 0.000271;                       // V/V
-    parameter real psr1_24 = 1.65e-10;                       // s
-    parameter real psr2_24 = -3.29e-18;                      // s^2
-    parameter real psr3_24 = -1.47e-25;                      // s^3
-    parameter real fp_psr24 = 1.09e+06 from (0:inf);         // Hz
+    parameter real psr0_8 = 0.000790;                        // V/V
+    parameter real psr1_8 = 3.80e-10;                        // s
+    parameter real psr2_8 = -2.48e-17;                       // s^2
+    parameter real psr3_8 = -4.04e-25;                       // s^3
+    parameter real fp_psr8 = 9.40e+05 from (0:inf);          // Hz
+    parameter real psr0_24 = 0.000270;                       // V/V
+    parameter real psr1_24 = 1.72e-10;                       // s
+    parameter real psr2_24 = -2.84e-18;                      // s^2
+    parameter real psr3_24 = -1.60e-25;                      // s^3
+    parameter real fp_psr24 = 1.02e+06 from (0:inf);         // Hz
     parameter real f_psr_roll = 1e+09 from (0:inf);          // Hz
 
     // sense switch, clamp and hold capacitor on A, driven from PG
