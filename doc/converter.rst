@@ -33,7 +33,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -0.21
      - -1.29
      - 0.445
-     - 1.1
+     - 0.8
    * - tt
      - x8
      - discontinuous
@@ -57,7 +57,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -0.19
      - -1.43
      - 0.445
-     - 1.1
+     - 0.9
    * - tt
      - x24
      - discontinuous
@@ -69,7 +69,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -0.16
      - -1.58
      - 0.445
-     - 1.3
+     - 1.0
    * - ss_cold
      - x8
      - continuous
@@ -117,7 +117,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - +2.45
      - -1.17
      - 0.538
-     - 1.2
+     - 1.1
    * - ss_hot
      - x8
      - continuous
@@ -141,7 +141,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - +3.02
      - -1.60
      - 0.713
-     - 1.0
+     - 1.1
    * - ss_hot
      - x24
      - continuous
@@ -153,7 +153,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - +3.02
      - -1.57
      - 0.713
-     - 1.0
+     - 0.9
    * - ss_hot
      - x24
      - discontinuous
@@ -189,7 +189,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -3.06
      - -1.35
      - 0.301
-     - 1.1
+     - 1.2
    * - ff_cold
      - x24
      - continuous
@@ -225,7 +225,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -2.73
      - -1.72
      - 0.415
-     - 1.0
+     - 1.1
    * - ff_hot
      - x8
      - discontinuous
@@ -237,7 +237,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -2.68
      - -1.98
      - 0.415
-     - 1.0
+     - 1.1
    * - ff_hot
      - x24
      - continuous
@@ -249,7 +249,7 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -2.70
      - -1.93
      - 0.415
-     - 1.0
+     - 1.1
    * - ff_hot
      - x24
      - discontinuous
@@ -261,9 +261,9 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - -2.66
      - -2.17
      - 0.415
-     - 1.0
+     - 1.1
 
-20 of 20 runs completed. The largest error at a trip is -4.83% of full scale, its largest dynamic part -2.17%, the largest off-time VIN - A is 0.713 mV, and the longest run took 1.3 s.
+20 of 20 runs completed. The largest error at a trip is -4.83% of full scale, its largest dynamic part -2.17%, the largest off-time VIN - A is 0.713 mV, and the longest run took 1.2 s.
 
 .. figure:: plot_converter.png
 
