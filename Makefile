@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal noise offset-corners \
+.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal noise offset-corners converter \
         plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
@@ -50,6 +50,11 @@ noise: lock packages extract
 # run 30 offset samples at every corner in both ranges with both bias schemes into doc/offset_corners.rst
 offset-corners: lock packages extract
 	$(PYTHON) design/datasheet/offset_corners.py
+
+# run the model in a 2 MHz peak-current-mode buck at every card, both ranges, in continuous and
+# discontinuous conduction, into doc/converter.rst and doc/plot_converter.png
+converter: packages
+	$(PYTHON) design/datasheet/converter.py
 
 # install the Python packages when one is missing
 packages:
