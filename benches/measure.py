@@ -131,13 +131,16 @@ def phase_margin_deg(freq, loop_gain):
     # the loop gain of a negative feedback loop starts near 0 degrees in this convention
     if abs(phase[0]) > math.pi / 2:
         raise MeasureError(f"loop gain starts at {math.degrees(phase[0]):.0f} degrees, positive feedback")
-    margins = []
+    margins, frequencies = [], []
     for index in crossings:
         l0, l1 = math.log10(magnitude[index]), math.log10(magnitude[index + 1])
         share = l0 / (l0 - l1)
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
         margins.append(180.0 + math.degrees(crossing_phase))
-    return min(margins), freq[crossings[0]]
+        # the crossover on log frequency, between the two points around it
+        f0, f1 = math.log10(freq[index]), math.log10(freq[index + 1])
+        frequencies.append(10 ** (f0 + share * (f1 - f0)))
+    return min(margins), frequencies[0]
 
 
 # Time response
@@ -285,7 +288,8 @@ def post_settle(folder):
 
 
 def post_loop(folder, levels):
-    margins = []
+    # least margin and least crossover over the levels
+    margins, crossovers = [], []
     for level in levels:
         freq, (v_driver, v_load) = read_wrdata(folder / f"loop_{level}_v.dat", 2, complex_values=True)
         freq_i, (i_driver,) = read_wrdata(folder / f"loop_{level}_i.dat", 1, complex_values=True)
@@ -295,7 +299,9 @@ def post_loop(folder, levels):
         report(f"pm_{level}_deg", margin)
         report(f"crossover_{level}_mhz", crossover / 1e6)
         margins.append(margin)
+        crossovers.append(crossover)
     report("pm_deg", min(margins))
+    report("crossover_mhz", min(crossovers) / 1e6)
 
 
 RIPPLE_HZ = 2e6

@@ -9,13 +9,13 @@ from parts import (ACTIV, METAL1, METAL3, NWELL, PSD, QUIET_PITCH, TIE, THICKGAT
                    Channel, Mos, PCell, Risers, device_key, snap, tie, start)
 
 # device table, sizes from cells/pucsen_buffer.spice
-PAIR_UNIT = ("pmosHV", {"w": "10u", "l": "1u", "ng": "1"})       # XINPUT, XFEEDBACK: four units each
-MIRROR_UNIT = ("nmosHV", {"w": "10u", "l": "1.5u", "ng": "1"})   # XMIRROR, XDIODE: four units each
-TAIL = ("pmosHV", {"w": "16u", "l": "1u", "ng": "4"})            # XTAIL
-LOAD = ("pmosHV", {"w": "44u", "l": "1u", "ng": "11"})           # XLOAD
-DRIVER = ("nmosHV", {"w": "120u", "l": "0.5u", "ng": "12"})      # XDRIVER
-NULL = ("rppd", {"w": "1u", "l": "8u", "b": "0"})                # XNULL: 2.1 kohm
-COMP = ("cmim", {"w": "20u", "l": "20u"})                        # XCOMP: 0.61 pF
+PAIR_UNIT = ("pmosHV", {"w": "12u", "l": "0.67u", "ng": "2"})    # XINPUT, XFEEDBACK: four units each
+MIRROR_UNIT = ("nmosHV", {"w": "18u", "l": "1.3u", "ng": "2"})   # XMIRROR, XDIODE: four units each
+TAIL = ("pmosHV", {"w": "24u", "l": "1u", "ng": "4"})            # XTAIL
+LOAD = ("pmosHV", {"w": "56u", "l": "1u", "ng": "8"})            # XLOAD
+DRIVER = ("nmosHV", {"w": "170u", "l": "0.45u", "ng": "34"})     # XDRIVER
+NULL = ("rppd", {"w": "1u", "l": "14.5u", "b": "0"})             # XNULL: 3.7 kohm
+COMP = ("cmim", {"w": "17.75u", "l": "17.75u"})                  # XCOMP: 0.48 pF
 
 # upper layers, for the capacitor plates
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = 49, 50, 66, 67, 125, 126
@@ -33,6 +33,7 @@ PORTS = ["VIN", "INP", "FEEDBACK", "OUT", "VBP", "GND"]
 # gaps, um
 ROW_GAP = 1.5       # between a device and a tie strip or the resistor
 COLUMN_GAP = 0.6    # between the active areas of two columns
+MIDDLE_GAP = 1.0    # between the active areas of the middle columns and the tie between them
 
 
 def via_stack(d, x, y):
@@ -43,7 +44,7 @@ def via_stack(d, x, y):
 
 
 def strap_dummy(d, mos, bar_y):
-    """Join a dummy's gate bar to both of its stripes, so LVS drops it."""
+    """Join a dummy's gate bar to all of its stripes, so LVS drops it."""
     toward_bar = 1 if bar_y > mos.gate_edge else -1
     for x in mos.stripes:
         d.rect(METAL1, x - 0.08, mos.gate_edge - toward_bar * 0.3, x + 0.08, bar_y + toward_bar * 0.13)
@@ -76,7 +77,11 @@ def main():
     column_left = core_left + TIE + ROW_GAP
     unit_width = max(active_width(PAIR_UNIT), active_width(MIRROR_UNIT))
     pitch = snap(unit_width + COLUMN_GAP)
-    column_x = [column_left + i * pitch for i in range(len(PATTERN))]
+    # The pair's well is too wide for ties at its sides alone (latch-up, 20 um), so a tie strip
+    # splits the columns at the middle of the pattern, where it keeps the array symmetric.
+    half = len(PATTERN) // 2
+    column_x = [column_left + i * pitch + (TIE + 2 * MIDDLE_GAP if i >= half else 0.0)
+                for i in range(len(PATTERN))]
     tail_left_tie = column_left - 2.0
     vin_left_tie = column_left - 2.0
 
@@ -113,12 +118,24 @@ def main():
     c_output.place(y)
 
     print("layout: placing the pair and the mirror")
-    pairs = [Mos(d, PAIR_UNIT, x, pair_gate, True) for x in column_x]
-    mirrors = [Mos(d, MIRROR_UNIT, x, mirror_gate, False) for x in column_x]
+    # Line up the drain stripes of the pair and mirror units in each column, so that both
+    # drain stubs of a column meet their track at one point.
+    def drain_offset(device):
+        stripes = sorted(s for s in d.pcells[device_key(device)].shapes[(METAL1, 0)] if s[3] - s[1] > 0.5)
+        return (stripes[1][0] + stripes[1][2]) / 2
+
+    middle = max(drain_offset(PAIR_UNIT), drain_offset(MIRROR_UNIT))
+    pairs = [Mos(d, PAIR_UNIT, snap(x + middle - drain_offset(PAIR_UNIT)), pair_gate, True) for x in column_x]
+    mirrors = [Mos(d, MIRROR_UNIT, snap(x + middle - drain_offset(MIRROR_UNIT)), mirror_gate, False)
+               for x in column_x]
     pair_right = pairs[-1].right
     mirror_right = mirrors[-1].right
+    pair_middle = snap((pairs[half - 1].right + pairs[half].right - active_width(PAIR_UNIT)) / 2)
+    mirror_middle = snap((mirrors[half - 1].right + mirrors[half].right - active_width(MIRROR_UNIT)) / 2)
 
-    # connect each pair gate to its own track, dummies to the tail
+    # Each unit has two fingers around one drain stripe, so the drain junction on first and
+    # diode is half that of two single fingers. Connect each pair gate to its own track,
+    # dummies to the tail.
     for role, mos in zip(PATTERN, pairs):
         bar_y = mos.gate_bar()
         if role == "D":
@@ -126,8 +143,9 @@ def main():
             c_pair.stub("tail", mos.stripes[0], mos.diffusion_edge)
             continue
         c_supply.stub(PAIR_GATES[role], mos.finger_x(0), bar_y)
-        c_pair.stub(DRAINS[role], mos.stripes[0], mos.diffusion_edge)
-        c_pair.stub("tail", mos.stripes[1], mos.diffusion_edge)
+        c_pair.stub(DRAINS[role], mos.stripes[1], mos.diffusion_edge)
+        for x in (mos.stripes[0], mos.stripes[2]):
+            c_pair.stub("tail", x, mos.diffusion_edge)
 
     # join the mirror gates on one bar and strap each diode drain down to it
     active = [m for m, role in zip(mirrors, PATTERN) if role != "D"]
@@ -138,10 +156,11 @@ def main():
             c_pair.stub("GND", mos.stripes[0], mos.diffusion_edge)
             continue
         if DRAINS[role] == "diode":
-            x = mos.stripes[0]
+            x = mos.stripes[1]
             d.rect(METAL1, x - 0.08, bar_y, x + 0.08, mos.gate_edge + 0.3)
-        c_pair.stub(DRAINS[role], mos.stripes[0], mos.diffusion_edge)
-        c_pair.stub("GND", mos.stripes[1], mos.diffusion_edge)
+        c_pair.stub(DRAINS[role], mos.stripes[1], mos.diffusion_edge)
+        for x in (mos.stripes[0], mos.stripes[2]):
+            c_pair.stub("GND", x, mos.diffusion_edge)
     d.rect(METAL1, active[0].finger_x(0) - 0.13, bar_y - 0.13, active[-1].finger_x(0) + 0.13, bar_y + 0.13)
 
     print("layout: placing the output stage")
@@ -175,11 +194,13 @@ def main():
         tie(d, x, ptap_low, x + TIE, mirror_diffusion, True)
         c_pair.stub("GND", x + TIE / 2, mirror_diffusion - 0.5)
     c_output.stub("GND", ptap_right + TIE / 2, ptap_low + 0.5)
+    tie(d, mirror_middle - TIE / 2, mirror_gate, mirror_middle + TIE / 2, mirror_diffusion, True)
+    c_pair.stub("GND", mirror_middle, mirror_diffusion - 0.5)
 
-    # Tie the pair's well to the tail on both sides. The left tie also carries XTAIL's current
-    # from the supply channel to the pair channel, so the tail needs no riser.
+    # Tie the pair's well to the tail on both sides and at the middle. The left tie also carries
+    # XTAIL's current from the supply channel to the pair channel, so the tail needs no riser.
     tail_right_tie = pair_right + 1.0
-    for x in (tail_left_tie, tail_right_tie):
+    for x in (tail_left_tie, pair_middle - TIE / 2, tail_right_tie):
         tie(d, x, pair_diffusion, x + TIE, pair_gate, False)
         c_pair.stub("tail", x + TIE / 2, pair_diffusion + 0.5)
     c_supply.stub("tail", tail_left_tie + TIE / 2, pair_gate - 0.5)
@@ -232,7 +253,9 @@ def main():
         d.rect(NWELL, *well)
         d.rect(THICKGATEOX, *well)
     d.rect(PSD, column_left - 0.4, load_diffusion - 0.4, load.right + 0.4, load_gate + 0.4)
-    d.rect(PSD, column_left - 0.4, pair_diffusion - 0.4, pair_right + 0.4, pair_gate + 0.4)
+    d.rect(PSD, column_left - 0.4, pair_diffusion - 0.4, pairs[half - 1].right + 0.4, pair_gate + 0.4)
+    d.rect(PSD, pairs[half].right - active_width(PAIR_UNIT) - 0.4, pair_diffusion - 0.4, pair_right + 0.4,
+           pair_gate + 0.4)
     d.rect(THICKGATEOX, column_left - 0.27, mirror_gate - 0.9, mirror_right + 0.27, mirror_diffusion + 0.52)
     d.rect(THICKGATEOX, driver_x - 0.27, driver_diffusion - 0.52, driver.right + 0.27, driver_gate + 0.9)
 

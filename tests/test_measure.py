@@ -80,6 +80,23 @@ def test_phase_margin_of_two_pole_loop():
         measure.phase_margin_deg(freq, loop * 1e-4)
 
 
+def exact_crossover(a0, p1, p2):
+    # |T| = 1 for T = a0 / ((1 + jf/p1)(1 + jf/p2)): a quadratic in f squared
+    b = p1 ** 2 + p2 ** 2
+    c = (p1 * p2) ** 2 * (1 - a0 ** 2)
+    return math.sqrt((-b + math.sqrt(b * b - 4 * c)) / 2)
+
+
+def test_crossover_between_grid_points():
+    # the benches sweep 40 points a decade, about 6% apart; the crossover is interpolated
+    freq = np.logspace(0, math.log10(3e9), 40 * 9 + 20)
+    s = 2j * math.pi * freq
+    for a0, p2 in ((1e3, 3e8), (2.2e3, 2e8), (700.0, 5e8)):
+        loop = a0 / ((1 + s / (2 * math.pi * 1e5)) * (1 + s / (2 * math.pi * p2)))
+        _, crossover = measure.phase_margin_deg(freq, loop)
+        assert crossover == pytest.approx(exact_crossover(a0, 1e5, p2), rel=0.005)
+
+
 def test_settle_time_of_first_order_step():
     t = np.linspace(0, 400e-9, 8001)
     tau, t_step = 15e-9, 20e-9
@@ -254,6 +271,24 @@ def test_loop_vi_includes_zero_sense(tmp_path, monkeypatch, capsys):
     (tmp_path / "loop_0_i.dat").unlink()
     with pytest.raises(measure.MeasureError, match="loop_0_i.dat is missing"):
         measure.BENCHES["loop_vi"](tmp_path)
+
+
+def test_loop_buffer_reports_the_least_crossover(tmp_path, capsys):
+    # each level's loop gain scaled apart, so each level crosses over at its own frequency
+    freq = np.logspace(3, 10, 561)
+    gains = {0: 1e3, 50: 1.5e3, 100: 0.8e3}
+    for level, a0 in gains.items():
+        v_driver, v_load, i_driver, _ = loop_runs(a0, 1e5, 1e9, 1e3, 1e3, freq)
+        write_wrdata(tmp_path / f"loop_{level}_v.dat", freq, [v_driver, v_load], True)
+        write_wrdata(tmp_path / f"loop_{level}_i.dat", freq, [i_driver], True)
+    measure.BENCHES["loop_buffer"](tmp_path)
+    lines = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    for level, a0 in gains.items():
+        # loop_runs divides the gain between driver and load, 1 kohm each
+        expected = exact_crossover(a0 / 2, 1e5, 1e9) / 1e6
+        assert lines[f"crossover_{level}_mhz"] == pytest.approx(expected, rel=0.005)
+    assert lines["crossover_mhz"] == pytest.approx(lines["crossover_100_mhz"])
+    assert lines["crossover_mhz"] < lines["crossover_0_mhz"] < lines["crossover_50_mhz"]
 
 
 # Buck cycle
