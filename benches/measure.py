@@ -259,14 +259,30 @@ def post_gain(folder):
     report("offset_slope_mv_per_v", 1e3 * slope / nominal_gain())
 
 
+DELAY_HZ = 1e6
+
+
+def group_delay_s(freq, response, at_hz=DELAY_HZ):
+    """-d(phase)/d(omega) at one frequency, from the two sweep points around it."""
+    freq, response = np.asarray(freq), np.asarray(response)
+    index = int(np.searchsorted(freq, at_hz))
+    if index == 0 or index >= len(freq):
+        raise MeasureError(f"{at_hz:.3g} Hz is not inside the sweep")
+    phase = np.unwrap(np.angle(response[index - 1:index + 1]))
+    return float(-(phase[1] - phase[0]) / (2 * math.pi * (freq[index] - freq[index - 1])))
+
+
 def post_ac(folder):
     # bw_mhz keeps to 10, 50 and 90% of full scale, and 0% gets a figure of its own
-    widths = {}
+    widths, delays = {}, {}
     for level in (0, 10, 50, 90):
         freq, (vs, out) = read_wrdata(folder / f"ac_{level}.dat", 2, complex_values=True)
         widths[level] = bandwidth_hz(freq, out / vs)
+        delays[level] = group_delay_s(freq, out / vs)
         report(f"bw_{level}_mhz", widths[level] / 1e6)
+        report(f"delay_{level}_ns", delays[level] * 1e9)
     report("bw_mhz", min(widths[level] for level in (10, 50, 90)) / 1e6)
+    report("delay_ns", max(delays.values()) * 1e9)
 
 
 def step_edges(t, load):

@@ -146,6 +146,17 @@ def test_ramp_lag():
         measure.ramp_lag_s(t, np.full_like(t, 0.05), late, 8.0, windows, [0.3, 0.3])
 
 
+def test_group_delay_of_one_pole():
+    freq = np.logspace(5, 9, 401)
+    for width in (20e6, 40e6):
+        response = 8.0 / (1 + 1j * freq / width)
+        assert measure.group_delay_s(freq, response) == pytest.approx(1 / (2 * math.pi * width), rel=0.01)
+    delayed = 8.0 * np.exp(-2j * math.pi * freq * 9e-9)
+    assert measure.group_delay_s(freq, delayed) == pytest.approx(9e-9, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.group_delay_s(freq, delayed, at_hz=5e9)
+
+
 def test_worst_level_in_both_orders(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NOMINAL_GAIN", "8")
     freq = np.logspace(5, 9, 201)
@@ -157,6 +168,7 @@ def test_worst_level_in_both_orders(tmp_path, monkeypatch, capsys):
         lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(lines["bw_mhz"]) == pytest.approx(20.0, rel=0.02)
         assert float(lines["bw_0_mhz"]) == pytest.approx(12.0, rel=0.02)
+        assert float(lines["delay_ns"]) == pytest.approx(1e3 / (2 * math.pi * 12.0), rel=0.02)
     (tmp_path / "ac_0.dat").unlink()
     with pytest.raises(measure.MeasureError, match="ac_0.dat is missing"):
         measure.post_ac(tmp_path)
