@@ -29,146 +29,146 @@ Results
      - x8
      - 60
      - 59.1
-     - 3.98
+     - 2.92
      - within blanking
    * - tt
      - x8
      - 80
      - 79.1
-     - 3.01
+     - 2.26
      - within blanking
    * - tt
      - x8
      - 100
      - 99.1
-     - 2.44
+     - 1.85
      - within blanking
    * - tt
      - x8
      - 120
      - 119.1
-     - 2.06
-     - 2.06
+     - 1.58
+     - 1.58
    * - tt
      - x24
      - 60
      - 59.1
-     - 3.93
+     - 2.47
      - within blanking
    * - tt
      - x24
      - 80
      - 79.1
-     - 2.93
+     - 1.94
      - within blanking
    * - tt
      - x24
      - 100
      - 99.1
-     - 2.40
+     - 1.61
      - within blanking
    * - tt
      - x24
      - 120
      - 119.1
-     - 2.03
-     - 2.03
+     - 1.38
+     - 1.38
    * - ss_cold
      - x8
      - 60
      - 59.1
-     - 3.88
-     - within blanking
-   * - ss_cold
-     - x8
-     - 80
-     - 79.1
      - 2.89
      - within blanking
    * - ss_cold
      - x8
+     - 80
+     - 79.1
+     - 2.24
+     - within blanking
+   * - ss_cold
+     - x8
      - 100
      - 99.1
-     - 2.35
+     - 1.84
      - within blanking
    * - ss_cold
      - x8
      - 120
      - 119.1
-     - 1.98
-     - 1.98
+     - 1.56
+     - 1.56
    * - ss_cold
      - x24
      - 60
      - 59.1
-     - 3.84
+     - 2.43
      - within blanking
    * - ss_cold
      - x24
      - 80
      - 79.1
-     - 2.80
+     - 1.90
      - within blanking
    * - ss_cold
      - x24
      - 100
      - 99.1
-     - 2.29
+     - 1.57
      - within blanking
    * - ss_cold
      - x24
      - 120
      - 119.1
-     - 1.93
-     - 1.93
+     - 1.34
+     - 1.34
    * - ss_hot
      - x8
      - 60
      - 58.9
-     - 6.00
+     - 3.73
      - within blanking
    * - ss_hot
      - x8
      - 80
      - 78.9
-     - 3.95
+     - 2.89
      - within blanking
    * - ss_hot
      - x8
      - 100
      - 98.9
-     - 3.21
+     - 2.37
      - within blanking
    * - ss_hot
      - x8
      - 120
      - 118.9
-     - 2.71
-     - 2.71
+     - 2.02
+     - 2.02
    * - ss_hot
      - x24
      - 60
      - 58.9
-     - 6.91
+     - 3.20
      - within blanking
    * - ss_hot
      - x24
      - 80
      - 78.9
-     - 3.83
+     - 2.49
      - within blanking
    * - ss_hot
      - x24
      - 100
      - 98.9
-     - 3.15
+     - 2.07
      - within blanking
    * - ss_hot
      - x24
      - 120
      - 118.9
-     - 2.68
-     - 2.68
+     - 1.78
+     - 1.78
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +190,9 @@ Results
      - 60
    * - ss_hot
      - x8
-     - 80
+     - 60
    * - ss_hot
      - x24
-     - 80
+     - 60
 
-The least on-time that holds the 5% limit at every swept corner and in both ranges is 80 ns.
+The least on-time that holds the 5% limit at every swept corner and in both ranges is 60 ns.

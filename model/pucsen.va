@@ -10,77 +10,77 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     electrical A, L, P, W, PB, WB, R0, R1, R2, R3;
 
     // transfer in each range: OUT = pedestal + gain (sense + curve sense^2 + offset)
-    parameter real gain8 = 7.995 from (0:inf);               // V/V, RANGE low
-    parameter real gain24 = 23.99 from (0:inf);              // V/V, RANGE high
-    parameter real curve8 = 0.0014;                          // 1/V, input-referred square term
-    parameter real curve24 = 0.0041;                         // 1/V
-    parameter real offset8 = -0.00054;                       // V, input-referred, with the corner's pedestal shift
-    parameter real offset24 = -0.00047;                      // V, input-referred, with the corner's pedestal shift
+    parameter real gain8 = 7.996 from (0:inf);                   // V/V, RANGE low
+    parameter real gain24 = 23.99 from (0:inf);                 // V/V, RANGE high
+    parameter real curve8 = 3.87e-04;                        // 1/V, input-referred square term
+    parameter real curve24 = 0.00127;                        // 1/V
+    parameter real offset8 = -6.52e-04;                      // V, input-referred, with the corner's pedestal shift
+    parameter real offset24 = -5.54e-04;                     // V, input-referred, with the corner's pedestal shift
     parameter real pedestal = 0.30 from (0:inf);             // V, OUT at zero sense with i_bias at the pin
 
     // closed V-to-I loop at 0%, 10%, 50% and 90% of full scale: (1 + tz s) / (1 + t1 s + t2^2 s^2)
-    parameter real t1_vi8_0 = 6.01e-09 from (0:inf);         // s
-    parameter real t2_vi8_0 = 2.42e-09 from [0:inf);         // s
-    parameter real tz_vi8_0 = -1.05e-09;                     // s
-    parameter real t1_vi8_10 = 5.54e-09 from (0:inf);        // s
-    parameter real t2_vi8_10 = 2.23e-09 from [0:inf);        // s
-    parameter real tz_vi8_10 = -1.04e-09;                    // s
-    parameter real t1_vi8_50 = 4.72e-09 from (0:inf);        // s
-    parameter real t2_vi8_50 = 1.93e-09 from [0:inf);        // s
-    parameter real tz_vi8_50 = -9.93e-10;                    // s
-    parameter real t1_vi8_90 = 4.40e-09 from (0:inf);        // s
-    parameter real t2_vi8_90 = 1.81e-09 from [0:inf);        // s
-    parameter real tz_vi8_90 = -9.54e-10;                    // s
-    parameter real t1_vi24_0 = 6.44e-09 from (0:inf);        // s
-    parameter real t2_vi24_0 = 1.76e-09 from [0:inf);        // s
-    parameter real tz_vi24_0 = -1.37e-09;                    // s
-    parameter real t1_vi24_10 = 5.85e-09 from (0:inf);       // s
-    parameter real t2_vi24_10 = 1.47e-09 from [0:inf);       // s
-    parameter real tz_vi24_10 = -1.41e-09;                   // s
-    parameter real t1_vi24_50 = 4.82e-09 from (0:inf);       // s
-    parameter real t2_vi24_50 = 9.85e-10 from [0:inf);       // s
-    parameter real tz_vi24_50 = -1.44e-09;                   // s
-    parameter real t1_vi24_90 = 4.43e-09 from (0:inf);       // s
-    parameter real t2_vi24_90 = 9.26e-10 from [0:inf);       // s
-    parameter real tz_vi24_90 = -1.41e-09;                   // s
+    parameter real t1_vi8_0 = 4.72e-09 from (0:inf);         // s
+    parameter real t2_vi8_0 = 2.55e-09 from [0:inf);         // s
+    parameter real tz_vi8_0 = -1.19e-09;                     // s
+    parameter real t1_vi8_10 = 4.33e-09 from (0:inf);        // s
+    parameter real t2_vi8_10 = 2.39e-09 from [0:inf);        // s
+    parameter real tz_vi8_10 = -1.20e-09;                    // s
+    parameter real t1_vi8_50 = 3.62e-09 from (0:inf);        // s
+    parameter real t2_vi8_50 = 2.12e-09 from [0:inf);        // s
+    parameter real tz_vi8_50 = -1.19e-09;                    // s
+    parameter real t1_vi8_90 = 3.34e-09 from (0:inf);        // s
+    parameter real t2_vi8_90 = 2.02e-09 from [0:inf);        // s
+    parameter real tz_vi8_90 = -1.16e-09;                    // s
+    parameter real t1_vi24_0 = 4.70e-09 from (0:inf);        // s
+    parameter real t2_vi24_0 = 2.30e-09 from [0:inf);        // s
+    parameter real tz_vi24_0 = -1.01e-09;                    // s
+    parameter real t1_vi24_10 = 4.28e-09 from (0:inf);       // s
+    parameter real t2_vi24_10 = 2.13e-09 from [0:inf);       // s
+    parameter real tz_vi24_10 = -1.03e-09;                   // s
+    parameter real t1_vi24_50 = 3.54e-09 from (0:inf);       // s
+    parameter real t2_vi24_50 = 1.86e-09 from [0:inf);       // s
+    parameter real tz_vi24_50 = -1.03e-09;                   // s
+    parameter real t1_vi24_90 = 3.24e-09 from (0:inf);       // s
+    parameter real t2_vi24_90 = 1.76e-09 from [0:inf);       // s
+    parameter real tz_vi24_90 = -1.02e-09;                   // s
 
     // load node
     parameter real r_load = 9.58e+03 from (0:inf);           // ohm
-    parameter real c_load = 6.86e-14 from (0:inf);           // F
+    parameter real c_load = 5.28e-14 from (0:inf);           // F
 
     // closed unity-gain buffer at the same levels, of the same form
-    parameter real t1_buffer_0 = 3.18e-09 from (0:inf);      // s
-    parameter real t2_buffer_0 = 1.60e-09 from [0:inf);      // s
-    parameter real tz_buffer_0 = -8.4e-12;                   // s
-    parameter real t1_buffer_10 = 3.16e-09 from (0:inf);     // s
-    parameter real t2_buffer_10 = 1.59e-09 from [0:inf);     // s
-    parameter real tz_buffer_10 = -6.7e-12;                  // s
-    parameter real t1_buffer_50 = 3.13e-09 from (0:inf);     // s
-    parameter real t2_buffer_50 = 1.58e-09 from [0:inf);     // s
-    parameter real tz_buffer_50 = -7.5e-12;                  // s
-    parameter real t1_buffer_90 = 3.13e-09 from (0:inf);     // s
-    parameter real t2_buffer_90 = 1.57e-09 from [0:inf);     // s
-    parameter real tz_buffer_90 = -4.5e-12;                  // s
+    parameter real t1_buffer_0 = 1.52e-09 from (0:inf);      // s
+    parameter real t2_buffer_0 = 1.81e-22 from [0:inf);      // s
+    parameter real tz_buffer_0 = -3.63e-11;                  // s
+    parameter real t1_buffer_10 = 1.48e-09 from (0:inf);     // s
+    parameter real t2_buffer_10 = 1.66e-22 from [0:inf);     // s
+    parameter real tz_buffer_10 = -5.02e-11;                 // s
+    parameter real t1_buffer_50 = 1.40e-09 from (0:inf);     // s
+    parameter real t2_buffer_50 = 1.39e-22 from [0:inf);     // s
+    parameter real tz_buffer_50 = -9.25e-11;                 // s
+    parameter real t1_buffer_90 = 1.37e-09 from (0:inf);     // s
+    parameter real t2_buffer_90 = 1.28e-22 from [0:inf);     // s
+    parameter real tz_buffer_90 = -1.01e-10;                 // s
 
     // output range
-    parameter real out_low = 0.0342;                         // V, lowest OUT
-    parameter real out_high = 2.89;                          // V, highest OUT
+    parameter real out_low = 0.0277;                         // V, lowest OUT
+    parameter real out_high = 2.86;                          // V, highest OUT
     parameter real out_knee = 0.02 from (0:inf);             // V, roundness of both limits
     parameter real r_out = 50.0 from (0:inf);                // ohm, closed-loop output resistance
 
     // VIN ripple referred to the sense input: (p0 + p1 r + p2 r^2 + p3 r^3) / (1 + s/(2 pi fp)),
     // with r = s / (1 + s/(2 pi f_psr_roll))
     parameter real vin_nominal = 3.3 from (0:inf);           // V
-    parameter real psr0_8 = 0.000790;                        // V/V
-    parameter real psr1_8 = 3.80e-10;                        // s
-    parameter real psr2_8 = -2.48e-17;                       // s^2
-    parameter real psr3_8 = -4.04e-25;                       // s^3
-    parameter real fp_psr8 = 9.40e+05 from (0:inf);          // Hz
-    parameter real psr0_24 = 0.000270;                       // V/V
-    parameter real psr1_24 = 1.72e-10;                       // s
-    parameter real psr2_24 = -2.84e-18;                      // s^2
-    parameter real psr3_24 = -1.60e-25;                      // s^3
-    parameter real fp_psr24 = 1.02e+06 from (0:inf);         // Hz
+    parameter real psr0_8 = 7.57e-04;                        // V/V
+    parameter real psr1_8 = 7.64e-10;                        // s
+    parameter real psr2_8 = 1.80e-17;                        // s^2
+    parameter real psr3_8 = -1.67e-25;                       // s^3
+    parameter real fp_psr8 = 7.62e+05 from (0:inf);          // Hz
+    parameter real psr0_24 = 2.55e-04;                       // V/V
+    parameter real psr1_24 = 2.79e-10;                       // s
+    parameter real psr2_24 = 7.99e-18;                       // s^2
+    parameter real psr3_24 = -9.61e-26;                      // s^3
+    parameter real fp_psr24 = 7.26e+05 from (0:inf);         // Hz
     parameter real f_psr_roll = 1e+09 from (0:inf);          // Hz
 
     // sense switch, clamp and hold capacitor on A, driven from PG
@@ -91,14 +91,14 @@ module pucsen(VIN, SW, PG, RANGE, IBIAS, OUT, GND);
     parameter real pg_clamp = 1.1 from (0:inf);              // V, VIN - PG at which the clamp is half open
     parameter real pg_sense = 2.45 from (0:inf);             // V, VIN - PG at which the sense switch is half closed
     parameter real pg_width = 0.1 from (0:inf);              // V, tanh scale of both switches
-    parameter real i_sense = 4.13e-05 from [0:inf);          // A, bias drawn from A
+    parameter real i_sense = 5.13e-05 from [0:inf);          // A, bias drawn from A
     parameter real a_headroom = 0.3 from (0:inf);            // V, A at which the bias sinks lose 24% of their current
 
     // bias pin and supply
     parameter real v_pin = 0.88 from (0:inf);                // V, IBIAS pin with no current
     parameter real r_pin = 5e+03 from (0:inf);               // ohm, looking into the pin
-    parameter real i_bias = 10e-6 from (0:inf);              // A, nominal pin current
-    parameter real i_quiescent = 0.000298 from [0:inf);      // A, from VIN less the pass current
+    parameter real i_bias = 1.00e-05 from (0:inf);           // A, nominal pin current
+    parameter real i_quiescent = 3.64e-04 from [0:inf);      // A, from VIN less the pass current
     parameter real range_width = 0.05 from (0:inf);          // V, RANGE threshold width
 
     localparam real swing = 0.96;                            // V, OUT from zero to full scale

@@ -1,6 +1,7 @@
 """Tests of the Verilog-A model with the typical card"""
 
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -68,10 +69,10 @@ def test_transfer_in_both_ranges(run):
 
 
 def test_bandwidth_at_half_scale(run):
-    print("x8 bandwidth at half of full scale near the transistors' 32 MHz")
+    print("x8 bandwidth at half of full scale near the transistors' 53.6 MHz")
     freq, (out,) = read_wrdata(run / "ac_8.dat", 1, complex_values=True)
     assert abs(out[0]) == pytest.approx(8.0, rel=0.01)
-    assert 28e6 < bandwidth_hz(freq, out) < 36e6
+    assert 48e6 < bandwidth_hz(freq, out) < 60e6
 
 
 def test_switching_cycle(run):
@@ -106,7 +107,8 @@ def test_open_bias_pin_warns(run):
     print("IBIAS left open: OUT loses its pedestal and the model says so")
     folder, status, log = variant(run, "open_pin", "ibias ibias 0 10u", "* IBIAS open")
     assert status == 0, log
-    assert "pucsen: IBIAS carries 0 A" in log
+    carried = re.findall(r"pucsen: IBIAS carries (\S+) A", log)
+    assert carried and all(abs(float(value)) < 1e-9 for value in carried), log
     sense, (out,) = read_wrdata(folder / "transfer_8.dat", 1)
     assert out[0] < 0.05
     assert out[-1] == pytest.approx(8 * 0.12, abs=0.05)
