@@ -26,244 +26,244 @@ The error is OUT at the comparator's trip against 0.30 V + G (VIN - SW) at the s
      - x8
      - continuous
      - 60
-     - 91.9
-     - -1.795
-     - -1.50
-     - -1.50
-     - -0.21
-     - -1.29
-     - 0.445
-     - 0.8
+     - 91.5
+     - -1.366
+     - -1.14
+     - -1.14
+     - -0.22
+     - -0.92
+     - 0.554
+     - 1.0
    * - tt
      - x8
      - discontinuous
      - 60
-     - 30.7
-     - -1.976
-     - -1.65
-     - -1.65
-     - -0.18
-     - -1.46
-     - 0.445
-     - 1.2
-   * - tt
-     - x24
-     - continuous
-     - 60
-     - 91.9
-     - -0.644
-     - -1.61
-     - -1.61
+     - 30.3
+     - -1.500
+     - -1.25
+     - -1.25
      - -0.19
-     - -1.43
-     - 0.445
-     - 0.9
+     - -1.06
+     - 0.554
+     - 1.1
+   * - tt
+     - x24
+     - continuous
+     - 60
+     - 91.4
+     - -0.427
+     - -1.07
+     - -1.07
+     - -0.13
+     - -0.94
+     - 0.554
+     - 1.1
    * - tt
      - x24
      - discontinuous
      - 60
-     - 30.6
-     - -0.695
-     - -1.74
-     - -1.74
-     - -0.16
-     - -1.58
-     - 0.445
-     - 1.0
-   * - ss_cold
-     - x8
-     - continuous
-     - 60
-     - 89.1
-     - +1.717
-     - +1.43
-     - +1.43
-     - +2.42
-     - -0.98
-     - 0.538
-     - 1.1
-   * - ss_cold
-     - x8
-     - discontinuous
-     - 60
-     - 30.4
-     - +1.591
-     - +1.33
-     - +1.33
-     - +2.44
-     - -1.11
-     - 0.538
-     - 1.2
-   * - ss_cold
-     - x24
-     - continuous
-     - 60
-     - 89.0
-     - +0.544
-     - +1.36
-     - +1.36
-     - +2.44
-     - -1.08
-     - 0.538
-     - 1.0
-   * - ss_cold
-     - x24
-     - discontinuous
-     - 60
-     - 30.2
-     - +0.513
-     - +1.28
-     - +1.28
-     - +2.45
-     - -1.17
-     - 0.538
-     - 1.1
-   * - ss_hot
-     - x8
-     - continuous
-     - 60
-     - 88.9
-     - +1.920
-     - +1.60
-     - +1.60
-     - +2.99
-     - -1.39
-     - 0.713
-     - 1.0
-   * - ss_hot
-     - x8
-     - discontinuous
-     - 60
-     - 30.4
-     - +1.701
-     - +1.42
-     - +1.42
-     - +3.02
-     - -1.60
-     - 0.713
-     - 1.1
-   * - ss_hot
-     - x24
-     - continuous
-     - 60
-     - 88.9
-     - +0.579
-     - +1.45
-     - +1.45
-     - +3.02
-     - -1.57
-     - 0.713
+     - 30.0
+     - -0.460
+     - -1.15
+     - -1.15
+     - -0.10
+     - -1.05
+     - 0.554
      - 0.9
+   * - ss_cold
+     - x8
+     - continuous
+     - 60
+     - 88.8
+     - +2.040
+     - +1.70
+     - +1.70
+     - +2.44
+     - -0.74
+     - 0.668
+     - 1.0
+   * - ss_cold
+     - x8
+     - discontinuous
+     - 60
+     - 30.2
+     - +1.950
+     - +1.63
+     - +1.63
+     - +2.46
+     - -0.84
+     - 0.668
+     - 1.2
+   * - ss_cold
+     - x24
+     - continuous
+     - 60
+     - 88.6
+     - +0.728
+     - +1.82
+     - +1.82
+     - +2.56
+     - -0.74
+     - 0.668
+     - 1.1
+   * - ss_cold
+     - x24
+     - discontinuous
+     - 60
+     - 29.8
+     - +0.710
+     - +1.77
+     - +1.77
+     - +2.58
+     - -0.81
+     - 0.668
+     - 1.2
+   * - ss_hot
+     - x8
+     - continuous
+     - 60
+     - 88.5
+     - +2.455
+     - +2.05
+     - +2.05
+     - +3.03
+     - -0.98
+     - 0.886
+     - 1.2
+   * - ss_hot
+     - x8
+     - discontinuous
+     - 60
+     - 29.9
+     - +2.306
+     - +1.92
+     - +1.92
+     - +3.06
+     - -1.14
+     - 0.886
+     - 1.2
+   * - ss_hot
+     - x24
+     - continuous
+     - 60
+     - 88.2
+     - +0.858
+     - +2.15
+     - +2.15
+     - +3.17
+     - -1.02
+     - 0.886
+     - 1.2
    * - ss_hot
      - x24
      - discontinuous
      - 60
-     - 30.2
-     - +0.520
-     - +1.30
-     - +1.30
-     - +3.04
-     - -1.74
-     - 0.713
-     - 1.0
+     - 29.5
+     - +0.823
+     - +2.06
+     - +2.06
+     - +3.20
+     - -1.14
+     - 0.886
+     - 1.1
    * - ff_cold
      - x8
      - continuous
      - 60
-     - 94.6
-     - -5.166
-     - -4.31
-     - -4.31
+     - 94.3
+     - -4.826
+     - -4.02
+     - -4.02
+     - -3.15
+     - -0.87
+     - 0.374
+     - 1.4
+   * - ff_cold
+     - x8
+     - discontinuous
+     - 60
+     - 31.7
+     - -4.921
+     - -4.10
+     - -4.10
      - -3.10
-     - -1.20
-     - 0.301
-     - 1.0
-   * - ff_cold
-     - x8
-     - discontinuous
-     - 60
-     - 31.9
-     - -5.294
-     - -4.41
-     - -4.41
-     - -3.06
-     - -1.35
-     - 0.301
+     - -1.00
+     - 0.374
      - 1.2
    * - ff_cold
      - x24
      - continuous
      - 60
-     - 94.6
-     - -1.755
-     - -4.39
-     - -4.39
+     - 94.2
+     - -1.582
+     - -3.96
+     - -3.96
      - -3.08
-     - -1.31
-     - 0.301
-     - 1.0
+     - -0.87
+     - 0.374
+     - 1.1
    * - ff_cold
      - x24
      - discontinuous
      - 60
-     - 31.9
-     - -1.794
-     - -4.49
-     - -4.49
-     - -3.04
-     - -1.44
-     - 0.301
+     - 31.5
+     - -1.607
+     - -4.02
+     - -4.02
+     - -3.05
+     - -0.97
+     - 0.374
+     - 1.3
+   * - ff_hot
+     - x8
+     - continuous
+     - 60
+     - 94.3
+     - -4.766
+     - -3.97
+     - -3.98
+     - -2.76
+     - -1.21
+     - 0.516
+     - 1.0
+   * - ff_hot
+     - x8
+     - discontinuous
+     - 60
+     - 31.7
+     - -4.943
+     - -4.12
+     - -4.12
+     - -2.71
+     - -1.41
+     - 0.516
+     - 1.4
+   * - ff_hot
+     - x24
+     - continuous
+     - 60
+     - 94.2
+     - -1.576
+     - -3.94
+     - -3.94
+     - -2.69
+     - -1.25
+     - 0.516
+     - 1.1
+   * - ff_hot
+     - x24
+     - discontinuous
+     - 60
+     - 31.5
+     - -1.627
+     - -4.07
+     - -4.07
+     - -2.64
+     - -1.43
+     - 0.516
      - 1.2
-   * - ff_hot
-     - x8
-     - continuous
-     - 60
-     - 94.7
-     - -5.340
-     - -4.45
-     - -4.46
-     - -2.73
-     - -1.72
-     - 0.415
-     - 1.1
-   * - ff_hot
-     - x8
-     - discontinuous
-     - 60
-     - 32.1
-     - -5.590
-     - -4.66
-     - -4.66
-     - -2.68
-     - -1.98
-     - 0.415
-     - 1.1
-   * - ff_hot
-     - x24
-     - continuous
-     - 60
-     - 94.8
-     - -1.850
-     - -4.62
-     - -4.63
-     - -2.70
-     - -1.93
-     - 0.415
-     - 1.1
-   * - ff_hot
-     - x24
-     - discontinuous
-     - 60
-     - 32.2
-     - -1.930
-     - -4.83
-     - -4.83
-     - -2.66
-     - -2.17
-     - 0.415
-     - 1.1
 
-20 of 20 runs completed. The largest error at a trip is -4.83% of full scale, its largest dynamic part -2.17%, the largest off-time VIN - A is 0.713 mV, and the longest run took 1.2 s.
+20 of 20 runs completed. The largest error at a trip is -4.12% of full scale, its largest dynamic part -1.43%, the largest off-time VIN - A is 0.886 mV, and the longest run took 1.4 s.
 
 .. figure:: plot_converter.png
 
