@@ -204,3 +204,45 @@ LVS mismatch in the widened sink array
 
 Metal2 area fault after the replica left the core
    Removing the sense-path replica left its GND gate track in the switch channel with no stub, so the riser drew a lone 0.3 um square of Metal2 (rule M2.d). The track was taken out of the channel's order.
+
+Buffer margin of 50 degrees at the fast corners
+   A first faster buffer that only raised the tail current and cut the Miller capacitor crossed over at 62 MHz at ss_hot but kept only 50 to 52 degrees at ff_cold and ff_hot (loop_buffer). A 3.7 kohm nulling resistor, which puts its zero below the crossover, and a wider 0.45 um output driver brought the least margin to 61.2 degrees (ff_hot, x8).
+
+Buffer pair headroom of 52 mV
+   With a 54u/0.75u pair, node first sat 64 mV above the mirror diode at ss_hot, and the pair kept only 52 mV of drain-source margin at OUT = 0.25 V. Sizing the wider driver for the mirror's Vgs brought node first back and the margin to 110 mV.
+
+Buffer margin lost to a wider pair
+   A wider pair for more transconductance cost 6 degrees, because its gate capacitance works against the 9.6 kohm load node L. The pair was made smaller (48u/0.67u, 32 um2) and the mirror larger (72u/1.3u, 94 um2), which carries the matching.
+
+Buffer crossover against its lag
+   A larger Miller capacitor with a larger nulling resistor showed up to 92 MHz of crossover but 2.8 ns of lag from an ideal source, because the zero below the crossover lifts it above gm1 / Cc while the lag follows Cc / gm1. The capacitor was sized from the measured lag: 0.48 pF gives 2.28 ns at ss_hot. A 4.1 kohm nulling resistor left 55.1 degrees at ss_cold, x24, where the loop gain stayed near 1 from 100 to 180 MHz, so it went to 3.7 kohm.
+
+Buffer offset from the short pair
+   With a 1.15 um mirror the buffer's own offset (300 samples at tt, extracted) came out 5% above the old design, because the 0.67 um pair's length mismatch adds about 0.65 mV that a threshold-only estimate misses. A 1.3 um mirror brought it to 2.00 mV one sigma (2.04 before).
+
+DRC and latch-up faults in the redrawn buffer
+   The pair and mirror drain stubs met their track 0.13 um apart and left Metal1 notches, fixed by lining up the drain stripes in each column. The wider pair well failed the latch-up rule with side ties alone, so a tie now runs through the middle of the pair row and a substrate tie through the middle of the mirror row.
+
+Buffer Miller fault no longer caught at twice the capacitor
+   With the faster buffer, a Miller capacitor of twice its value (one side doubled) left the model's least bandwidth at 15.0 MHz, on the limit, so the planted fault now doubles both sides of the capacitor (four times the value), which takes the model to 10.6 MHz at ss_hot, x24 (``signoff run signoff/pucsen.toml --only faults``).
+
+Estimator and model
+-------------------
+
+Margins of -21 to 1 degrees from the extracted nets
+   Keeping every node that the loop reaches through a capacitance let the extracted dummy nets, held by 1e15 ohm, dominate the first pole's sum. Only gates reached through their own Cgs are kept now, with the network that holds them at DC.
+
+Pole at 157 kHz from the forward split
+   Splitting a cross capacitance by C (1 - 1/A) with no floor on the gain blew up where A was small and put a 157 kHz pole on Y. The forward split applies only where the gain is at least 0.5.
+
+Buffer nodes coupled through extracted wiring
+   Extracted wiring across the buffer's common-gate feedback device coupled DIODE and TAIL as if it were a cross-amplifier capacitance. Wiring never counts as one now.
+
+Model stopped at 'timestep too small'
+   The model multiplied ddt terms by coefficients that depend on the level or the range, so OpenVAF made implicit-equation nodes without a conductance of their own, and rounding noise on them drove the timestep to zero, even in a static state (2.17 ns with tran 1n, node BD). Each second-order section is now two lags with feedback, every node on a capacitor of its own.
+
+Model stalled under KLU
+   A first rewrite with derivative nodes coupled across each other let KLU take steps of about 1e-15 s after a PG edge (ff_cold, x24: ten minutes and 1 GB). One capacitor on every node fixed it (0.2 s a run).
+
+Model supply path running away in the converter deck
+   The supply path's pure differentiator nodes ran away at the first turn-on with VIN ripple (1e10 V at 501 ns). Each derivative now rolls off on its own node at 1 GHz; a roll-off at 300 MHz moved the fitted 2 MHz rejection by up to 3.7 dB and lost the pole at ff_hot, x8, so it sits at 1 GHz with a third starting point for the fit.
