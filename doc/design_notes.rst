@@ -205,6 +205,9 @@ LVS mismatch in the widened sink array
 Metal2 area fault after the replica left the core
    Removing the sense-path replica left its GND gate track in the switch channel with no stub, so the riser drew a lone 0.3 um square of Metal2 (rule M2.d). The track was taken out of the channel's order.
 
+Lag of 9.2 ns at ss_hot, x8, in discontinuous conduction
+   With every block redrawn the cycle bench's discontinuous case reads 9.20 ns of lag at ss_hot, x8, against the plan's 8.5 ns (8.45 ns in x24). A smaller x8 Miller capacitor (90 fF in place of 110 fF) cut it to 8.80 ns, with 3.69% tracking, but left 57.5 degrees at ff_cold, x8, full scale (loop_vi, extracted), under the 60 degree target, so the capacitor stayed at 110 fF. The x8 lag holds part of the static error over the ramp's slope, because the ac bench's group delay at 1 MHz differs by only 0.35 ns between the ranges.
+
 Buffer margin of 50 degrees at the fast corners
    A first faster buffer that only raised the tail current and cut the Miller capacitor crossed over at 62 MHz at ss_hot but kept only 50 to 52 degrees at ff_cold and ff_hot (loop_buffer). A 3.7 kohm nulling resistor, which puts its zero below the crossover, and a wider 0.45 um output driver brought the least margin to 61.2 degrees (ff_hot, x8).
 
