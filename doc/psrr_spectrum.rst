@@ -7,7 +7,7 @@ The Verilog-A model ``model/pucsen.va`` refers VIN ripple to the sense input thr
 
 ``make psrr-spectrum`` first runs the model bench at every corner in both ranges::
 
-    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/psrr_spectrum --at nominal_gain=8,24
+    signoff sim signoff/pucsen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/psrr_spectrum --at nominal_gain=8,24
 
 In every run folder ``benches/model/psrr_spectrum.sp`` then runs the model alone in the bench fixture, with 1 V of AC ripple on the supply from 10 kHz to 200 MHz (20 points a decade) and the sense voltage held at 50% of full scale. The gate of the power switch rides on the same ripple, so the sense voltage holds. ngspice starts from the ``.spiceinit`` that signoff wrote for the model bench (``build/psrr_spectrum/spice``). The transistor figures come from the model bench's own run ``psrr_50.dat`` in the same folder.
 
@@ -34,247 +34,247 @@ Results
    * - tt
      - x8
      - model
-     - 62.0
-     - 61.6
-     - 53.6
-     - 50.2
-     - 36.9
-     - 15.3
-     - 18.7
-     - 15.3
-     - 100 MHz
+     - 62.4
+     - 61.1
+     - 50.6
+     - 48.8
+     - 41.4
+     - 18.9
+     - 18.9
+     - 18.4
+     - 142 MHz
    * - tt
      - x8
      - transistors
-     - 63.4
-     - 60.4
-     - 54.5
-     - 49.9
-     - 36.7
-     - 15.7
-     - 19.5
-     - 15.6
-     - 142 MHz
+     - 63.5
+     - 59.8
+     - 51.0
+     - 48.1
+     - 42.2
+     - 16.4
+     - 12.8
+     - 12.3
+     - 178 MHz
    * - tt
      - x24
      - model
-     - 71.4
-     - 70.7
-     - 61.5
-     - 58.7
-     - 46.1
-     - 22.1
-     - 22.5
-     - 21.7
-     - 126 MHz
+     - 71.9
+     - 70.3
+     - 59.6
+     - 57.7
+     - 48.7
+     - 24.0
+     - 23.4
+     - 23.1
+     - 159 MHz
    * - tt
      - x24
      - transistors
-     - 72.7
-     - 69.4
-     - 62.2
-     - 58.4
-     - 46.1
-     - 22.4
-     - 34.1
-     - 22.2
-     - 112 MHz
+     - 72.9
+     - 69.1
+     - 59.7
+     - 56.8
+     - 49.3
+     - 21.7
+     - 19.9
+     - 17.9
+     - 159 MHz
    * - ss_cold
      - x8
      - model
-     - 61.3
-     - 61.1
-     - 54.6
-     - 50.0
-     - 36.6
-     - 14.5
-     - 11.8
-     - 11.8
-     - 200 MHz
+     - 61.2
+     - 60.5
+     - 50.2
+     - 47.1
+     - 39.8
+     - 19.1
+     - 17.9
+     - 17.8
+     - 178 MHz
    * - ss_cold
      - x8
      - transistors
      - 60.7
-     - 61.5
-     - 54.5
-     - 49.6
-     - 36.8
-     - 15.1
-     - 11.7
-     - 10.8
-     - 178 MHz
+     - 61.0
+     - 49.9
+     - 46.5
+     - 40.8
+     - 16.9
+     - 8.5
+     - 8.5
+     - 200 MHz
    * - ss_cold
      - x24
      - model
      - 70.7
-     - 70.4
-     - 62.1
-     - 58.0
-     - 45.9
-     - 22.6
-     - 19.8
-     - 19.8
+     - 69.8
+     - 58.9
+     - 55.8
+     - 47.3
+     - 23.9
+     - 20.6
+     - 20.6
      - 200 MHz
    * - ss_cold
      - x24
      - transistors
      - 70.1
-     - 70.8
-     - 61.9
-     - 57.7
-     - 46.3
-     - 21.3
-     - 29.0
-     - 18.7
+     - 70.3
+     - 58.5
+     - 55.1
+     - 48.0
+     - 22.1
+     - 15.0
+     - 14.4
+     - 178 MHz
+   * - ss_hot
+     - x8
+     - model
+     - 62.3
+     - 60.6
+     - 51.1
+     - 49.4
+     - 39.8
+     - 20.1
+     - 20.9
+     - 20.0
+     - 112 MHz
+   * - ss_hot
+     - x8
+     - transistors
+     - 63.3
+     - 59.4
+     - 50.9
+     - 48.6
+     - 40.5
+     - 17.1
+     - 19.4
+     - 15.5
      - 142 MHz
    * - ss_hot
+     - x24
+     - model
+     - 71.8
+     - 69.7
+     - 59.9
+     - 57.7
+     - 46.2
+     - 24.7
+     - 25.2
+     - 24.4
+     - 126 MHz
+   * - ss_hot
+     - x24
+     - transistors
+     - 72.6
+     - 68.6
+     - 59.3
+     - 57.0
+     - 46.6
+     - 21.7
+     - 27.5
+     - 20.5
+     - 126 MHz
+   * - ff_cold
      - x8
      - model
-     - 62.1
-     - 61.5
-     - 53.3
+     - 61.2
+     - 60.0
+     - 50.2
+     - 48.5
+     - 42.6
+     - 18.2
+     - 17.8
+     - 17.4
+     - 142 MHz
+   * - ff_cold
+     - x8
+     - transistors
+     - 62.3
+     - 58.7
+     - 51.1
+     - 48.0
+     - 43.3
+     - 16.0
+     - 10.2
+     - 10.2
+     - 200 MHz
+   * - ff_cold
+     - x24
+     - model
+     - 70.5
+     - 69.3
+     - 59.3
+     - 57.7
      - 50.3
-     - 35.9
-     - 18.4
-     - 23.1
-     - 18.0
-     - 79.6 MHz
-   * - ss_hot
-     - x8
-     - transistors
-     - 63.4
-     - 60.2
-     - 53.9
-     - 49.7
-     - 35.7
-     - 19.1
-     - 29.9
-     - 18.8
-     - 70.9 MHz
-   * - ss_hot
-     - x24
-     - model
-     - 71.6
-     - 70.6
-     - 61.3
-     - 58.8
-     - 44.1
-     - 24.8
-     - 27.3
-     - 24.8
-     - 89.3 MHz
-   * - ss_hot
-     - x24
-     - transistors
-     - 72.7
-     - 69.2
-     - 61.6
-     - 58.3
-     - 43.8
-     - 25.7
-     - 43.8
-     - 25.5
-     - 89.3 MHz
-   * - ff_cold
-     - x8
-     - model
-     - 60.8
-     - 60.3
-     - 52.7
-     - 50.0
-     - 37.9
-     - 13.5
-     - 17.6
-     - 13.5
-     - 100 MHz
-   * - ff_cold
-     - x8
-     - transistors
-     - 62.2
-     - 59.1
-     - 54.0
-     - 50.0
-     - 37.3
-     - 13.5
-     - 14.0
-     - 12.9
+     - 23.8
+     - 23.0
+     - 22.6
      - 159 MHz
    * - ff_cold
      - x24
-     - model
-     - 70.1
-     - 69.5
-     - 61.1
-     - 58.6
-     - 47.5
-     - 20.6
-     - 21.8
-     - 20.2
-     - 126 MHz
-   * - ff_cold
-     - x24
      - transistors
-     - 71.4
-     - 68.2
-     - 62.2
-     - 58.6
-     - 47.5
-     - 20.5
-     - 27.6
-     - 19.7
-     - 126 MHz
-   * - ff_hot
-     - x8
-     - model
-     - 64.0
-     - 59.0
-     - 52.4
-     - 50.2
-     - 36.5
-     - 17.1
-     - 24.2
-     - 16.0
-     - 70.9 MHz
-   * - ff_hot
-     - x8
-     - transistors
-     - 64.2
-     - 58.8
-     - 52.6
-     - 49.5
-     - 36.3
-     - 17.9
-     - 29.8
-     - 16.6
-     - 70.9 MHz
-   * - ff_hot
-     - x24
-     - model
-     - 73.7
-     - 68.2
-     - 61.6
-     - 60.0
-     - 45.2
-     - 24.3
-     - 30.7
-     - 23.6
-     - 79.6 MHz
-   * - ff_hot
-     - x24
-     - transistors
-     - 73.9
+     - 71.6
      - 67.9
-     - 61.5
-     - 59.2
-     - 45.0
-     - 25.5
-     - 42.3
-     - 24.1
-     - 70.9 MHz
+     - 60.0
+     - 56.8
+     - 51.1
+     - 21.8
+     - 16.7
+     - 16.3
+     - 178 MHz
+   * - ff_hot
+     - x8
+     - model
+     - 64.1
+     - 58.3
+     - 51.7
+     - 50.9
+     - 42.6
+     - 17.4
+     - 16.5
+     - 16.5
+     - 178 MHz
+   * - ff_hot
+     - x8
+     - transistors
+     - 64.3
+     - 58.1
+     - 51.5
+     - 50.0
+     - 43.3
+     - 15.8
+     - 20.1
+     - 15.4
+     - 126 MHz
+   * - ff_hot
+     - x24
+     - model
+     - 73.6
+     - 67.7
+     - 61.0
+     - 59.8
+     - 49.2
+     - 23.2
+     - 22.5
+     - 22.4
+     - 159 MHz
+   * - ff_hot
+     - x24
+     - transistors
+     - 73.8
+     - 67.4
+     - 60.5
+     - 58.9
+     - 49.9
+     - 21.5
+     - 27.5
+     - 21.2
+     - 112 MHz
 
-The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.0 and +0.8 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is -1.4 dB (10 kHz, tt, x8). Above it the difference reaches -16.5 dB (200 MHz, ss_hot, x24).
+The difference is the model's rejection less the transistors', so a positive difference means that the model rejects more. At 2 MHz the difference lies between +0.6 and +0.9 dB. Up to 100 MHz, where the model bench ends its fit, the largest difference at the table's frequencies is +3.0 dB (100 MHz, ss_hot, x8). Above it the difference reaches +9.4 dB (200 MHz, ss_cold, x8).
 
-Over the band the transistors reject least, 10.8 dB, at 178 MHz (ss_cold, x8), and the model 11.8 dB at 200 MHz (ss_cold, x8).
+Over the band the transistors reject least, 8.5 dB, at 200 MHz (ss_cold, x8), and the model 16.5 dB at 178 MHz (ff_hot, x8).
 
 .. figure:: plot_psrr.png
 
