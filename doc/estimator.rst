@@ -82,7 +82,7 @@ Comparison with ngspice
 
 For each case the loop bench runs through ``signoff sim`` with every block extracted, and the double-injection loop gain from 1 Hz to 3 GHz is fitted with a ratio of polynomials by vector fitting. The fit with the lowest order whose largest error stays within 1% is reported. A pole with a left-half-plane zero within 25% of it is a doublet and drops out, so the first and second poles are the two lowest that remain. The range of each pole over every fitting order up to 18 is given as well, because fits of higher order share out the poles and zeros near the second pole differently. The same fit of the operating point's own loop gain, solved from its nodal matrices, separates extraction errors from estimator errors. The buffer bench runs at 0, 50 and 100% only, so its lowest loop factor is taken at x24, 0%.
 
-The tables come from ``make estimate`` on the blocks as extracted by ``make extract``, at tt.
+The tables come from ``make estimate`` on the blocks as extracted by ``make extract``, at tt, with the pair at 20 uA, the pass device at 40u, the Miller branches at 70 fF with 17.5 kohm (x24) and 110 fF with 9.3 kohm (x8), and the buffer at 0.48 pF with 3.7 kohm.
 
 .. list-table::
    :header-rows: 1
@@ -92,75 +92,64 @@ The tables come from ``make estimate`` on the blocks as extracted by ``make extr
      - Second pole, estimate / ngspice (range over fits)
      - Second pole of the operating point
    * - V-to-I, x24, 10% (lowest loop factor)
-     - 31.5 Hz / 35.0 Hz (-10.0%)
-     - 122 MHz at Y / 90.8 MHz (86.6 to 147 MHz), +34.5%, missed
-     - 134 MHz
+     - 98.5 Hz / 104 Hz (-5.4%)
+     - 256 MHz at MILLER24 / 183 MHz (169 MHz to 1.07 GHz), +39.6%, missed
+     - 205 MHz
    * - V-to-I, x8, full scale (highest loop factor)
-     - 14.3 Hz / 15.7 Hz (-8.7%)
-     - 108 MHz at L / 206 MHz (170 to 212 MHz), -47.6%, missed
-     - 179 MHz
+     - 37.6 Hz / 39.5 Hz (-4.8%)
+     - 124 MHz at Y / 1.10 GHz (230 MHz to 1.10 GHz), -88.7%, missed
+     - 861 MHz
    * - Buffer, x24, OUT at 0%
-     - 18.2 kHz / 17.5 kHz (+4.2%)
-     - 119 MHz at DIODE / 131 MHz (98 to 340 MHz), -9.3%
-     - 83 MHz
+     - 48.0 kHz / 43.4 kHz (+10.5%)
+     - 111 MHz at DIODE / 2.66 MHz (2.66 to 512 MHz), missed
+     - 189 MHz
    * - Buffer, x8, OUT at full scale
-     - 10.5 kHz / 10.1 kHz (+4.3%)
-     - 118 MHz at DIODE / 120 MHz (108 to 330 MHz), -1.8%
-     - 83 MHz
-
-.. list-table::
-   :header-rows: 1
-
-   * - Loop and level
-     - Crossover, estimate / operating point / ngspice
-     - Margin, estimate / operating point / ngspice
-   * - V-to-I, x24, 10%
-     - 31.3 / 30.0 / 33.6 MHz
-     - 80.3 / 80.8 / 84.6 deg
-   * - V-to-I, x8, full scale
-     - 52.7 / 63.3 / 67.1 MHz
-     - 73.1 / 80.9 / 79.4 deg
-   * - Buffer, x24, OUT at 0%
-     - 46.3 / 44.8 / 44.8 MHz
-     - 65.3 / 67.9 / 67.4 deg
-   * - Buffer, x8, OUT at full scale
-     - 47.1 / 47.5 / 47.5 MHz
-     - 65.3 / 67.9 / 67.3 deg
-
-Six of the eight poles land within 25%, every first pole within 10%, and every predicted margin within 6.3 degrees of ngspice. At tt the operating point's own loop gain reads its margin within 4 degrees of ngspice in every case, so the extraction holds there. At the corners that bound the compensation, ``compare.py --corner ss_hot`` and ``--corner ff_cold`` give the figures below.
+     - 30.0 kHz / 27.1 kHz (+10.7%)
+     - 112 MHz at DIODE / 253 MHz (5.3 to 253 MHz), -55.5%, missed
+     - 199 MHz
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, loop and level
-     - Crossover, estimate / ngspice
-     - Margin, estimate / ngspice
+     - Crossover, estimate / operating point / ngspice
+     - Margin, estimate / operating point / ngspice
+   * - tt, V-to-I, x24, 10%
+     - 42.1 / 40.5 / 45.2 MHz
+     - 62.0 / 68.0 / 75.5 deg
+   * - tt, V-to-I, x8, full scale
+     - 63.2 / 69.6 / 73.1 MHz
+     - 49.1 / 68.9 / 68.9 deg
+   * - tt, buffer, x24, 0%
+     - 62.7 / 111.7 / 109.3 MHz
+     - 35.9 / 64.0 / 64.9 deg
+   * - tt, buffer, x8, full scale
+     - 61.7 / 115.9 / 112.7 MHz
+     - 35.1 / 63.5 / 64.7 deg
    * - ss_hot, V-to-I, x24, 10%
-     - 21.8 / 22.5 MHz
-     - 82.3 / 87.2 deg
+     - 30.2 / 28.9 / 31.7 MHz
+     - 65.8 / 71.1 / 78.5 deg
    * - ss_hot, V-to-I, x8, full scale
-     - 39.8 / 44.8 MHz
-     - 85.3 / 85.0 deg
+     - 48.9 / 49.2 / 51.7 MHz
+     - 62.5 / 73.1 / 73.3 deg
    * - ss_hot, buffer, x24, 0% and x8, full scale
-     - 34.0 and 34.7 / 33.6 and 33.6 MHz
-     - 68.5 and 68.4 / 69.3 and 69.2 deg
+     - 45.5 and 44.5 / 80.5 and 83.7 / 79.5 and 82.3 MHz
+     - 37.0 and 35.7 / 67.3 and 66.8 / 68.5 and 68.1 deg
    * - ff_cold, V-to-I, x24, 10%
-     - 41.4 / 44.8 MHz
-     - 76.5 / 79.8 deg
+     - 54.3 / 52.5 / 59.4 MHz
+     - 57.5 / 63.8 / 71.0 deg
    * - ff_cold, V-to-I, x8, full scale
-     - 67.4 / 89.5 MHz
-     - 68.2 / 70.7 deg
+     - 80.4 / 90.7 / 96.1 MHz
+     - 42.9 / 63.3 / 62.9 deg
    * - ff_cold, buffer, x24, 0% and x8, full scale
-     - 57.5 and 52.6 / 59.8 and 59.8 MHz
-     - 46.0 and 29.0 / 63.7 and 63.6 deg, missed
+     - 79.9 and 78.8 / 138.3 and 143.7 / 134.8 and 138.8 MHz
+     - 32.6 and 31.8 / 60.8 and 60.3 / 61.4 and 61.2 deg
 
-These are the misses.
+The ss_hot and ff_cold rows come from ``python3 design/estimate/compare.py --corner ss_hot`` and ``--corner ff_cold``. Four of the eight poles land within 25% at tt, four at ss_hot and two at ff_cold, and every first pole within 11%. The operating point's own loop gain reads its margin within 7 degrees of ngspice in every case and its crossover within 11%, so the extraction holds. The estimator itself reads every margin low, by 11 to 20 degrees in the V-to-I loop and by 29 to 32 degrees in the buffer. These are the misses.
 
-- V-to-I second pole, tt: +34.5% at x24, 10% and -47.6% at x8, full scale. At ss_hot +42.1% and -44.1%, at ff_cold -49.6% at x8, full scale. L carries the 9.6 kohm load and reaches the loop only through the pass device's output conductance. At x24, 10% its zero lies within 1.25 of its pole and L drops out as a doublet, so the second pole falls on Y, while the fit finds a pole near 91 MHz whose position moves from 87 to 147 MHz with the fitting order. At x8, full scale L's zero sits 1.41 above its pole, so L stays as the second pole at 108 MHz where ngspice has no pole below 170 MHz. At x8 the operating point's own second pole (179 MHz) lies within 13% of ngspice, so that miss lies in the estimator. At x24 the operating point's own fit (134 MHz) misses by as much as the estimate.
-- V-to-I crossover at the highest loop factor: 52.7 against 67.1 MHz at tt and 67.4 against 89.5 MHz at ff_cold (-21% and -25%). The margin still lands within 2.5 to 6.3 degrees.
-- V-to-I first pole at ff_cold: -50.7% (x24, 10%) and -45.3% (x8, full scale). The operating point's own fit gives the same 31.0 and 14.0 Hz as the estimator, against 62.9 and 25.6 Hz in ngspice, so the operating point holds about twice the DC gain of the bench at ff_cold. The cause has not been traced. Crossover and margin are not affected.
-- Buffer second pole at ss_hot, x24, 0%: +80.0% (99.7 against 55.4 MHz, which moves from 55.4 to 273 MHz with the fitting order).
-- Buffer margin at ff_cold: 46.0 and 29.0 degrees against 63.7 and 63.6. L and the buffer's tail form a coupled pair across the input device's Cgs. In the exact loop gain of the operating point, grounding L costs only 6 degrees (70.6 against 64.7 degrees at x8, full scale), while the pair costs 50 degrees in the estimate (79.0 degrees with L grounded). At tt and ss_hot the same pair lands within 2.1 degrees.
+- V-to-I second pole: +39.6% at x24, 10% and -88.7% at x8, full scale (tt). With the faster loop the nulling branches, L and the pair gate all sit between 100 and 300 MHz, and the estimator takes a pole at Y or MILLER24 where ngspice's fit finds doublets that move with the fitting order. The predicted crossover still lands within 7% to 16%, but the poles just above it cost the estimate 13 to 20 degrees of margin.
+- Buffer second pole and margin: OUT and the buffer's tail form a coupled pair at 45 to 80 MHz across the feedback device, which the exact loop gain of the operating point does not show (it reads 60 to 67 degrees). The estimator predicts 32 to 37 degrees against 61 to 69 degrees. ngspice's fit at x24, 0% finds a low pole and zero near 2.7 MHz that does not drop out as a doublet, so its second pole is no basis for that row.
+- The first poles at ff_cold, which missed by about -50% on the slower circuit, now land within 13%.
 
 Placement
 ---------
@@ -170,21 +159,21 @@ Placement
 .. list-table::
    :header-rows: 1
 
-   * - Branch (as built at tt)
+   * - Branch (as built)
      - Levels
-     - Built, lowest / highest loop factor, tt
-     - Pick at tt, lowest / highest loop factor
-   * - x24 Miller branch (80 fF, 25.6 kohm)
+     - Pick at tt (``make estimate``)
+     - Built values in loop_vi and loop_buffer, every corner
+   * - x24 Miller branch (70 fF, 17.4 kohm)
      - x24, 10% and 100%
-     - 31.3 MHz, 80.3 deg / 44.3 MHz, 75.5 deg
-     - 0.75 C, 1 R: 38.9 MHz, least margin 63.7 deg
-   * - x8 Miller branch (110 fF, 18.0 kohm)
+     - 1.25 C, 1.5 R: 36.8 MHz at tt, least estimated margin 64.0 deg
+     - 45.2 MHz at tt, least margin 62.5 deg (ff_cold, x24)
+   * - x8 Miller branch (110 fF, 9.2 kohm)
      - x8, 10% and 100%
-     - 37.3 MHz, 77.2 deg / 52.7 MHz, 73.1 deg
-     - 0.5 C, 1.5 R: 48.8 MHz, least margin 64.2 deg
-   * - Buffer compensation (603 fF, 2.1 kohm)
+     - 1.25 C, 1.5 R: 40.5 MHz at tt, least estimated margin 61.5 deg
+     - least margin 63.4 deg (ff_cold, x8)
+   * - Buffer compensation (475 fF, 3.7 kohm)
      - x8, OUT at 0% and 100%
-     - 46.3 MHz, 65.3 deg / 47.1 MHz, 65.3 deg
-     - the built values
+     - 1.5 C, 0.5 R: 61.4 MHz at tt, least estimated margin 63.8 deg
+     - 109 MHz at tt, least margin 60.5 deg (ff_hot, x8)
 
-For the raised bandwidth you run ``python3 design/estimate/place.py --corner ss_hot,ff_cold --crossover-mhz 45``, which reads the crossover at ss_hot and the margin at both corners. On the current circuit no step of a single branch reaches 45 MHz at the lowest loop factor. The x24 branch keeps its built values with 21.8 MHz at ss_hot, x24, 10% (least margin 70.5 degrees, at ff_cold, x24, full scale). Its widest step, 0.5 C and 1.5 R, gives 38.0 MHz but only 47.4 degrees at ff_cold, x24, full scale. The x8 branch picks 0.75 C and 1.5 R with 30.6 MHz at ss_hot, x8, 10% (least margin 65.9 degrees). The doubled crossover therefore needs the circuit itself to change (pair current, gain stage, the capacitance on Y and S1) before the branches are re-placed. The buffer's picks rest on its ff_cold margins, which are a listed miss, so they are no basis for a change. Before you change a branch, run its pick in ``loop_vi`` and ``loop_buffer`` at the corners.
+The picks and the built values differ, because the estimator reads the margins 11 to 32 degrees low on this circuit (see the misses above): every pick asks for more capacitance than the loops need. The built branches were therefore placed and confirmed in ``loop_vi`` and ``loop_buffer`` at every corner, range and level with every block extracted (``make test``), and the estimator's picks were not drawn. The doubled crossover came from the circuit itself (the pair at 20 uA, the pass device at half width, the replica folded into the tap switches), which ``place.py`` cannot scale. Before you change a branch, run its pick in ``loop_vi`` and ``loop_buffer`` at the corners.
