@@ -7,7 +7,7 @@ The five sign-off corners pair slow devices with low supply and high-resistance 
 
 which calls ``design/crossings/run.py``. The script copies the tracked tree into ``build/crossings/project``, adds the crossings as corners to that copy's ``signoff/pucsen.toml`` and runs ``signoff sim ... --samples 0 --schematic`` of the gain, ac, settle, loop_vi and loop_buffer benches in both ranges. The lock check would fail in that copy, which is expected, and none of these runs is a sign-off. For each gain run it then repeats the operating point with every analog device's Vds and Vdsat printed, and reports the device nearest to triode. It also runs each block testbench of ``benches/blocks`` by hand with its corner lines rewritten. The tables are written to ``build/crossings/benches.csv`` and ``blocks.csv``.
 
-The runs use the transistor-level schematics, because the saturation margins are read from the schematic's device names. Every block is drawn, so no block schematic carries wire loads any more (the sign-off supplies them from the layouts), and these figures leave out the wiring inside the blocks. The table comes from ``make crossings`` with the x24 nulling resistor at 26 kohm.
+The runs use the transistor-level schematics, because the saturation margins are read from the schematic's device names. Every block is drawn, so no block schematic carries wire loads any more (the sign-off supplies them from the layouts), and these figures leave out the wiring inside the blocks. The tables come from ``make crossings`` on the circuit with the pair at 20 uA, the half-width pass device and the faster buffer.
 
 .. list-table::
    :header-rows: 1
@@ -64,51 +64,51 @@ Each cell gives the worse of the two ranges. Saturation margin is Vds minus Vdsa
      - OUT at full scale (V)
      - Saturation margin (mV)
    * - ss_cold_3v6
-     - -0.076
-     - 27.9 / 26.3
-     - 32.1
-     - 80.1 / 70.9
-     - 1.285
-     - 197 (XM2)
+     - -0.079
+     - 42.3 / 39.5
+     - 28.4
+     - 77.4 / 62.0
+     - 1.286
+     - 195 (XM2)
    * - ff_hot_3v0
-     - -0.044
-     - 24.3 / 21.6
-     - 59.9
-     - 72.3 / 61.7
+     - -0.045
+     - 40.1 / 35.3
+     - 48.5
+     - 65.6 / 59.2
      - 1.235
-     - 108 (XM2)
+     - 105 (XM2)
    * - ss_cold_bcs
-     - -0.037
-     - 36.8 / 33.5
-     - 38.4
-     - 71.8 / 63.7
-     - 1.228
-     - 146 (XM2)
+     - -0.046
+     - 57.1 / 51.3
+     - 29.7
+     - 67.3 / 61.5
+     - 1.229
+     - 142 (XM2)
    * - ss_hot_bcs
-     - -0.053
-     - 23.0 / 20.5
-     - 61.3
-     - 73.3 / 62.8
-     - 1.233
-     - 92 (XM2)
+     - -0.071
+     - 37.6 / 33.2
+     - 49.9
+     - 67.0 / 60.8
+     - 1.235
+     - 88 (XM2)
    * - ff_cold_wcs
-     - -0.083
-     - 29.6 / 27.9
-     - 29.9
-     - 77.1 / 69.9
+     - -0.082
+     - 45.4 / 42.4
+     - 29.0
+     - 76.4 / 59.1
      - 1.287
-     - 215 (XDRIVER)
+     - 214 (XM2)
    * - ff_hot_wcs
-     - -0.094
-     - 19.6 / 18.1
-     - 42.2
-     - 82.5 / 68.0
+     - -0.091
+     - 31.4 / 28.8
+     - 47.8
+     - 74.2 / 64.5
      - 1.294
-     - 96 (XMC2)
+     - 132 (XMC2)
 
-Every locked row's limit holds at every crossing, and both loops keep at least 60 degrees (least 61.7 degrees, buffer, ff_hot_3v0). OUT at full scale exceeds 1.26 V wherever the passives are high (wcs), as it does at the slow corners, for the reason given in ``doc/pedestal.rst``.
+Every locked row's limit holds at every crossing, and the least bandwidth at 0% of full scale, 28.8 MHz (ff_hot_wcs, x24), holds the 25 MHz of the own row bandwidth_wide. The V-to-I loop keeps at least 65.6 degrees. The buffer keeps 59.1 degrees at ff_cold_wcs and 59.2 degrees at ff_hot_3v0, under the 60 degree target of the design and above the 55 degree limit. These runs leave out the wiring inside the blocks, which at the locked corners cost the buffer about 1 degree. OUT at full scale exceeds 1.26 V wherever the passives are high (wcs), as it does at the slow corners, for the reason given in ``doc/pedestal.rst``.
 
-The pair and its cascodes share one budget. The level shift (XRSHIFT, 33 kohm at 10 uA) gives M1 and M2 their Vds and takes it from MC1 and MC2, and its drop moves with the rppd corner while the devices' Vth moves with the MOS corner. At 125 C the two margins add up to about 205 mV, so the 100 mV aim cannot hold on both sides over both passive corners. The shift is placed so that the locked corners keep 100 mV or more on both sides, and two crossings fall short: XM2 at 92 mV with ss devices and bcs passives at 125 C, and XMC2 at 96 mV with ff devices and wcs passives at 125 C. Both devices are still in saturation, and neither crossing misses a row.
+The pair and its cascodes share one budget. The level shift (XRSHIFT, 18 kohm at 20 uA) gives M1 and M2 their Vds and takes it from MC1 and MC2, and its drop moves with the rppd corner while the devices' Vth moves with the MOS corner, so the 100 mV aim cannot hold on both sides over both passive corners at 125 C. The shift is placed so that the locked corners keep 100 mV or more on both sides, and one crossing falls short: XM2 at 88 mV with ss devices and bcs passives at 125 C (92 mV before the pair current was doubled). The device is still in saturation, and the crossing misses no row.
 
 Block testbenches
 -----------------
@@ -132,10 +132,10 @@ The block testbenches of ``benches/blocks`` drive each block from ideal sources,
      - 3.7 to 4.8 us
    * - pucsen_buffer
      - Closed-loop bandwidth into 1 pF
-     - 46.5 MHz (ff_hot_wcs) to 78.7 MHz (ss_cold_bcs)
+     - 130 MHz (ss_hot_bcs) to 290 MHz (ff_cold_wcs)
    * - pucsen_buffer
      - Full-scale settling, rising and falling
-     - at most 30.5 ns (ff_hot_wcs)
+     - at most 23.7 ns (ff_cold_wcs)
    * - pucsen_sense
      - Break-before-make gap at turn-on and turn-off
      - 0.71 to 2.20 ns
@@ -144,7 +144,7 @@ The block testbenches of ``benches/blocks`` drive each block from ideal sources,
      - 2.77 V (ss_hot_bcs, VIN 3.0 V)
    * - V-to-I loop (vi_loop)
      - Crossover and phase at x8 full scale
-     - 46 to 120 MHz, -95.6 to -116.6 degrees
+     - 54 to 88 MHz, -100.6 to -112.9 degrees
    * - V-to-I loop (vi_loop)
      - x24, 10%, closed-loop bandwidth to L
-     - 19.2 MHz (ff_hot_wcs) to 34.2 MHz (ss_cold_bcs)
+     - 30.7 MHz (ff_hot_wcs) to 51.5 MHz (ss_cold_bcs)

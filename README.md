@@ -1,13 +1,13 @@
 # pucsen
 
-pucsen is a high-side current-sense amplifier for the peak-current-mode buck converters of a PMIC in IHP SG13G2, built from sg13_hv devices and powered from the converter input VIN (3.0 to 3.6 V, -40 to 125 C). It senses the voltage across the high-side power switch while the switch is on, forces it across an rppd input resistor, and develops OUT = 0.30 V + G (VIN - SW) across an rppd load, with G of 8 V/V (0 to 120 mV) or 24 V/V (0 to 40 mV) set by the RANGE pin. The gain is a ratio of identical rppd units, so it needs no trim, and OUT drives 1 pF and the next stage with at least 15 MHz of bandwidth.
+pucsen is a high-side current-sense amplifier for the peak-current-mode buck converters of a PMIC in IHP SG13G2, built from sg13_hv devices and powered from the converter input VIN (3.0 to 3.6 V, -40 to 125 C). It senses the voltage across the high-side power switch while the switch is on, forces it across an rppd input resistor, and develops OUT = 0.30 V + G (VIN - SW) across an rppd load, with G of 8 V/V (0 to 120 mV) or 24 V/V (0 to 40 mV) set by the RANGE pin. The gain is a ratio of identical rppd units, so it needs no trim, and OUT drives 1 pF and the next stage with at least 25 MHz of bandwidth at every corner (the specification asks for 15 MHz), which keeps OUT on the steeper current ramp of discontinuous conduction.
 
 ```
- VIN ---+---- Rin string (taps T1, B) -- tap switch -- replica -- S1 --+
-        |                                                            +-- common-gate pair --- gain stage --- Y
-        clamp (off-time)                                             |   (pucsen_core, drawn)  (pucsen_ea, drawn)
-        |                                                            |
- SW --- series PMOS --- sense switch --- A --- Rin' string ----------+-- S2
+ VIN ---+---- Rin string (taps T1, B) -- tap switch -- S1 -+
+        |                                                  +-- common-gate pair --- gain stage --- Y
+        clamp (off-time)                                   |   (pucsen_core, drawn)  (pucsen_ea, drawn)
+        |                                                  |
+ SW --- series PMOS --- sense switch --- A --- Rin' string +-- S2
         (pucsen_sense, drawn)                   |
                                                 BP -- cascoded Ik sink (pucsen_ea, drawn)
 
@@ -32,42 +32,46 @@ The figures below come from `make test` on a clean clone, which runs `signoff ru
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error | within 3% | -0.093% | ff_hot, x8 | met |
-| Bandwidth, 10 to 90% of full scale | at least 15 MHz | 17.8 MHz | ss_hot, x24 | met |
-| Settling to 1%, step up and step down | at most 100 ns | 54.2 ns | ff_hot, x24 | met |
-| Phase margin, V-to-I loop | at least 55 deg | 70.7 deg | ff_cold, x8 | met |
-| Phase margin, buffer | at least 55 deg | 62.1 deg | ff_hot, x8 | met |
-| Offset, mean and 3 sigma of 30 samples | within 6 mV | 3.37 mV | tt, x8 | met |
-| Offset, stretch | within 4 mV | 3.37 mV | tt, x8 | met (stretch) |
-| Supply rejection at 2 MHz | at least 32 dB | 49.2 dB | ff_hot, x8 | met, stretch (40 dB) met |
-| Supply current | at most 0.7 mA | 0.482 mA | tt, x24 | met |
-| Tracking in a buck cycle, tt | at most 5% | 1.12% | tt, x8 | met |
-| Tracking in a buck cycle | at most 5% | 1.36% | ss_hot, x8 | met |
-| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | 3.09% | ss_hot, x24 | met, model against the extracted IP |
-| Model's least bandwidth (own row) | at least 15 MHz | 18.1 MHz | ss_hot, x24 | met, model |
-| Model's supply rejection at 2 MHz (own row) | at least 32 dB | 49.8 dB | ff_cold, x8 | met, model |
-| Sense-block device voltage over VIN (own row) | at most 1 | 1.0156 | ss_cold, x24 | missed, listed |
+| Gain error | within 3% | -0.087% | ff_hot, x8 | met |
+| Bandwidth, 10 to 90% of full scale | at least 15 MHz | 29.2 MHz | ss_hot, x24 | met |
+| Settling to 1%, step up and step down | at most 100 ns | 53.8 ns | ss_hot, x24 | met |
+| Phase margin, V-to-I loop | at least 55 deg | 62.5 deg | ff_cold, x24 | met |
+| Phase margin, buffer | at least 55 deg | 60.5 deg | ff_hot, x8 | met |
+| Offset, mean and 3 sigma of 30 samples | within 6 mV | 3.69 mV | tt, x8 | met |
+| Offset, stretch | within 4 mV | 3.69 mV | tt, x8 | met (stretch) |
+| Supply rejection at 2 MHz | at least 32 dB | 46.5 dB | ss_cold, x8 | met, stretch (40 dB) met |
+| Supply current | at most 0.7 mA | 0.558 mA | tt, x24 | met |
+| Tracking in a buck cycle, tt | at most 5% | 0.90% | tt, x8 | met |
+| Tracking in a buck cycle | at most 5% | 1.07% | ss_hot, x8 | met |
+| Model bandwidth against transistors, 0 to 90% of full scale | within 15% | -7.0% | ff_cold, x24 | met, model against the extracted IP |
+| Tracking in discontinuous conduction (own row) | at most 5% | 3.86% | ss_hot, x8 | met |
+| Bandwidth at 0% of full scale, wide (own row) | at least 25 MHz | 26.8 MHz | ss_hot, x24 | met |
+| Bandwidth at 0% of full scale (own row) | at least 15 MHz | 26.8 MHz | ss_hot, x24 | met |
+| Model's least bandwidth (own row) | at least 15 MHz | 29.9 MHz | ss_hot, x24 | met, model |
+| Model's supply rejection at 2 MHz (own row) | at least 32 dB | 47.1 dB | ss_cold, x8 | met, model |
+| Sense-block device voltage over VIN (own row) | at most 1 | 1.0155 | ss_cold, x24 | missed, listed |
 | The same in discontinuous conduction (own row) | at most 1 | 1.0192 | ss_cold, x8 | missed, listed |
 | IBIAS pin rejection at 2 MHz (own row) | at least 20 dB | 29.3 dB | ff_hot, x8 | met |
 | Residual sense ripple in the psrr bench (own row) | at most -60 dB | -82.5 dB | ss_hot, x8 | met |
-| Bandwidth at 0% of full scale (own row) | at least 15 MHz | 16.5 MHz | ss_hot, x24 | met |
 | IBIAS pin voltage (own row) | at least 0.5 V | 0.628 V | ss_cold | met |
-| OUT at zero sense (own row) | 0.27 to 0.36 V | 0.274 V | ff_cold, x8 | met |
-| OUT at full scale (own row) | at most 1.26 V | 1.289 V | ss_hot, x24 | missed, out of reach, listed |
-| Settling after a RANGE change (own row) | at most 100 ns | 36.7 ns | ss_hot, x24 | met |
+| OUT at zero sense (own row) | 0.27 to 0.36 V | 0.273 V | ff_cold, x8 | met |
+| OUT at full scale (own row) | at most 1.26 V | 1.290 V | ss_hot, x24 | missed, out of reach, listed |
+| Settling after a RANGE change (own row) | at most 100 ns | 29.1 ns | ss_hot, x24 | met |
 | pucsen_sense: DRC, LVS, sense against clamp path on-resistance | clean, match, within 8% | 5.56% | ss_hot | met |
 | pucsen_core: DRC, LVS, core gain error | clean, match, within 3% | -0.086% | ff_hot, x8 | met |
-| pucsen_ea: DRC, LVS, Ik over the Ib sinks | clean, match, 3.05 to 3.17 | 3.113 | ff_hot | met |
-| pucsen_buffer: DRC, LVS, unity-gain bandwidth into 1 pF | clean, match, at least 40 MHz | 45.6 MHz | ss_hot | met |
+| pucsen_ea: DRC, LVS, Ik over the Ib sinks | clean, match, 1.525 to 1.585 | 1.557 | ff_hot | met |
+| pucsen_buffer: DRC, LVS, unity-gain bandwidth into 1 pF | clean, match, at least 40 MHz | 161 MHz | ff_hot | met |
 | pucsen_bias: DRC, LVS, IBN and IBG against 10 uA | clean, match, within 3% | +1.45% | ff_hot | met |
+
+In discontinuous conduction each on-time starts from zero inductor current, so the sense ramp at OUT is about three times steeper than in the continuous case, and OUT lags it by the chain's group delay. The cycle bench prints that lag as the mean error over the ramp's slope (`lag_ns`): at ss_hot it reads 8.45 ns in x24 and 9.20 ns in x8, against 13.4 ns before the bandwidth was raised, and the ac bench's group delay at 1 MHz is 10.3 ns (x24) and 10.7 ns (x8) at 0% of full scale and 7.6 and 8.0 ns at tt. The lag target of 8.5 ns at ss_hot is met in x24 and missed in x8, which `signoff/pending` lists as `chain_lag`. The least on-time that holds 5% tracking is now 60 ns (`make on-time`, `doc/on_time.rst`). The input-referred noise at 1 MHz is 12.5 nV/rtHz (x24) and 16.2 nV/rtHz (x8) at tt, 92 and 116 uV rms over the bandwidth, estimates from .noise (`make noise`, `doc/noise.rst`).
 
 Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason. The chopper-stabilized low range (pucsen_null) is not built yet and stands in `signoff/pending` as well, so x24 runs with its untrimmed offset.
 
-The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the output range, timing, the behavioural model and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the offset over the corners, the noise, the output range, timing, the behavioural model and its use in a converter, and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
 
 pucsen has no clocked logic. RANGE and PG drive transistor-level inverters, so no logic testbench, reset test or digital flow applies.
 
-The least on-time that holds the 5% tracking limit is 80 ns (`doc/on_time.rst`). The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of the first cut with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the five drawn blocks in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
+The crossings outside the corners are in `doc/crossings.rst`, the review of the plan and of each landing with the run behind each case in `doc/design_review.rst`, design failures met on the way in `doc/design_notes.rst`, the five drawn blocks in `doc/layout.rst`, the pole and zero estimator in `doc/estimator.rst`, the offset over the corners in `doc/offset_corners.rst`, the model in a buck converter in `doc/converter.rst`, and the fitted model's linearity and supply rejection against the transistors in `doc/linearity.rst` and `doc/psrr_spectrum.rst`.
 
 ## Getting started
 
