@@ -24,22 +24,22 @@ The device area of every block is measured in the same way from its schematic, s
      - 1.89
    * - pucsen_core
      - drawn, sign-off PASS
-     - 43
-     - 1288
-     - 6360
-     - 4.94
+     - 42
+     - 1013
+     - 6245
+     - 6.17
    * - pucsen_ea
      - drawn, sign-off PASS
      - 24
-     - 4116
-     - 14729
-     - 3.58
+     - 4469
+     - 20764
+     - 4.65
    * - pucsen_buffer
      - drawn, sign-off PASS
      - 9
-     - 1056
-     - 2657
-     - 2.52
+     - 1142
+     - 4168
+     - 3.65
    * - pucsen_bias
      - drawn, sign-off PASS
      - 8
@@ -50,15 +50,15 @@ The device area of every block is measured in the same way from its schematic, s
      - allowance, 15% of the blocks
      -
      -
-     - 7445
+     - 8560
      -
    * - Total
      -
-     - 107
-     - 20190
-     - 57082
+     - 106
+     - 20354
+     - 65627
      -
 
-The total of 57082 um2 (0.057 mm2) holds 49636 um2 of drawn blocks, 0 um2 of estimated blocks and 7445 um2 for the wiring between blocks. The wiring between blocks is not drawn, so its share is an allowance for the channels that carry A, BP, D1, D2, Y, L, OUT and the bias lines between the blocks.
+The total of 65627 um2 (0.066 mm2) holds 57067 um2 of drawn blocks, 0 um2 of estimated blocks and 8560 um2 for the wiring between blocks. The wiring between blocks is not drawn, so its share is an allowance for the channels that carry A, BP, D1, D2, Y, L, OUT and the bias lines between the blocks.
 
 You rebuild the page with ``make area``, which signs off every drawn block first.

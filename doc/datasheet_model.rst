@@ -16,102 +16,102 @@
      - Rejection at 2 MHz, model (dB)
    * - tt
      - x8
-     - 28.95
-     - 28.91
-     - -0.58
-     - -0.048
-     - -0.050
-     - -0.00
-     - 49.93
-     - 49.99
+     - 44.76
+     - 46.42
+     - 5.29
+     - -0.052
+     - -0.054
+     - 0.01
+     - 48.07
+     - 48.84
    * - tt
      - x24
-     - 25.86
-     - 26.15
-     - 1.37
-     - -0.041
-     - -0.042
-     - -0.00
-     - 58.41
-     - 58.51
+     - 42.39
+     - 43.82
+     - 3.75
+     - -0.046
+     - -0.046
+     - 0.01
+     - 56.78
+     - 57.67
    * - ss_cold
      - x8
-     - 28.18
-     - 28.40
-     - 1.34
-     - -0.038
-     - -0.040
-     - -0.01
-     - 49.57
-     - 49.91
-   * - ss_cold
-     - x24
-     - 26.17
-     - 26.64
-     - 2.44
-     - -0.034
-     - -0.034
-     - -0.01
-     - 57.66
-     - 57.93
-   * - ss_hot
-     - x8
-     - 20.17
-     - 20.40
-     - 2.17
+     - 41.63
+     - 42.75
+     - 4.63
+     - -0.047
      - -0.049
-     - -0.051
-     - -0.04
-     - 49.66
-     - 50.08
+     - -0.00
+     - 46.51
+     - 47.11
+   * - ss_cold
+     - x24
+     - 41.35
+     - 42.49
+     - 3.89
+     - -0.042
+     - -0.043
+     - -0.00
+     - 55.12
+     - 55.75
+   * - ss_hot
+     - x8
+     - 30.99
+     - 31.56
+     - 2.82
+     - -0.064
+     - -0.066
+     - -0.05
+     - 48.57
+     - 49.41
    * - ss_hot
      - x24
-     - 17.76
-     - 18.08
-     - 3.09
-     - -0.045
-     - -0.045
+     - 29.19
+     - 29.95
+     - 3.40
+     - -0.059
+     - -0.059
      - -0.04
-     - 58.31
-     - 58.69
+     - 56.96
+     - 57.70
    * - ff_cold
      - x8
-     - 40.86
-     - 40.11
-     - -1.84
-     - -0.082
-     - -0.085
-     - 0.02
-     - 49.96
-     - 49.77
+     - 64.97
+     - 68.74
+     - -6.34
+     - -0.079
+     - -0.083
+     - 0.03
+     - 47.96
+     - 48.54
    * - ff_cold
      - x24
-     - 37.26
-     - 36.91
-     - 1.86
-     - -0.067
-     - -0.067
-     - 0.02
-     - 58.58
-     - 58.46
+     - 60.85
+     - 62.06
+     - -7.00
+     - -0.066
+     - -0.066
+     - 0.04
+     - 56.84
+     - 57.68
    * - ff_hot
      - x8
-     - 27.88
-     - 27.23
-     - -2.34
-     - -0.093
-     - -0.094
-     - 0.02
-     - 49.45
-     - 50.04
+     - 44.78
+     - 45.82
+     - 2.85
+     - -0.087
+     - -0.088
+     - 0.07
+     - 49.99
+     - 50.94
    * - ff_hot
      - x24
-     - 23.60
-     - 23.24
-     - -1.55
-     - -0.078
-     - -0.077
-     - 0.02
-     - 59.21
-     - 59.99
+     - 39.99
+     - 41.06
+     - 3.63
+     - -0.073
+     - -0.072
+     - 0.07
+     - 58.93
+     - 59.85
 

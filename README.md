@@ -102,12 +102,15 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make linearity` | the model bench at every corner, then the fitted model from 0 to full scale, into `doc/linearity.rst` |
 | `make psrr-spectrum` | the model bench at every corner, then the fitted model's supply rejection from 10 kHz to 200 MHz, into `doc/psrr_spectrum.rst` |
 | `make crossings` | the benches and block testbenches at the crossings, into `build/crossings` |
-| `make estimate` | the estimator against ngspice at typical, and the compensation placement |
+| `make estimate` | the extracted blocks, the estimator against ngspice at typical for both loops, and the compensation placement (`PLACE_CORNERS=ss_hot,ff_cold` for other corners), into `design/estimate/comparison.csv` |
 | `make blocks` | the block testbenches in `benches/blocks` at typical |
 | `make gmid` | the gm/ID tables in `design/gmid` |
 | `make plots` | the gain, ac and settle benches and 30 offset samples through `signoff sim` into `build/datasheet`, drawn into `doc/plot_*.png` |
 | `make area` | `make drawn`, then each block's area from its sign-off report and an allowance for the wiring between blocks, into `doc/area.rst` |
 | `make model-cards` | the model bench at every corner in both ranges, which fits the model cards `model/cards/pucsen_CORNER.spice` |
+| `make converter` | the Verilog-A model in a 2 MHz peak-current-mode buck at every card, both ranges, both conduction modes, into `doc/converter.rst` |
+| `make noise` | the noise bench (.noise) at tt and ss_hot in both ranges, into `doc/noise.rst` |
+| `make offset-corners` | 30 offset samples at every corner in both ranges with both bias schemes, into `doc/offset_corners.rst` |
 | `make datasheet-rows` | the datasheet's tables of rows and model figures from the reports of `make test` |
 
 ## Layout of the repository
@@ -116,12 +119,12 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 |---|---|
 | `cells/` | One SPICE subcircuit for each block, and the top level `pucsen` in `pucsen.spice` |
 | `layout/` | One gdstk script for each block, the classes they share (`parts.py`), and the script that plots a layout |
-| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, and the script behind `make` |
+| `benches/` | The ngspice decks that signoff runs, their shared fixture, `measure.py`, which turns each run into figures, the model bench and its decks, and the script behind `make` |
 | `signoff/` | The main sign-off configuration, one configuration for each drawn block, the locked limits and the list of open items |
 | `pucsen/` | The pole and zero estimator, the operating-point extraction, the finger merge of extracted netlists and the model's parameter fit |
 | `model/` | The Verilog-A model and its fitted card for each corner |
-| `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, and the datasheet plots, row tables and area estimate |
+| `design/` | gm/ID tables, the estimator's comparison and placement scripts, the crossing runner, the datasheet plots, row tables and area estimate, and the drivers of the long records (on-time, pedestal, linearity, supply rejection spectrum, noise, offset over the corners, the converter) |
 | `tests/` | Tests of the measurements, the estimator, the model fit and card, the model sweeps, the datasheet plots and the area estimate, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| `doc/` | Datasheet, design review, design notes, layout, crossings, minimum on-time, pedestal, estimator, area, the model's linearity and supply rejection, and the datasheet plots |
+| `doc/` | Datasheet, design review, design notes, layout, crossings, minimum on-time, pedestal, offset over the corners, noise, estimator, area, the model's linearity, supply rejection and converter runs, and the datasheet plots |
 
-The planted faults each patch a copy of the project. In the main configuration each patches a block's schematic and its layout script alike and rebuilds with `make extract`: the clamp switch's gate wired to PG (`clamp_gate_on_pg`, caught by function_tt), the buffer's Miller capacitor entered at l=36u (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth) and one Ik unit left out of the error amplifier's array (`ik_unit_missing`, caught by out_zero). In `signoff/pucsen_core.toml` a pair finger typed on the wrong side (`pair_column_typo`) and crossed tap-switch gates (`crossed_tap_switches`) in the layout script are caught by LVS.
+The planted faults each patch a copy of the project. In the main configuration each patches a block's schematic and its layout script alike and rebuilds with `make extract`: the clamp switch's gate wired to PG (`clamp_gate_on_pg`, caught by function_tt), the buffer's Miller capacitor entered with both sides doubled (`buffer_miller_length`, which slows the buffer and with it the fitted model, caught by model_least_bandwidth), one Ik unit left out of the error amplifier's array (`ik_unit_missing`, caught by out_zero) and the x24 nulling resistor entered at its length from before the pair current was doubled (`null_resistor_stale`, caught by phase_margin_vi). In `signoff/pucsen_core.toml` a pair finger typed on the wrong side (`pair_column_typo`) and crossed tap-switch gates (`crossed_tap_switches`) in the layout script are caught by LVS.
