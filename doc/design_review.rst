@@ -33,7 +33,7 @@ Review of the plan
    * - R4
      - A matched switch in series with Rin carries the signal current and costs 2.9% (tt) to 4.8% (ss_hot) of gain at x24.
      - serious
-     - Nothing sits in series with Rin. The sense path is 1000 um of series PMOS plus a 1000 um switch, about 11 ohm at tt, and its (Ib + Ik) drop is matched by a 120 um replica in the VIN-side Ib branch, which carries only Ib.
+     - Nothing sits in series with Rin. The sense path is 1000 um of series PMOS plus a 1000 um switch, about 11 ohm at tt, and its (Ib + Ik) drop is matched in the VIN-side Ib branch, which carries only Ib: first by a 120 um replica, and since the pair current was doubled by the VIN-side tap switches themselves, drawn narrower (47.4 um against 60 um) by (Ib + Ik) Ron / Ib (P1).
      - gain at ss_hot, x24: gain error -0.046%, sense path 17.3 ohm. At tt, x8, the mean offset is -0.07 mV without mismatch.
    * - R5
      - The loop factor spans 0.13 to 0.61, and one Miller capacitor sized for the lowest leaves 34 degrees at the highest.

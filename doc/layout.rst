@@ -21,20 +21,20 @@ and it lands in ``build/gds``, which is never committed. Each block has a sign-o
      - on-resistance of the sense path against the clamp path, within 8%
      - 5.56% (ss_hot)
    * - pucsen_core
-     - 6360
-     - 338
+     - 6245
+     - 275
      - gain error of the V-to-I loop alone, within 3%
      - -0.086% (ff_hot, x8)
    * - pucsen_ea
-     - 14729
-     - 873
-     - Ik over the mean of the two Ib sinks, 3.05 to 3.17
-     - 3.113 (ff_hot)
+     - 20764
+     - 1139
+     - Ik over the mean of the two Ib sinks, 1.525 to 1.585
+     - 1.557 (ff_hot)
    * - pucsen_buffer
-     - 2657
-     - 116
+     - 4168
+     - 157
      - unity-gain bandwidth into 1 pF and the next stage, at least 40 MHz
-     - 45.6 MHz (ss_hot)
+     - 161 MHz (ff_hot)
    * - pucsen_bias
      - 5300
      - 146
@@ -48,11 +48,11 @@ The figures of the layouts are made with ``make layout-plots``, which runs ``lay
 pucsen_core
 -----------
 
-The core (pair, cascodes, tap switches, replica, pass device, range inverter and the rppd strings of cells/pucsen_core.spice) is drawn by ``layout/pucsen_core.py``.
+The core (pair, cascodes, tap switches, pass device, range inverter and the rppd strings of cells/pucsen_core.spice) is drawn by ``layout/pucsen_core.py``.
 
 .. figure:: pucsen_core_layout.png
 
-   The drawn core, 64.0 x 99.3 um.
+   The drawn core, 64.0 x 97.5 um.
 
 Floorplan
 ~~~~~~~~~
@@ -69,7 +69,7 @@ Every PMOS has its body on VIN, so one n-well holds them all. The resistor array
    * - Pair row
      - XM1 and XM2, ten 10u/1u fingers, gates down
    * - Switch row
-     - XRANGE_P, XSW8, XSW24, XSW24_SENSE, XSW8_SENSE, XREPLICA, XMPASS, gates up
+     - XRANGE_P, XSW8, XSW24, XSW24_SENSE, XSW8_SENSE, XMPASS, gates up. The VIN-side tap switches carry the sense path's drop that the replica used to, so they are drawn with 7.9 um fingers against 10 um for their sense-side copies
    * - Resistor array
      - Two rows of 17 rppd columns (Rin, Rin', Rload and dummies), XRANGE_N at the left end
    * - Level shift
@@ -270,9 +270,9 @@ pucsen_ea
 
 .. figure:: pucsen_ea_layout.png
 
-   The drawn error amplifier, 158.5 x 92.9 um.
+   The drawn error amplifier, 223.5 x 92.9 um.
 
-The two Ib sinks, the Ik units and the reference stack share one common-centroid array of six rows and nine columns with a dummy column at each end. The sinks take the slots nearest the centre in alternation, so D1 and D2 share one routing channel, and the script stops if a device's unit count in the array differs from its table. The gain-stage line sits above the array, and the PMOS devices (XMGAIN, the Miller switch and its dummy, the hold device and XD1_COPY) between the two in a VIN well. The Miller capacitors and the bent nulling resistors (three bends each) form a side column, and the 1 pF IBN hold capacitor lies over the lower array rows.
+The two Ib sinks (16 units each), the Ik units and the reference stack share one common-centroid array of six rows and 16 columns with a dummy column at each end. The array is as wide as the matched sinks need to fill its two centre rows in alternation, so D1 and D2 share one routing channel, and the outer rows hold the Ik and reference units among dummies, and the script stops if a device's unit count in the array differs from its table. The gain-stage line sits above the array, and the PMOS devices (XMGAIN, the Miller switch and its dummy, the hold device and XD1_COPY) between the two in a VIN well. The Miller capacitors and the bent nulling resistors (three bends each) form a side column, and the 1 pF IBN hold capacitor lies over the lower array rows.
 
 .. list-table:: Extracted capacitance of pucsen_ea against the removed estimates
    :header-rows: 1
@@ -283,35 +283,35 @@ The two Ib sinks, the Ik units and the reference stack share one common-centroid
      - Extracted to GND (fF)
    * - D1
      - 5
-     - 30.9
-     - 10.3
+     - 41.6
+     - 13.9
    * - D2
      - 5
-     - 21.6
-     - 4.0
+     - 46.8
+     - 8.3
    * - BP
      - 5
-     - 48.7
-     - 11.8
+     - 67.2
+     - 16.9
    * - Y
      - 8
-     - 38.7
+     - 38.6
      - 7.9
    * - IBN, IBN_LOW
      - 5, 8
-     - 188, 306
-     - 54, 183
+     - 291, 445
+     - 79, 253
 
-D1 runs about 100 um along the middle row pair, because the sinks are interleaved. The extra capacitance on D1 and Y helps the V-to-I loop's margin, and what the extracted gain stage lost was its own gate-drain overlap (``pre_layout=0``), which is why the x24 nulling resistor went to 26 kohm (doc/design_notes.rst, Drawn blocks).
+D1 runs along the two centre rows of the array, about 200 um. With sinks of 16 units the first draw spread them over four rows and D1 over three channels (47.5 fF), which cost 7 degrees of V-to-I margin at ff_cold, x24, full scale against the schematic. The widened array brings D1 to 41.6 fF, and the x24 Miller capacitor of 70 fF gives 62.5 degrees there with every block extracted (doc/design_notes.rst, Raising the bandwidth).
 
 pucsen_buffer
 -------------
 
 .. figure:: pucsen_buffer_layout.png
 
-   The drawn buffer, 60.5 x 44.0 um.
+   The drawn buffer, 92.4 x 45.1 um.
 
-The input pair and the mirror each use the column pattern ``D A B A B B A B A D`` with the pair directly above the mirror, and each diode drain is strapped on Metal1 to the mirror's gate bar. The pair sits in its own well on tail, apart from the VIN well of XTAIL and XLOAD. The Miller capacitor sits beside the pair's well over the output stage, with only OUT under it. The wiring of the nodes first (8.9 fF, a 33 um track to the driver gate) and diode (8.0 fF) is above the removed estimates (5 and 3 fF), a few percent of their gate loads.
+The input pair (48u/0.67u) and the mirror (72u/1.3u) are drawn as units of two fingers around a shared drain, in the column pattern ``D A B A B B A B A D`` with the pair directly above the mirror, and each diode drain is strapped on Metal1 to the mirror's gate bar. The pair sits in its own well on tail, apart from the VIN well of XTAIL and XLOAD, with a tail tie through the middle of the pair row and a substrate tie through the middle of the mirror row for the latch-up rule. The Miller capacitor sits beside the pair's well over the output stage, with only OUT under it. The extracted wiring and couplings are 34 fF on node first, 42 fF on diode and 48 fF on OUT.
 
 pucsen_bias
 -----------
