@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), and the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M rows come from every block extracted.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5), the drawn IP by running extra decks and the model in a converter (N1 to N7), and the plan for the raised bandwidth by hand (P1 to P4). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M, N and P rows come from every block extracted.
 
 Review of the plan
 ------------------
@@ -183,3 +183,86 @@ Figures in this table come from ``make test`` with all five blocks drawn and ext
      - serious
      - The series gate is grounded only while the clamp is open and rests at two NMOS gate-source drops in the off-time, from a pull-up fed by a follower one threshold under VIN (doc/design_notes.rst, Series device gate in a discontinuous ring). The cycle bench has a discontinuous case (``--at discontinuous=1``, 1.8 V output), judged by the own row sense_device_voltage_discontinuous.
      - cycle with discontinuous=1 at every corner, both ranges: SW peaks at 4.14 V (ff_cold), every device that sees SW stays within VIN, and the row reads 1.0103 to 1.0192, the worst being PG and driver nodes above the momentary VIN (the case of L7), listed. Tracking in that case reads 3.2 to 5.7% (worst ss_hot, x24), because the inductor ramps from zero to 90% of full scale at about three times the slope of the continuous case and OUT lags the ramp by its response time. No row judges it, and the datasheet states it.
+
+Review of the drawn IP
+----------------------
+
+The landing that drew every block was read and run beyond CI: the cycle bench's discontinuous case, the estimator on the buffer's operating points, a .noise run, the fault list and the model in a converter deck. Figures in this table come from ``make test`` with all five blocks drawn and extracted, with the pair at 20 uA and the faster buffer, unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - N1
+     - In discontinuous conduction the tracking error read 5.75% (ss_hot, x24) and 5.48% (x8), over the function row's 5%, and no row judged it. The error is the chain's group delay (13.4 ns at ss_hot) on a ramp three times steeper than in continuous conduction.
+     - serious
+     - Own rows function_discontinuous (cycle with ``discontinuous=1``, at most 5%) and bandwidth_wide (ac.bw_0_mhz, at least 25 MHz), every corner and range. The bandwidth was raised by P1 to P3, and the cycle bench prints the lag (``lag_ns``, the mean error over the ramp's slope).
+     - function_discontinuous: worst 3.86% (ss_hot, x8), 2.9% at tt. bandwidth_wide: worst 26.8 MHz (ss_hot, x24). Lag at ss_hot 8.45 ns (x24) and 9.20 ns (x8).
+   * - N2
+     - The estimator coupled two nodes through a rounding residue (1.4e-8 S against 1e-4 S of own conductance), dropped the buffer's compensation zero and predicted 32 degrees where ngspice read 67.
+     - serious
+     - Two nodes couple only through a gate capacitance or drawn capacitor whose amplifier carries at least 0.1 of the smaller node's conductance (Recursive Shunt-Circuit Transformations, Sections 6.1 and 6.2), and extracted wiring never counts as a cross-amplifier capacitance.
+     - ``tests/test_estimator.py``: the residue case stays uncoupled in both element orders (93.6 against 89.9 MHz and 135 against 141 MHz from the eigenvalues), and 5e-4 S does couple. ``make estimate`` on the slower buffer: 65.3 against 67.4 degrees. On the faster buffer OUT and the tail form a real coupled pair and the estimate reads 35.9 against 64.9 degrees at tt, a listed miss (doc/estimator.rst).
+   * - N3
+     - The coupled-pole rule returned two real poles where a common-source stage into a follower has a complex pair (Q about 0.6), and the follower's Cgs was split by the reverse gain.
+     - moderate
+     - A coupled pair whose quadratic (Section 7.2) has complex roots is returned as a complex pair. The forward split of Section 2.3 is kept, where the gain across the capacitance is at least 0.5.
+     - ``tests/test_estimator.py``: 228 MHz, Q 0.72 against 239 MHz, Q 0.63 from the eigenvalues (-4.9%), first pole 10.95 against 11.81 MHz, both orders. Splits on a follower case: reverse 78.8 MHz (-2.6%), forward 83.8 MHz (+3.5%) against 80.9 MHz. The clustered follower's first pole misses by -42.3% and stays in as an expected failure.
+   * - N4
+     - No planted fault guarded the V-to-I loop's phase margin once the error amplifier was drawn.
+     - moderate
+     - Fault ``null_resistor_stale``: the x24 nulling resistor entered at l=24u, its length before the pair current was doubled, in the schematic and the layout script alike.
+     - ``signoff run signoff/pucsen.toml``: caught by phase_margin_vi, 47.3 degrees at ss_cold, x24. The other faults: buffer_miller_length 13.1 MHz (model_least_bandwidth), clamp_gate_on_pg 348% (function_tt), ik_unit_missing 0.262 V (out_zero).
+   * - N5
+     - The datasheet gave the offset at typical only, while the pedestal's shift under a fixed pin current adds about 3.7 mV in x8 at the slow, hot corners.
+     - moderate
+     - ``make offset-corners`` runs the 30 samples at every corner, both ranges, with the fixed pin current and with the bandgap-over-rppd scheme (doc/offset_corners.rst), and the datasheet gives it.
+     - Worst mean plus three sigma: 7.51 mV (x8) and 4.30 mV (x24) with the fixed current, at ss_hot; 4.37 mV (x8) and 3.21 mV (x24) with the bandgap scheme.
+   * - N6
+     - The datasheet gave no noise.
+     - moderate
+     - A noise bench (``benches/noise.sp``, .noise from the load current to OUT, divided by the simulated gain) that checks rppd makes its thermal noise, run by ``make noise`` at tt and ss_hot before and after the bandwidth change (doc/noise.rst), marked as .noise estimates.
+     - rppd unit against 4kTR: ratio 1.000. At tt, x24: 14.1 nV/rtHz at 1 MHz and 78 uV rms over 29.8 MHz before, 12.5 nV/rtHz and 92 uV rms over 51.1 MHz after. Worst after: 19.8 nV/rtHz and 119 uV rms (ss_hot, x8).
+   * - N7
+     - The model stopped with 'timestep too small' on its implicit-equation nodes under PG switching, and in a behavioural buck every run with the default solver stopped at a PG edge.
+     - serious
+     - Each section is two lags on their own capacitors, the switches and limits are smooth and bounded, and the supply path's derivatives roll off at 1 GHz. A committed converter deck (``benches/model/converter.sp``, ``make converter``) and a 20 us switching test in CI; the datasheet's model section says how parameters, IBIAS and the offsets are used.
+     - ``make converter`` on the refitted cards: 20 of 20 runs complete with the default solver in at most 1.4 s, error at the trip -4.12% to +2.15% of full scale, dynamic part -0.74% to -1.43%. ``tests/test_model_switching.py`` passes in CI. model_bandwidth: worst -7.0% (ff_cold, x24).
+
+Review of the bandwidth plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - P1
+     - With the crossover doubled, S1 and S1_TAP carried about 0.53 pF, mostly the sense-path replica, behind about 0.56 kohm, a pole near 540 MHz that costs 20 degrees at the highest loop factor.
+     - serious
+     - The replica is folded into the VIN-side tap switches (47.4 um against 60 um for the sense side, 125 against 98 ohm at tt), so S1 is the tap switches' drain and M1's source. S1 and B are nodes of the estimator's V-to-I loop.
+     - loop_vi, x8, full scale, ff_cold: 63.4 degrees at 96 MHz with every block extracted (70.7 degrees at 89.5 MHz before, at half the pair current). The mean offset at tt stays at 0.01 mV (x8) and -0.03 mV (x24) (``make plots``).
+   * - P2
+     - The poles around D1 and Y leave about 53 degrees at x24, full scale, ff_cold if only the pair current moves.
+     - serious
+     - The pass device is half as wide (40u, 65 fF off Y). The gain stage stays at 80 uA and was narrowed from 48u to 24u, which lowers D1 for the cascode's headroom and unloads D1; the loop then met its margin without the planned 1.5 times gm. The nulling resistors went to 17.5 and 9.3 kohm and the x24 Miller capacitor to 70 fF (doc/design_notes.rst).
+     - loop_vi: least 62.5 degrees (ff_cold, x24, full scale). Supply current 0.558 mA at tt (pair +20 uA, buffer +56 uA, gain stage unchanged) against 0.66 mA budgeted.
+   * - P3
+     - The stage targets summed to more than 8.5 ns of lag, and PAIR_GATE was missing from the budget.
+     - serious
+     - The lag is budgeted as 1/wu for each loop plus 1/w for each pole outside them, and the cycle bench prints the measured lag. The buffer's lag is measured (2.28 ns at ss_hot) rather than taken as 1/wu (2.04 ns), because its nulling zero sits below the crossover.
+     - V-to-I crossover at ss_hot, x24: 28.6 MHz at 0% and 31.7 MHz at 10% (target 45). Buffer: 78.2 MHz at ss_hot (target 70). Lag at ss_hot: 8.45 ns (x24), 9.20 ns (x8), listed in ``signoff/pending`` as chain_lag; ac group delay at 1 MHz, 0%: 10.3 and 10.7 ns. Bandwidth 26.8 MHz worst.
+   * - P4
+     - The nulling loop's section budgeted 15 MHz and 55 degrees and left out that the auxiliary pair's current adds to the loop's transconductance.
+     - serious
+     - The section now budgets 25 MHz, 8.5 ns and 60 degrees. The auxiliary pair, its update gain and the compensation are sized when the chopped low range is built, for the pair current that this landing sets.
+     - Not run yet: pucsen_null is not built (``signoff/pending``). The pair current it is sized for is 20 uA, gm1 0.151 mS at ss_hot and 0.213 mS at ss_cold (operating point of the ac bench, schematic).
