@@ -141,7 +141,7 @@ The pedestal is Ik times Rload, where Ik mirrors the IBIAS pin current about 3.1
      - 0.278 to 0.279
      - 1.237
 
-The gain does not spread, because it is a ratio of rppd units. To hold the pedestal at 0.30 V, set the pin current from a bandgap voltage across an rppd resistor of the same unit (1.2 V across four 400 ohm units in series, divided down to 10 uA). The sheet resistance then cancels, and the pedestal stays within 0.296 to 0.304 V and OUT at full scale within 1.256 to 1.262 V over the corners (``make pedestal``, ``doc/pedestal.rst``). A converter that compares OUT with a threshold derived from the same bandgap and rppd ratio sees no pedestal spread.
+The gain does not spread, because it is a ratio of rppd units. To hold the pedestal at 0.30 V, set the pin current from a bandgap voltage across an rppd resistor of the same unit (1.2 V across four 400 ohm units in series, divided down to 10 uA). The sheet resistance then cancels, and the pedestal stays within 0.297 to 0.304 V and OUT at full scale within 1.256 to 1.262 V over the corners (``make pedestal``, ``doc/pedestal.rst``). A converter that compares OUT with a threshold derived from the same bandgap and rppd ratio sees no pedestal spread.
 
 Beyond full scale OUT keeps rising until the buffer or the pass device saturates, at 2.62 V (ss_hot) to 3.18 V (ff_cold). With SW above VIN (reverse inductor current) OUT falls below the pedestal, down to 23 to 57 mV. These limits come from the model bench's sweep of the transistors from -50% to 300% of full scale and are carried by the model as ``out_low`` and ``out_high``.
 

@@ -21,7 +21,7 @@ You rebuild the table with ``make pedestal``, which calls::
 
     signoff sim signoff/pucsen.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/pedestal --at nominal_gain=8,24 --at bias_scheme=0,1 --samples 0
 
-The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the gain bench on the extracted pucsen_core and the schematics of the other blocks. The specification's highest output is 1.26 V.
+The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale) of the gain bench with every block extracted. The specification's highest output is 1.26 V.
 
 .. list-table::
    :header-rows: 1
@@ -40,44 +40,44 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - 1.259
    * - tt
      - x24
-     - 0.300
+     - 0.301
      - 0.301
      - 1.259
-     - 1.259
+     - 1.260
    * - ss_cold
      - x8
-     - 0.322
-     - 0.296
-     - 1.281
-     - 1.256
-   * - ss_cold
-     - x24
      - 0.322
      - 0.297
      - 1.281
      - 1.256
+   * - ss_cold
+     - x24
+     - 0.324
+     - 0.298
+     - 1.282
+     - 1.257
    * - ss_hot
      - x8
      - 0.330
-     - 0.299
-     - 1.289
-     - 1.258
-   * - ss_hot
-     - x24
-     - 0.331
      - 0.300
      - 1.289
      - 1.259
+   * - ss_hot
+     - x24
+     - 0.332
+     - 0.302
+     - 1.290
+     - 1.260
    * - ff_cold
      - x8
-     - 0.274
+     - 0.273
      - 0.302
-     - 1.233
+     - 1.232
      - 1.261
    * - ff_cold
      - x24
      - 0.274
-     - 0.302
+     - 0.303
      - 1.233
      - 1.261
    * - ff_hot
@@ -93,4 +93,4 @@ The figures are ``out_zero_v`` (pedestal) and ``out_full_v`` (OUT at full scale)
      - 1.237
      - 1.262
 
-With the fixed current the pedestal spans 0.274 to 0.331 V and OUT reaches 1.289 V at full scale. With the bandgap current it spans 0.296 to 0.304 V and OUT reaches 1.262 V.
+With the fixed current the pedestal spans 0.273 to 0.332 V and OUT reaches 1.290 V at full scale. With the bandgap current it spans 0.297 to 0.304 V and OUT reaches 1.262 V.
