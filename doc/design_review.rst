@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5), the drawn IP by running extra decks and the model in a converter (N1 to N7), and the plan for the raised bandwidth by hand (P1 to P4). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M, N and P rows come from every block extracted.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5), the drawn IP by running extra decks and the model in a converter (N1 to N7), and the plans for the raised bandwidth (P1 to P4) and the chopped low range (X1 to X5, Y1 to Y4) by hand. Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M, N and P rows come from every block extracted.
 
 Review of the plan
 ------------------
@@ -266,3 +266,63 @@ Review of the bandwidth plan
      - serious
      - The section now budgets 25 MHz, 8.5 ns and 60 degrees. The auxiliary pair, its update gain and the compensation are sized when the chopped low range is built, for the pair current that this landing sets.
      - Not run yet: pucsen_null is not built (``signoff/pending``). The pair current it is sized for is 20 uA, gm1 0.151 mS at ss_hot and 0.213 mS at ss_cold (operating point of the ac bench, schematic).
+
+Review of the chopped low range plan
+------------------------------------
+
+These findings were made on the plan of the chopped low range (architecture.md, Chopped low range). The cell pucsen_null is not built yet and stands in ``signoff/pending``, so none of them has been run. Each row names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Run and figure
+   * - X1
+     - 200 ohm chopper switches on D1 and the diode node would add about 0.6 pF to D1 and move the diode-node pole from about 90 to 40 MHz.
+     - serious
+     - No switch in the wideband path. The nulling loop injects at the cascode sources and reads S1 and S2 through small gates.
+     - Not run yet: loop_vi and ac with pucsen_null in the circuit.
+   * - X2
+     - A chopper that alternates the offset between on-times leaves the cycle-by-cycle limit as it was and drives a period-two pattern (about 17% of full scale in the valley current).
+     - serious
+     - The offset is nulled in the amplifier by a slow loop, so every on-time carries the same, nulled offset.
+     - Not run yet: null bench and the null-converge run.
+   * - X3
+     - Benches that hold PG fixed never clock the flip-flop, and Newton's method can return the latch's balanced solution.
+     - serious
+     - The flip-flop's outputs are printed, and a level between 20% and 80% of VIN fails (own row).
+     - Not run yet: flip-flop level row in the null bench at every corner.
+   * - X4
+     - A swap at the rising PG edge coincides with a 0.86 V fall still 6.4 mV off 70 ns later, and above 80% duty the off-time is under 100 ns.
+     - moderate
+     - The loop integrates only in a window a fixed delay after the rising edge, and the datasheet states the least off-time that updates.
+     - Not run yet: make null-off-time.
+   * - X5
+     - The terms outside the chopper (top units, Ik chain, buffer) leave about 0.6 mV at three sigma in x24, so a 0.5 mV aim is out of reach.
+     - moderate
+     - The nulled-offset target is 1 mV.
+     - Not run yet: null_offset row, 30 samples at tt, both ranges.
+   * - Y1
+     - A window that ends at the falling PG edge weighs each phase by its off-time, so pulse skipping or alternating off-times leave up to 3 mV.
+     - serious
+     - A fixed-length window from a one-shot, the phase toggled only after a completed window, no update after a short off-time; the null bench prints half the difference between the phases.
+     - Not run yet: null bench, half the difference between the phases.
+   * - Y2
+     - The clamp breaks about 1 ns after the falling PG edge while a mid-rail window gate trips later, and a RANGE edge inside the window moves the correction by about 1.8 mV.
+     - serious
+     - The falling PG edge reaches the clamp driver through the window's closed state, and a RANGE edge closes the window and restarts its delay.
+     - Not run yet: cycle and range benches with pucsen_null in the circuit.
+   * - Y3
+     - With PG held low the integrator floats to a rail in ngspice and on silicon powers up at a rail (an 8 mV correction for about 68 updates).
+     - serious
+     - A preset holds the integrator at mid-scale and sets the flip-flop at power-on and after PG has been low for about 2 us.
+     - Not run yet: every bench that holds PG low, with the flip-flop levels printed.
+   * - Y4
+     - A correction injected at the cascode sources changes the string currents and leaves 8% (x24) to 19% (x8) of the pair's offset.
+     - moderate
+     - The correction steers a small auxiliary pair beside M1 and M2, and the sinks are raised by its common-mode current.
+     - Not run yet: null_offset in both ranges.
