@@ -8,7 +8,7 @@ GAIN ?= 8
 # one thread for each ngspice run
 export OMP_NUM_THREADS := 1
 
-.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim on-time pedestal noise offset-corners converter \
+.PHONY: all main test unit signoff core drawn extract layout-plots layout gmid estimate blocks crossings lock packages sim wake-up on-time pedestal noise offset-corners converter \
         plots area model-cards datasheet-rows linearity psrr-spectrum clean
 
 all: main
@@ -17,6 +17,11 @@ all: main
 # OUT into build/main/cycle.png; exits 0 when the function row is met in both ranges
 main: lock packages extract
 	$(PYTHON) -m benches.main
+
+# run the start-up bench at ss_cold, the slowest corner, in both ranges: the time from VIN at 90%
+# to OUT within 1% of the swing of its pedestal, the datasheet's wake-up time
+wake-up: lock packages extract
+	signoff sim $(CONFIG) startup --corner ss_cold --at nominal_gain=8,24 --out build/wake-up
 
 # sweep the on-time of the cycle bench at tt and the slow corners into doc/on_time.rst
 on-time: lock packages layout

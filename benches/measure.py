@@ -233,6 +233,44 @@ def ramp_lag_s(t, vs, out, gain, windows, pedestals):
     return max(lags)
 
 
+# Start-up
+
+WAKE_BAND = 0.01
+WAKE_WINDOW_S = 0.5e-6
+
+
+def wake_up_time(t, vin, out, band=WAKE_BAND * SWING_V, final_window=WAKE_WINDOW_S):
+    """Time from VIN's 90% crossing to OUT's last entry into its band around the level it rests at.
+
+    The resting level is OUT's mean over the last window; OUT must not move by more than a tenth
+    of the band from the window before it, or the run ended before OUT came to rest.
+    """
+    t, vin, out = np.asarray(t), np.asarray(vin), np.asarray(out)
+    if t[-1] - 2 * final_window <= t[0]:
+        raise MeasureError("run is shorter than two final windows")
+    tail = t >= t[-1] - final_window
+    before = (t >= t[-1] - 2 * final_window) & ~tail
+    if np.count_nonzero(tail) < 3 or np.count_nonzero(before) < 3:
+        raise MeasureError("final windows hold fewer than three samples")
+    level = float(np.mean(vin[tail]))
+    if level <= 0:
+        raise MeasureError("VIN does not rise")
+    t90 = crossing_time(t, vin, 0.9 * level)
+    resting = float(np.mean(out[tail]))
+    drift = abs(float(np.mean(out[before])) - resting)
+    if drift > 0.1 * band:
+        raise MeasureError(f"OUT still moves by {1e3 * drift:.3g} mV over the last windows, so it is not at rest")
+    outside = np.nonzero((t >= t90) & (np.abs(out - resting) > band))[0]
+    if len(outside) == 0:
+        return 0.0, t90, resting
+    last = outside[-1]
+    if last + 1 >= len(t) or tail[last]:
+        raise MeasureError("OUT is outside its band inside the window that sets its resting level")
+    edge = resting + math.copysign(band, out[last] - resting)
+    share = (out[last] - edge) / (out[last] - out[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]) - t90), t90, resting
+
+
 # Bench post-processing
 
 def nominal_gain():
@@ -695,6 +733,15 @@ def post_range(folder):
         report(f"range_{name}", result[name])
 
 
+def post_startup(folder):
+    t, (vin, out) = read_wrdata(folder / "startup.dat", 2)
+    wake, t90, resting = wake_up_time(t, vin, out)
+    report("wake_up_us", 1e6 * wake)
+    report("wake_pedestal_v", resting)
+    report("wake_out_at_vin90_v", float(np.interp(t90, t, out)))
+    report("wake_out_peak_v", float(out[t >= t90].max()))
+
+
 BENCHES = {
     "gain": post_gain,
     "ac": post_ac,
@@ -706,6 +753,7 @@ BENCHES = {
     "cycle": post_cycle,
     "noise": post_noise,
     "range": post_range,
+    "startup": post_startup,
 }
 
 

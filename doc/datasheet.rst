@@ -62,6 +62,10 @@ Operating conditions
      - 60 ns
    * - Supply current at full-scale sense (tt, 3.3 V, 27 C)
      - 0.558 mA
+   * - Wake-up time: VIN at 90% of its level, with 10 uA sunk from IBIAS, to OUT within 1% of the swing of its pedestal
+     - 3.2 us (ss_cold: 3.19 us at x8, 3.20 us at x24)
+
+Hold off switching, or blank the current limit, until the wake-up time has passed: OUT first sits near 0.04 V, below its 0.30 V pedestal, which a peak-current comparator reads as no current, and then passes above the pedestal (to 1.12 V at x24 and 0.54 V at x8) before it comes to rest. The time is set by the cascode gate of the bias block, whose divider and 1.9 pF filter (near 100 kHz) must charge before the pin current reaches the amplifier. The figure is from ``make wake-up``: the start-up bench steps VIN from 0 V to 3.0 V in 20 ns with the switch held off, 1 pF and a gate on OUT, at ss_cold in both ranges; no other corner was run.
 
 The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). The slow corners take the kit's high-resistance and high-capacitance passives, and the fast corners the low ones.
 

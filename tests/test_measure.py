@@ -593,3 +593,45 @@ def test_noise_bench_fails_on_silent_resistors(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("check_ohm = 4.000000e+02\n")
     with pytest.raises(measure.MeasureError):
         measure.post_noise(tmp_path)
+
+
+# Start-up bench
+
+def startup_run(delay, tau, end=10e-6):
+    """VIN rises from 0 to 3 V in 20 ns at 0.1 us; OUT waits `delay`, then settles with `tau`."""
+    t = np.linspace(0, end, 20001)
+    vin = np.clip((t - 0.1e-6) / 20e-9, 0, 1) * 3.0
+    start = 0.12e-6 + delay
+    out = np.where(t < start, 0.04, 0.32 - 0.28 * np.exp(-(t - start) / tau))
+    return t, vin, out
+
+
+def test_wake_up_time_known_answer():
+    t, vin, out = startup_run(1e-6, 0.3e-6)
+    wake, t90, resting = measure.wake_up_time(t, vin, out)
+    assert t90 == pytest.approx(0.118e-6, rel=1e-3)
+    expected = 0.12e-6 + 1e-6 + 0.3e-6 * math.log(0.28 / (0.01 * 0.96)) - t90
+    assert wake == pytest.approx(expected, rel=5e-3)
+    assert resting == pytest.approx(0.32, abs=1e-6)
+
+
+def test_wake_up_time_fails_before_rest(tmp_path):
+    # OUT still creeping at the end of the run is not a wake-up time
+    t, vin, out = startup_run(1e-6, 3e-6)
+    with pytest.raises(measure.MeasureError, match="not at rest"):
+        measure.wake_up_time(t, vin, out)
+    t, vin, out = startup_run(1e-6, 0.3e-6)
+    write_wrdata(tmp_path / "startup.dat", t, [vin])
+    with pytest.raises(measure.MeasureError):
+        measure.post_startup(tmp_path)
+
+
+def test_startup_bench_prints_its_figures(tmp_path, capsys):
+    t, vin, out = startup_run(2e-6, 0.4e-6)
+    write_wrdata(tmp_path / "startup.dat", t, [vin, out])
+    measure.post_startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_out_at_vin90_v"]) == pytest.approx(0.04)
+    assert float(printed["wake_pedestal_v"]) == pytest.approx(0.32, abs=1e-5)
+    assert float(printed["wake_out_peak_v"]) == pytest.approx(0.32, abs=1e-4)
+    assert 3.0 < float(printed["wake_up_us"]) < 3.5

@@ -97,6 +97,7 @@ While designing you can run one bench at one corner, for example `make sim BENCH
 | `make drawn` | `signoff run` on each block's own configuration `signoff/BLOCK.toml`: DRC, LVS and the block's bench on its extracted netlist |
 | `make layout-plots` | the picture of each block's layout into `doc/BLOCK_layout.png` |
 | `make core` | `signoff run signoff/pucsen_core.toml` alone |
+| `make wake-up` | the start-up bench at ss_cold in both ranges: the time from VIN at 90% to OUT at its pedestal, the datasheet's wake-up time |
 | `make on-time` | the cycle bench at 60 to 120 ns on-times at tt and the slow corners, into `doc/on_time.rst` |
 | `make pedestal` | the gain bench with the fixed and the bandgap bias schemes, into `doc/pedestal.rst` |
 | `make linearity` | the model bench at every corner, then the fitted model from 0 to full scale, into `doc/linearity.rst` |
