@@ -76,7 +76,7 @@ The table holds every row of the sign-off with its worst figure over the five co
 
 .. include:: datasheet_rows.rst
 
-Three rows are missed and stand in ``signoff/pending``. OUT at full scale reaches 1.290 V at ss_hot under a fixed 10 uA bias current, which three recorded attempts show out of reach of a fixed pin current (see Output range and pedestal). The largest voltage across a sense-block device exceeds the momentary VIN by up to 1.6% (1.9% in discontinuous conduction) at ss_cold, because the package dips VIN by 0.25 V at the turn-on edge while PG and the driver nodes lag it. ``signoff/pending`` also lists the design's own lag target of 8.5 ns at ss_hot, which the x8 range misses by 0.7 ns (see Timing); no row of the specification depends on it.
+Three rows are missed and stand in ``signoff/pending``. OUT at full scale reaches 1.290 V at ss_hot under a fixed 10 uA bias current, which three recorded attempts show out of reach of a fixed pin current (see Output range and pedestal). In steady switching the largest voltage across a sense-block device exceeds the momentary VIN by up to 1.6% (1.9% in discontinuous conduction) at ss_cold, because the package dips VIN by 0.25 V at the turn-on edge while PG and the driver nodes lag it. The first turn-on after a long off-time with SW near ground, as at converter start-up, fails that row by more: the rising SW lifts the series device's gate above the momentary VIN, across the device that pulls that gate to ground. The cycle bench starts with the switch on, so it does not run that case. ``signoff/pending`` also lists the design's own lag target of 8.5 ns at ss_hot, which the x8 range misses by 0.7 ns (see Timing); no row of the specification depends on it.
 
 Gain error over the sense range
    The secant gain error (OUT(VIN - SW) - OUT(0)) / (G (VIN - SW)) - 1 stays within -0.18% from 5% to 107.5% of full scale at tt, ss_hot and ff_cold (``make plots``, gain bench).

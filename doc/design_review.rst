@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5), the drawn IP by running extra decks and the model in a converter (N1 to N7), and the plans for the raised bandwidth (P1 to P4) and the chopped low range (X1 to X5, Y1 to Y4) by hand. Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M, N and P rows come from every block extracted.
+The plan was reviewed before any circuit was designed (R1 to R11 and C1), the first transistor-level cut was reviewed by reading its cells and running extra decks against it (L1 to L11), the built specification with its drawn core was reviewed by running CI and extra decks (M1 to M5), the drawn IP by running extra decks and the model in a converter (N1 to N7), the plans for the raised bandwidth (P1 to P4) and the chopped low range (X1 to X5, Y1 to Y4) by hand, and the datasheet of the faster circuit (W1). Every case is listed below with the circuit change or bench condition that answers it and the run that covers it. The figures of the R, C and L rows come from ``make test`` of the landing that answered them (``signoff run signoff/pucsen_core.toml`` and ``signoff run signoff/pucsen.toml``), with pucsen_core simulated from its extracted layout and the other blocks from their schematics, unless another command is named. They were not rerun with every block drawn, except where the row says so. The figures of the M, N and P rows come from every block extracted.
 
 Review of the plan
 ------------------
@@ -266,6 +266,24 @@ Review of the bandwidth plan
      - serious
      - The section now budgets 25 MHz, 8.5 ns and 60 degrees. The auxiliary pair, its update gain and the compensation are sized when the chopped low range is built, for the pair current that this landing sets.
      - Not run yet: pucsen_null is not built (``signoff/pending``). The pair current it is sized for is 20 uA, gm1 0.151 mS at ss_hot and 0.213 mS at ss_cold (operating point of the ac bench, schematic).
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - W1
+     - No wake-up time was given, and the 1.6% device-voltage excess was not limited to steady switching.
+     - moderate
+     - A wake-up row and hold-off sentence; first turn-on from SW near ground written as failing.
+     - make wake-up: 3.20 us (ss_cold, x24).
 
 Review of the chopped low range plan
 ------------------------------------

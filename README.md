@@ -65,7 +65,7 @@ The figures below come from `make test` on a clean clone, which runs `signoff ru
 
 In discontinuous conduction each on-time starts from zero inductor current, so the sense ramp at OUT is about three times steeper than in the continuous case, and OUT lags it by the chain's group delay. The cycle bench prints that lag as the mean error over the ramp's slope (`lag_ns`): at ss_hot it reads 8.45 ns in x24 and 9.20 ns in x8, against 13.4 ns before the bandwidth was raised, and the ac bench's group delay at 1 MHz is 10.3 ns (x24) and 10.7 ns (x8) at 0% of full scale and 7.6 and 8.0 ns at tt. The lag target of 8.5 ns at ss_hot is met in x24 and missed in x8, which `signoff/pending` lists as `chain_lag`. The least on-time that holds 5% tracking is now 60 ns (`make on-time`, `doc/on_time.rst`). The input-referred noise at 1 MHz is 12.5 nV/rtHz (x24) and 16.2 nV/rtHz (x8) at tt, 92 and 116 uV rms over the bandwidth, estimates from .noise (`make noise`, `doc/noise.rst`).
 
-Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason. The chopper-stabilized low range (pucsen_null) is not built yet and stands in `signoff/pending` as well, so x24 runs with its untrimmed offset.
+Open items are listed in `signoff/pending`, which CI prints. OUT at full scale exceeds 1.26 V at the slow corners because the pedestal follows the absolute rppd value under a fixed bias current (`doc/pedestal.rst`). OUT at full scale carries three recorded attempts (`doc/attempts`) and is marked out of reach. The sense-block rows compare each device voltage with the momentary VIN, which the package dips by 0.25 V at the turn-on edge. Their 1.6% (1.9% in discontinuous conduction) holds in steady switching; the first turn-on after a long off-time with SW near ground, as at converter start-up, fails the row by more, and the cycle bench, which starts with the switch on, does not run it. In discontinuous conduction SW rings to 4.14 V (ff_cold), and the series device, whose gate follows the cycle, stays within VIN. The project does not measure the rules LU.b and the wide-metal spacing with a script of its own: the sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no second check of what its sign-off checks. That row stays in `signoff/pending` with this reason. The chopper-stabilized low range (pucsen_null) is not built yet and stands in `signoff/pending` as well, so x24 runs with its untrimmed offset.
 
 The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions, every row with its worst figure and source, the pedestal's spread and the bias scheme that removes it, the offset over the corners, the noise, the output range, timing, the behavioural model and its use in a converter, and area. The Verilog-A model `model/pucsen.va` comes with a card for each corner in `model/cards`.
 
