@@ -18,7 +18,7 @@ all: main
 main: lock packages extract
 	$(PYTHON) -m benches.main
 
-# run the start-up bench at ss_cold, the slowest corner, in both ranges: the time from VIN at 90%
+# run the start-up bench at ss_cold in both ranges (no other corner): the time from VIN at 90%
 # to OUT within 1% of the swing of its pedestal, the datasheet's wake-up time
 wake-up: lock packages extract
 	signoff sim $(CONFIG) startup --corner ss_cold --at nominal_gain=8,24 --out build/wake-up

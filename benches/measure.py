@@ -242,6 +242,8 @@ WAKE_WINDOW_S = 0.5e-6
 def wake_up_time(t, vin, out, band=WAKE_BAND * SWING_V, final_window=WAKE_WINDOW_S):
     """Time from VIN's 90% crossing to OUT's last entry into its band around the level it rests at.
 
+    Returns the time, the crossing and the resting level.
+
     The resting level is OUT's mean over the last window; OUT must not move by more than a tenth
     of the band from the window before it, or the run ended before OUT came to rest.
     """
@@ -262,7 +264,7 @@ def wake_up_time(t, vin, out, band=WAKE_BAND * SWING_V, final_window=WAKE_WINDOW
         raise MeasureError(f"OUT still moves by {1e3 * drift:.3g} mV over the last windows, so it is not at rest")
     outside = np.nonzero((t >= t90) & (np.abs(out - resting) > band))[0]
     if len(outside) == 0:
-        return 0.0, t90, resting
+        raise MeasureError("OUT is inside its band from VIN's 90% point on, so the run did not start it from rest")
     last = outside[-1]
     if last + 1 >= len(t) or tail[last]:
         raise MeasureError("OUT is outside its band inside the window that sets its resting level")

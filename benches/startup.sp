@@ -5,8 +5,8 @@
 .include fixture.spice
 
 .param range_high = {nominal_gain > 16 ? 1 : 0}
-.param vin_start = 100n
-.param vin_edge = 20n
+.param vin_start = 100n $ 100 ns at 0 V, so the run starts from a dead circuit
+.param vin_edge = 20n $ a fast rise, so the wake-up time is the circuit's and not the supply's
 
 * supply: the converter input rises in 20 ns behind the package and the on-chip decoupling
 vsupply supply 0 pwl(0 0 {vin_start} 0 {vin_start + vin_edge} {vdd})
@@ -21,7 +21,7 @@ rsw sw 0 1k
 
 * range pin: high (at VIN, as the controller's level shifter gives it) for x24, low for x8
 erange rangedrive 0 vin 0 {range_high}
-rrange rangedrive range 1k
+rrange rangedrive range 1k $ output resistance of the level shifter, as in the other benches
 
 * bias: the converter's 10 uA sink is on from the start; output load
 xbias ibias bench_bias

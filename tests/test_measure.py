@@ -620,7 +620,10 @@ def test_wake_up_time_fails_before_rest(tmp_path):
     t, vin, out = startup_run(1e-6, 3e-6)
     with pytest.raises(measure.MeasureError, match="not at rest"):
         measure.wake_up_time(t, vin, out)
-    t, vin, out = startup_run(1e-6, 0.3e-6)
+    # OUT already at rest when VIN crosses 90% gives no wake-up time
+    t, vin, _ = startup_run(1e-6, 0.3e-6)
+    with pytest.raises(measure.MeasureError, match="inside its band"):
+        measure.wake_up_time(t, vin, np.full_like(t, 0.32))
     write_wrdata(tmp_path / "startup.dat", t, [vin])
     with pytest.raises(measure.MeasureError):
         measure.post_startup(tmp_path)
